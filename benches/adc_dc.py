@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""adc_dc: the whole converter on sixteen DC inputs at 2 MS/s, with its conversion time, VREF droop and offset."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy  # noqa: E402
+
+from boule import converter, linearity  # noqa: E402
+from boule.converter import Conditions, RunError, crossings, report, require, value_at  # noqa: E402
+from boule.weights import estimate_attenuation  # noqa: E402
+
+sys.path.insert(0, str(converter.ROOT / "design"))
+import cdac_geometry  # noqa: E402
+
+# INPUT CODES
+# Spread over full scale with varied low bits. Six sit 5 to 6 LSB from a quarter- or eighth-scale
+# threshold on the side where a DAC that lags its step decides wrongly (just above 128, 256 and
+# 640, just below 384, 768 and 896), because inputs at 32 + 64k are blind to an unsettled DAC.
+CODES = [10, 57, 134, 200, 262, 379, 455, 520, 590, 645, 700, 762, 830, 891, 960, 1013]
+DISCARDED = 512  # the first conversion after reset
+
+
+def nominal_lsb(vref):
+    text = (converter.ROOT / "design" / "boule_cdac_estimate.spice").read_text()
+    assignment = [(row, bit) for row, (kind, bit) in enumerate(cdac_geometry.ROW_UNITS["p"])]
+    return 2 * vref * estimate_attenuation(text, assignment) / 1024
+
+
+def main():
+    conditions = Conditions.from_environment()
+    lsb = nominal_lsb(conditions.vref)
+    inputs = [linearity.ideal_input(code, lsb) for code in CODES]
+    text = converter.deck(conditions, [linearity.ideal_input(DISCARDED, lsb), *inputs], "adc_dc", saves=["v(xadc.ready)"])
+    waves = converter.run(conditions, text, "adc_dc")
+    results = converter.conversions(waves, conditions.vdd)[1:]
+
+    require(len(results) == len(CODES), f"{len(results)} conversions for {len(CODES)} inputs")
+    unfinished = [CODES[index] for index, result in enumerate(results) if result.code < 0]
+    require(not unfinished, f"no end of conversion for the inputs at codes {unfinished}")
+    codes = [result.code for result in results]
+    print("codes: " + " ".join(f"{want}->{got}" for want, got in zip(CODES, codes)))
+
+    # VREF AT THE DECISIONS
+    time = waves["time"]
+    decisions = crossings(time, waves["v(xadc.ready)"], conditions.vdd / 2)
+    droops = []
+    for result in results:
+        quiet = value_at(time, waves["v(vref)"], result.start - 1e-9)
+        droops += [abs(quiet - value_at(time, waves["v(vref)"], when)) for when in decisions if result.start < when <= result.end]
+    require(len(droops) >= 10 * len(results), f"{len(droops)} decisions found in {len(results)} conversions")
+
+    report({
+        "code_err_lsb": linearity.endpoint_error(inputs, codes),
+        "conv_ns": max(result.time_ns for result in results),
+        "vref_droop_lsb": max(droops) / (conditions.vref / 1024),
+        "offset_lsb": linearity.offset_lsb(inputs, codes, lsb),
+        "lsb_mv": lsb * 1e3,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RunError, ValueError) as error:
+        sys.exit(f"adc_dc: {error}")

@@ -1,0 +1,49 @@
+"""Code error after an endpoint fit, and the converter offset."""
+
+import math
+
+
+class MeasurementError(ValueError):
+    """An input that a measurement cannot use."""
+
+
+def _checked(inputs, codes):
+    inputs, codes = list(inputs), list(codes)
+    if len(inputs) != len(codes):
+        raise MeasurementError(f"{len(inputs)} inputs but {len(codes)} codes")
+    if len(inputs) < 3:
+        raise MeasurementError("an endpoint fit needs at least three points")
+    for value in inputs + codes:
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise MeasurementError(f"not a finite number: {value!r}")
+    pairs = sorted(zip(inputs, codes))
+    if pairs[0][0] == pairs[-1][0]:
+        raise MeasurementError("the end inputs are equal")
+    return pairs
+
+
+def endpoint_errors(inputs, codes):
+    """Each code less the straight line through the codes of the lowest and highest input, in LSB."""
+    pairs = _checked(inputs, codes)
+    (x0, y0), (x1, y1) = pairs[0], pairs[-1]
+    slope = (y1 - y0) / (x1 - x0)
+    return [code - (y0 + slope * (x - x0)) for x, code in zip(inputs, codes)]
+
+
+def endpoint_error(inputs, codes):
+    """The largest code error magnitude after endpoint offset and gain removal, in LSB."""
+    return max(abs(error) for error in endpoint_errors(inputs, codes))
+
+
+def offset_lsb(inputs, codes, lsb, mid_code=511.5):
+    """Offset of the endpoint line at zero differential input, against the ideal mid-scale code."""
+    if not lsb > 0:
+        raise MeasurementError(f"the LSB must be positive, not {lsb!r}")
+    pairs = _checked(inputs, codes)
+    (x0, y0), (x1, y1) = pairs[0], pairs[-1]
+    return y0 + (y1 - y0) / (x1 - x0) * (0 - x0) - mid_code
+
+
+def ideal_input(code, lsb, mid_code=512):
+    """Differential input at the centre of a code."""
+    return (code + 0.5 - mid_code) * lsb

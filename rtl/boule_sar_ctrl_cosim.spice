@@ -1,0 +1,133 @@
+.subckt boule_sar_ctrl_view sample rst_n test force0 force1 force2 force3 force4 force5
++ force6 force7 force8 force9 ready comp dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8
++ dac9 dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7 dacn8 dacn9 clkreq data0 data1
++ data2 data3 data4 data5 data6 data7 data8 data9 eoc decision vddd vssd
+
+* INPUT CELLS
+Xin_sample sample vssd vssd vddd vddd sample_cell sky130_fd_sc_hd__buf_1
+Xin_rst_n rst_n vssd vssd vddd vddd rst_n_cell sky130_fd_sc_hd__buf_1
+Xin_test test vssd vssd vddd vddd test_cell sky130_fd_sc_hd__buf_1
+Xin_force0 force0 vssd vssd vddd vddd force0_cell sky130_fd_sc_hd__buf_1
+Xin_force1 force1 vssd vssd vddd vddd force1_cell sky130_fd_sc_hd__buf_1
+Xin_force2 force2 vssd vssd vddd vddd force2_cell sky130_fd_sc_hd__buf_1
+Xin_force3 force3 vssd vssd vddd vddd force3_cell sky130_fd_sc_hd__buf_1
+Xin_force4 force4 vssd vssd vddd vddd force4_cell sky130_fd_sc_hd__buf_1
+Xin_force5 force5 vssd vssd vddd vddd force5_cell sky130_fd_sc_hd__buf_1
+Xin_force6 force6 vssd vssd vddd vddd force6_cell sky130_fd_sc_hd__buf_1
+Xin_force7 force7 vssd vssd vddd vddd force7_cell sky130_fd_sc_hd__buf_1
+Xin_force8 force8 vssd vssd vddd vddd force8_cell sky130_fd_sc_hd__buf_1
+Xin_force9 force9 vssd vssd vddd vddd force9_cell sky130_fd_sc_hd__buf_1
+Xin_ready ready vssd vssd vddd vddd ready_cell sky130_fd_sc_hd__buf_1
+Xin_comp comp vssd vssd vddd vddd comp_cell sky130_fd_sc_hd__buf_1
+
+* ANALOG TO LOGIC
+Ain [sample_cell rst_n_cell test_cell force9_cell force8_cell force7_cell force6_cell
++ force5_cell force4_cell force3_cell force2_cell force1_cell force0_cell ready_cell
++ comp_cell ]
++ [sample_logic rst_n_logic test_logic force9_logic force8_logic force7_logic
++ force6_logic force5_logic force4_logic force3_logic force2_logic force1_logic
++ force0_logic ready_logic comp_logic ] ctrl_in
+.model ctrl_in adc_bridge in_low={vddd_level/2} in_high={vddd_level/2}
++ rise_delay={ctrl_in_delay} fall_delay={ctrl_in_delay}
+
+* CONTROL
+* Vectors are passed MSB first, in the port order of the module.
+Actrl [sample_logic rst_n_logic test_logic force9_logic force8_logic force7_logic
++ force6_logic force5_logic force4_logic force3_logic force2_logic force1_logic
++ force0_logic ready_logic comp_logic ]
++ [dac9_code dac8_code dac7_code dac6_code dac5_code dac4_code dac3_code dac2_code
++ dac1_code dac0_code dacn9_code dacn8_code dacn7_code dacn6_code dacn5_code dacn4_code
++ dacn3_code dacn2_code dacn1_code dacn0_code clkreq_code data9_code data8_code
++ data7_code data6_code data5_code data4_code data3_code data2_code data1_code
++ data0_code eoc_code decision_code ] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["./boule_sar_ctrl.vvp"] delay=1e-12
+
+* REGISTER DELAY
+* The register's clock-to-output delay sits on these buffers. The bridge ramp
+* adds half its 50 ps, which is taken off here.
+Adelay_dac0 dac0_code dac0_late ctrl_out
+Adelay_dac1 dac1_code dac1_late ctrl_out
+Adelay_dac2 dac2_code dac2_late ctrl_out
+Adelay_dac3 dac3_code dac3_late ctrl_out
+Adelay_dac4 dac4_code dac4_late ctrl_out
+Adelay_dac5 dac5_code dac5_late ctrl_out
+Adelay_dac6 dac6_code dac6_late ctrl_out
+Adelay_dac7 dac7_code dac7_late ctrl_out
+Adelay_dac8 dac8_code dac8_late ctrl_out
+Adelay_dac9 dac9_code dac9_late ctrl_out
+Adelay_dacn0 dacn0_code dacn0_late ctrl_out
+Adelay_dacn1 dacn1_code dacn1_late ctrl_out
+Adelay_dacn2 dacn2_code dacn2_late ctrl_out
+Adelay_dacn3 dacn3_code dacn3_late ctrl_out
+Adelay_dacn4 dacn4_code dacn4_late ctrl_out
+Adelay_dacn5 dacn5_code dacn5_late ctrl_out
+Adelay_dacn6 dacn6_code dacn6_late ctrl_out
+Adelay_dacn7 dacn7_code dacn7_late ctrl_out
+Adelay_dacn8 dacn8_code dacn8_late ctrl_out
+Adelay_dacn9 dacn9_code dacn9_late ctrl_out
+Adelay_clkreq clkreq_code clkreq_late ctrl_out
+Adelay_data0 data0_code data0_late ctrl_out
+Adelay_data1 data1_code data1_late ctrl_out
+Adelay_data2 data2_code data2_late ctrl_out
+Adelay_data3 data3_code data3_late ctrl_out
+Adelay_data4 data4_code data4_late ctrl_out
+Adelay_data5 data5_code data5_late ctrl_out
+Adelay_data6 data6_code data6_late ctrl_out
+Adelay_data7 data7_code data7_late ctrl_out
+Adelay_data8 data8_code data8_late ctrl_out
+Adelay_data9 data9_code data9_late ctrl_out
+Adelay_eoc eoc_code eoc_late ctrl_out
+Adelay_decision decision_code decision_late ctrl_out
+.model ctrl_out d_buffer rise_delay={ctrl_out_rise-2.5e-11} fall_delay={ctrl_out_fall-2.5e-11}
++ input_load=0
+
+* LOGIC TO ANALOG
+Aout [dac0_late dac1_late dac2_late dac3_late dac4_late dac5_late dac6_late dac7_late
++ dac8_late dac9_late dacn0_late dacn1_late dacn2_late dacn3_late dacn4_late dacn5_late
++ dacn6_late dacn7_late dacn8_late dacn9_late clkreq_late data0_late data1_late
++ data2_late data3_late data4_late data5_late data6_late data7_late data8_late
++ data9_late eoc_late decision_late ]
++ [dac0_drive dac1_drive dac2_drive dac3_drive dac4_drive dac5_drive dac6_drive
++ dac7_drive dac8_drive dac9_drive dacn0_drive dacn1_drive dacn2_drive dacn3_drive
++ dacn4_drive dacn5_drive dacn6_drive dacn7_drive dacn8_drive dacn9_drive clkreq_drive
++ data0_drive data1_drive data2_drive data3_drive data4_drive data5_drive data6_drive
++ data7_drive data8_drive data9_drive eoc_drive decision_drive ] ctrl_drive
+.model ctrl_drive dac_bridge out_low=0 out_high={vddd_level} t_rise=50p t_fall=50p
++ input_load=0
+
+* PORT CELLS
+Xout_dac0 dac0_drive vssd vssd vddd vddd dac0 sky130_fd_sc_hd__buf_2
+Xout_dac1 dac1_drive vssd vssd vddd vddd dac1 sky130_fd_sc_hd__buf_2
+Xout_dac2 dac2_drive vssd vssd vddd vddd dac2 sky130_fd_sc_hd__buf_2
+Xout_dac3 dac3_drive vssd vssd vddd vddd dac3 sky130_fd_sc_hd__buf_2
+Xout_dac4 dac4_drive vssd vssd vddd vddd dac4 sky130_fd_sc_hd__buf_2
+Xout_dac5 dac5_drive vssd vssd vddd vddd dac5 sky130_fd_sc_hd__buf_2
+Xout_dac6 dac6_drive vssd vssd vddd vddd dac6 sky130_fd_sc_hd__buf_2
+Xout_dac7 dac7_drive vssd vssd vddd vddd dac7 sky130_fd_sc_hd__buf_2
+Xout_dac8 dac8_drive vssd vssd vddd vddd dac8 sky130_fd_sc_hd__buf_2
+Xout_dac9 dac9_drive vssd vssd vddd vddd dac9 sky130_fd_sc_hd__buf_2
+Xout_dacn0 dacn0_drive vssd vssd vddd vddd dacn0 sky130_fd_sc_hd__buf_2
+Xout_dacn1 dacn1_drive vssd vssd vddd vddd dacn1 sky130_fd_sc_hd__buf_2
+Xout_dacn2 dacn2_drive vssd vssd vddd vddd dacn2 sky130_fd_sc_hd__buf_2
+Xout_dacn3 dacn3_drive vssd vssd vddd vddd dacn3 sky130_fd_sc_hd__buf_2
+Xout_dacn4 dacn4_drive vssd vssd vddd vddd dacn4 sky130_fd_sc_hd__buf_2
+Xout_dacn5 dacn5_drive vssd vssd vddd vddd dacn5 sky130_fd_sc_hd__buf_2
+Xout_dacn6 dacn6_drive vssd vssd vddd vddd dacn6 sky130_fd_sc_hd__buf_2
+Xout_dacn7 dacn7_drive vssd vssd vddd vddd dacn7 sky130_fd_sc_hd__buf_2
+Xout_dacn8 dacn8_drive vssd vssd vddd vddd dacn8 sky130_fd_sc_hd__buf_2
+Xout_dacn9 dacn9_drive vssd vssd vddd vddd dacn9 sky130_fd_sc_hd__buf_2
+Xout_clkreq clkreq_drive vssd vssd vddd vddd clkreq sky130_fd_sc_hd__buf_2
+Xout_data0 data0_drive vssd vssd vddd vddd data0 sky130_fd_sc_hd__buf_2
+Xout_data1 data1_drive vssd vssd vddd vddd data1 sky130_fd_sc_hd__buf_2
+Xout_data2 data2_drive vssd vssd vddd vddd data2 sky130_fd_sc_hd__buf_2
+Xout_data3 data3_drive vssd vssd vddd vddd data3 sky130_fd_sc_hd__buf_2
+Xout_data4 data4_drive vssd vssd vddd vddd data4 sky130_fd_sc_hd__buf_2
+Xout_data5 data5_drive vssd vssd vddd vddd data5 sky130_fd_sc_hd__buf_2
+Xout_data6 data6_drive vssd vssd vddd vddd data6 sky130_fd_sc_hd__buf_2
+Xout_data7 data7_drive vssd vssd vddd vddd data7 sky130_fd_sc_hd__buf_2
+Xout_data8 data8_drive vssd vssd vddd vddd data8 sky130_fd_sc_hd__buf_2
+Xout_data9 data9_drive vssd vssd vddd vddd data9 sky130_fd_sc_hd__buf_2
+Xout_eoc eoc_drive vssd vssd vddd vddd eoc sky130_fd_sc_hd__buf_2
+Xout_decision decision_drive vssd vssd vddd vddd decision sky130_fd_sc_hd__buf_2
+
+.ends boule_sar_ctrl_view
