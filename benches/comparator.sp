@@ -56,8 +56,8 @@ vnoisedp drainp 0 {vdd/2}
 vnoisedn drainn 0 {vdd/2}
 vsensep drainp sensep 0
 vsensen drainn sensen 0
-xnoisep sensep gatep noisesource 0 sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xnoisen sensen gaten noisesource 0 sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xnoisep sensep gatep noisesource 0 sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xnoisen sensen gaten noisesource 0 sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xnoisetail noisesource noisetail 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 hnoise noiseout 0 poly(2) vsensep vsensen 0 1k -1k
 rnoise noiseout 0 1g
@@ -77,7 +77,6 @@ let offset_mv = 0
 let half = 0
 let drop = 0
 let fint = 0
-let failed = 0
 
 * OFFSET SEARCH
 * Bisection over +-40 mV in 13 steps, below 10 uV. The SR latch gives the
@@ -87,12 +86,12 @@ while step < 13
   let mid = (low + high)/2
   alterparam vd = $&mid
   reset
-  tran 5p 7n
+  tran 5p 9n
   let half = v(vdda)[0]/2
   meas tran readymax max v(ready)
-  meas tran dend find v(decision) at=6.99n
-  meas tran endp find v(xcomp.outp) at=6.99n
-  meas tran endn find v(xcomp.outn) at=6.99n
+  meas tran dend find v(decision) at=8.99n
+  meas tran endp find v(xcomp.outp) at=8.99n
+  meas tran endn find v(xcomp.outn) at=8.99n
   let up = 0
   if readymax > half
     if dend > half
@@ -124,7 +123,7 @@ print offset_mv
 let mid = trip + lsb
 alterparam vd = $&mid
 reset
-tran 5p 14n
+tran 5p 26n
 let half = v(vdda)[0]/2
 let drop = v(vdda)[0] - 0.4
 let tc1 = -1

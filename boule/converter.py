@@ -196,7 +196,8 @@ def deck(conditions, differential, title, view="cosim", ripple=None, force_codes
         "ceoc eoc 0 20f",
         "cdecision decision 0 20f",
         "",
-        f".tran 0.1n {stop:.6g}",
+        # A 1 ns ceiling lets the quiet tracking time pass in long steps.
+        f".tran 0.1n {stop:.6g} 0 1n",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

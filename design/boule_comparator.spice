@@ -1,24 +1,25 @@
 .subckt boule_comparator inp inn clkreq ready decision vdda vssa vddd vssd vref
 
 * STRONGARM LATCH
-* Input pair: sizing table nfet_01v8_lvt l=0.35, W set by offset and noise
+* Input pair: sizing table nfet_01v8_lvt l=0.5, W set by offset and by 5 fF of input in reset
 xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinp dip inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xinn din inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xinp dip inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xinn din inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xnlatp outn outp dip vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnlatn outp outn din vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplatp outn outp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplatn outp outn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* integration capacitance, sets the noise with the small input pair
-xcintp vssa dip vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xcintn vssa din vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* Integration capacitance: with the input pair held small for the top plate,
+* this sets the noise.
+xcintp vssa dip vssa vssa sky130_fd_pr__nfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xcintn vssa din vssa vssa sky130_fd_pr__nfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 
-* precharge
-xrsop outn clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrson outp clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrsdp dip clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsdn din clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* precharge, wide on dip and din to clear the last decision
+xrsop outn clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrson outp clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsdp dip clk vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrsdn din clk vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * OUTPUT DETECTORS
 * Trip set well below the latch's metastable level, so the common-mode fall
@@ -72,7 +73,7 @@ xreg armlate vddd arm vssd vssd vddd vddd started sky130_fd_sc_hd__dfrtp_1
 xmux started vssd vssd vssd vssd vddd vddd pick sky130_fd_sc_hd__mux2i_1
 xport pick vssd vssd vddd vddd drive sky130_fd_sc_hd__buf_2
 
-* replica driver, pull-up is the slower edge of the CDAC's driver
+* replica driver, rising edge as the slower one of the CDAC's driver
 xfp finger drive vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfn finger drive vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * one finger and its wiring, estimate
@@ -87,13 +88,16 @@ xcn1 low finger vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * and, like the replica, ignores vdda and vddd. Wide pull-down resets it fast.
 xmp slow low vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn slow low vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcap slow vssa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmcap slow vssa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcp2 late slow vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcn2 late slow vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcp3 settled late vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcn3 settled late vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* clock gate, started clears it quickly once arm falls
+* CLOCK GATE
+* Started is in the gate because it falls one reset delay after arm, well
+* before the replica has discharged, so a short arm low can't leave a stale
+* settled that would fire the next clock early.
 xgp1 clkb arm vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgp2 clkb started vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgp3 clkb settled vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

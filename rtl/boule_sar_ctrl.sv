@@ -1,5 +1,5 @@
 // Asynchronous SAR control of the Boule ADC, clocked by the comparator's ready.
-`timescale 1ns / 1ps
+`timescale 100ps / 100ps
 
 module boule_sar_ctrl (
     input  logic       sample,
@@ -38,8 +38,8 @@ module boule_sar_ctrl (
   assign trial = code & (~code + 10'd1);
 
   // SEARCH REGISTER
-  // Held at mid-scale by hold, never reset at eoc, so a late ready while
-  // tracking cannot move the code.
+  // Held at mid-scale for as long as hold is high and never reset at eoc,
+  // so the data load cannot race a reset.
   always_ff @(posedge step or posedge hold)
     if (hold)
       code <= 10'b1000000000;

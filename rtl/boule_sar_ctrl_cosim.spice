@@ -22,13 +22,18 @@ Xin_comp comp vssd vssd vddd vddd comp_cell sky130_fd_sc_hd__buf_1
 
 * ANALOG TO LOGIC
 Ain [sample_cell rst_n_cell test_cell force9_cell force8_cell force7_cell force6_cell
-+ force5_cell force4_cell force3_cell force2_cell force1_cell force0_cell ready_cell
-+ comp_cell ]
++ force5_cell force4_cell force3_cell force2_cell force1_cell force0_cell comp_cell ]
 + [sample_logic rst_n_logic test_logic force9_logic force8_logic force7_logic
 + force6_logic force5_logic force4_logic force3_logic force2_logic force1_logic
-+ force0_logic ready_logic comp_logic ] ctrl_in
++ force0_logic comp_logic ] ctrl_in
 .model ctrl_in adc_bridge in_low={vddd_level/2} in_high={vddd_level/2}
 + rise_delay={ctrl_in_delay} fall_delay={ctrl_in_delay}
+
+* Ready reaches the register clocks through the conv gate, while comp goes straight to D.
+* The gate's delay sits on this bridge rather than on the outputs, so comp always leads ready.
+Aready [ready_cell] [ready_logic] ready_in
+.model ready_in adc_bridge in_low={vddd_level/2} in_high={vddd_level/2}
++ rise_delay={ctrl_in_delay+ctrl_gate_delay} fall_delay={ctrl_in_delay+ctrl_gate_delay}
 
 * CONTROL
 * Vectors are passed MSB first, in the port order of the module.
@@ -39,8 +44,8 @@ Actrl [sample_logic rst_n_logic test_logic force9_logic force8_logic force7_logi
 + dac1_code dac0_code dacn9_code dacn8_code dacn7_code dacn6_code dacn5_code dacn4_code
 + dacn3_code dacn2_code dacn1_code dacn0_code clkreq_code data9_code data8_code
 + data7_code data6_code data5_code data4_code data3_code data2_code data1_code
-+ data0_code eoc_code decision_code ] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["./boule_sar_ctrl.vvp"] delay=1e-12
++ data0_code eoc_code decision_code ] ctrl_logic
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["./boule_sar_ctrl.vvp"] delay=1e-12
 
 * REGISTER DELAY
 * The register's clock-to-output delay sits on these buffers. The bridge ramp

@@ -64,6 +64,7 @@ def deck(section, supply, temperature):
         ".tran 2p 16n",
         f".meas tran out_rise trig v(ready_cell) val={supply / 2} rise=1 targ v(out) val={supply / 2} rise=1",
         f".meas tran out_fall trig v(ready_cell) val={supply / 2} rise=2 targ v(out) val={supply / 2} fall=1",
+        f".meas tran gate trig v(ready_cell) val={supply / 2} rise=1 targ v(step) val={supply / 2} rise=1",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -83,7 +84,7 @@ def measure(corner):
         raise RuntimeError(f"ngspice failed at {corner}:\n{log[-3000:]}")
 
     figures = {}
-    for name in ("out_rise", "out_fall"):
+    for name in ("out_rise", "out_fall", "gate"):
         found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
         if len(found) != 1:
             raise RuntimeError(f"measurement {name} missing at {corner}:\n{log[-3000:]}")
@@ -99,8 +100,9 @@ def write(corner, figures):
     text = (
         f"* From ngspice runs of the kit's and2_1, dfrtp_1 and mux2_1 cells as transistors\n"
         f"* at {corner} ({section}, {supply:.2f} V, {temperature} C), written by rtl/cosim_delays.py.\n"
-        f".param ctrl_out_rise={figures['out_rise']:.4e}\n"
-        f".param ctrl_out_fall={figures['out_fall']:.4e}\n"
+        f".param ctrl_gate_delay={figures['gate']:.4e}\n"
+        f".param ctrl_out_rise={figures['out_rise'] - figures['gate']:.4e}\n"
+        f".param ctrl_out_fall={figures['out_fall'] - figures['gate']:.4e}\n"
         f".param ctrl_in_delay={INPUT_DELAY:.4e}\n"
     )
     (OUTPUT / f"delays_{corner}.spice").write_text(text)
@@ -118,8 +120,9 @@ def main():
 
     for corner, figures in results:
         write(corner, figures)
-        print(f"{corner}: ctrl_out_rise = {figures['out_rise'] * 1e12:.0f} ps, "
-              f"ctrl_out_fall = {figures['out_fall'] * 1e12:.0f} ps")
+        print(f"{corner}: ctrl_gate_delay = {figures['gate'] * 1e12:.0f} ps, "
+              f"ctrl_out_rise = {(figures['out_rise'] - figures['gate']) * 1e12:.0f} ps, "
+              f"ctrl_out_fall = {(figures['out_fall'] - figures['gate']) * 1e12:.0f} ps")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CTRL_SOURCE := rtl/boule_sar_ctrl.sv
+CTRL_CORNERS := tt ss_cold ff_hot
+
+.PHONY: cosim synth delays logic-test
+
+# CO-SIMULATION
+cosim: build/cosim/boule_sar_ctrl.vvp
+
+build/cosim/boule_sar_ctrl.vvp: $(CTRL_SOURCE)
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+delays: $(CTRL_CORNERS:%=build/cosim/delays_%.spice)
+
+build/cosim/delays_%.spice: rtl/cosim_delays.py
+	$(PYTHON) rtl/cosim_delays.py $*
+
+# GATE NETLIST
+# abc hangs under a long TMPDIR when TERM is unset or dumb.
+synth: build/synth/boule_sar_ctrl_gates.spice
+
+build/synth/boule_sar_ctrl_gates.spice: $(CTRL_SOURCE) rtl/synth.tcl
+	mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c rtl/synth.tcl > /dev/null
+
+build/synth/boule_sar_ctrl.v: build/synth/boule_sar_ctrl_gates.spice
+
+# LOGIC TESTS
+logic-test:
+	$(PYTHON) -m pytest -q tests/test_control.py
