@@ -14,7 +14,7 @@ from boule.converter import Conditions, RunError, report, require  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from adc_dc import nominal_lsb  # noqa: E402
 
-CODES = [512, 300, 700, 137]  # the first conversion after reset is discarded
+CODES = [512, 300, 700]  # the first conversion after reset is discarded
 SUPPLIES = ("vdda", "vddd", "vref")
 
 

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """weights: bit weights found through the test pin, against the weights of the finger capacitances."""
 
+import dataclasses
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -16,17 +18,33 @@ from adc_dc import cdac_geometry, nominal_lsb  # noqa: E402
 OPTIONS = ".options reltol=1e-5 vntol=1e-7 chgtol=1e-17"
 WINDOW_LSB = 12  # each side of the nominal threshold; covers the comparator's offset
 STEPS = 11
+GROUPS = 3  # ngspice runs in parallel, one thread each
+
+
+def decide_group(conditions, codes, inputs, name):
+    """One run of test conversions, one per code, and the raw decision of each."""
+    conditions.folder.mkdir(exist_ok=True)
+    text = converter.deck(conditions, [0.0, *inputs], name, force_codes=[512, *codes], test=True, options=OPTIONS)
+    waves = converter.run(conditions, text, name)
+    results = converter.conversions(waves, conditions.vdd)[1:]
+    require(len(results) == len(codes), f"{name}: {len(results)} test conversions for {len(codes)} codes")
+    require(all(result.code >= 0 for result in results), f"{name}: a test conversion gave no eoc")
+    return [converter.value_at(waves["time"], waves["v(decision)"], result.end + 5e-9) > conditions.vdd / 2 for result in results]
 
 
 def decide(conditions, codes, inputs, step):
-    """One run of test conversions, one per code, and the raw decision of each."""
-    text = converter.deck(conditions, [0.0, *inputs], f"weights step {step}", force_codes=[512, *codes], test=True,
-                          options=OPTIONS)
-    waves = converter.run(conditions, text, f"weights_{step:02d}")
-    results = converter.conversions(waves, conditions.vdd)[1:]
-    require(len(results) == len(codes), f"step {step}: {len(results)} test conversions for {len(codes)} codes")
-    require(all(result.code >= 0 for result in results), f"step {step}: a test conversion gave no eoc")
-    return [converter.value_at(waves["time"], waves["v(decision)"], result.end + 5e-9) > conditions.vdd / 2 for result in results]
+    """The decisions of every code at one bisection step, in groups that run side by side."""
+    groups = [list(range(len(codes)))[index::GROUPS] for index in range(GROUPS)]
+    with ThreadPoolExecutor(max_workers=GROUPS) as pool:
+        futures = [pool.submit(decide_group, dataclasses.replace(conditions, folder=conditions.folder / f"group{index}"),
+                               [codes[i] for i in group], [inputs[i] for i in group], f"weights_{step:02d}")
+                   for index, group in enumerate(groups)]
+        answers = [future.result() for future in futures]
+    decisions = [False] * len(codes)
+    for group, answer in zip(groups, answers):
+        for index, above in zip(group, answer):
+            decisions[index] = above
+    return decisions
 
 
 def main():
