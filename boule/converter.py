@@ -105,11 +105,11 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
-def input_steps(differential, common=0.75):
+def input_steps(differential, common=0.75, period=PERIOD):
     """PWL points of vinp and vinn holding each differential input for one period, changing early in tracking."""
     positive, negative = [], []
     for index, value in enumerate(differential):
-        start = index * PERIOD + (2e-9 if index else 0)
+        start = index * period + (2e-9 if index else 0)
         for points, sign in ((positive, 1), (negative, -1)):
             level = common + sign * value / 2
             if index:
@@ -118,11 +118,11 @@ def input_steps(differential, common=0.75):
     return positive, negative
 
 
-def logic_steps(levels):
+def logic_steps(levels, period=PERIOD):
     """A logic pin that takes one level a period, changing with the inputs early in tracking."""
     points = [(0, levels[0])]
     for index, level in enumerate(levels[1:], start=1):
-        start = index * PERIOD + 2e-9
+        start = index * period + 2e-9
         points += [(start, points[-1][1]), (start + EDGE, level)]
     return pwl(points)
 
@@ -136,12 +136,12 @@ def supply(name, node, level, ripple=None):
 
 
 def deck(conditions, differential, title, view="cosim", ripple=None, force_codes=None, test=False, saves=(), stop=None,
-         options="", vdda=None, vddd=None):
+         options="", vdda=None, vddd=None, period=PERIOD, track=TRACK):
     """A whole-converter deck: bench sources through their impedances, the top netlist, and a transient."""
     vdda = conditions.vdd if vdda is None else vdda
     vddd = conditions.vdd if vddd is None else vddd
-    stop = stop or len(differential) * PERIOD
-    positive, negative = input_steps(differential)
+    stop = stop or len(differential) * period
+    positive, negative = input_steps(differential, period=period)
     extra = kit_cells(conditions.folder, [control_view(view), ROOT / "design" / "boule_adc.spice"], conditions.netlist)
     force_codes = force_codes or [0] * len(differential)
     lines = [
@@ -177,7 +177,7 @@ def deck(conditions, differential, title, view="cosim", ripple=None, force_codes
         "cinn vinn 0 0.5p",
         "",
         "* LOGIC PINS",
-        f"vsample sample_source 0 pulse({vddd} 0 {TRACK:.6g} {EDGE} {EDGE} {PERIOD - TRACK - EDGE:.6g} {PERIOD:.6g})",
+        f"vsample sample_source 0 pulse({vddd} 0 {track:.6g} {EDGE} {EDGE} {period - track - EDGE:.6g} {period:.6g})",
         "rsample sample_source sample 50",
         f"vrst rst_source 0 pwl(0 0 {RESET_END:.6g} 0 {RESET_END + EDGE:.6g} {vddd})",
         "rrst rst_source rst_n 50",
@@ -186,7 +186,7 @@ def deck(conditions, differential, title, view="cosim", ripple=None, force_codes
     ]
     for bit in range(BITS):
         levels = [vddd if code >> bit & 1 else 0 for code in force_codes]
-        lines += [f"vforce{bit} force{bit}_source 0 {logic_steps(levels)}", f"rforce{bit} force{bit}_source force{bit} 50"]
+        lines += [f"vforce{bit} force{bit}_source 0 {logic_steps(levels, period)}", f"rforce{bit} force{bit}_source force{bit} 50"]
     pins = " ".join(f"force{bit}" for bit in range(BITS)) + " " + " ".join(f"data{bit}" for bit in range(BITS))
     lines += [
         "",
@@ -259,7 +259,7 @@ class Conversion:
         return (self.end - self.start) * 1e9
 
 
-def conversions(waves, vddd):
+def conversions(waves, vddd, track=TRACK):
     """One entry per sampling edge: its eoc and the code that data holds after it."""
     time = waves["time"]
     half = vddd / 2
@@ -267,7 +267,7 @@ def conversions(waves, vddd):
     ends = crossings(time, waves["v(eoc)"], half, rising=True)
     found = []
     for index, start in enumerate(starts):
-        stop = starts[index + 1] - TRACK if index + 1 < len(starts) else time[-1]
+        stop = starts[index + 1] - track if index + 1 < len(starts) else time[-1]
         inside = [end for end in ends if start < end < stop]
         if not inside:
             found.append(Conversion(start, float("nan"), -1))

@@ -21,3 +21,39 @@ The first cut of the cdac bench took 70 s because `.tran 20p` capped every step 
 ## Measure on a differential node
 
 A `.meas` on `v(topp,topn)` failed when only single nodes were saved. Each top plate is measured on its own and combined in a `.meas param`.
+
+## Comparator noise and input capacitance
+
+A StrongARM pair of W 4 um with only its node capacitance gave 525 uV of input noise against 300 uV. A wider pair (W 8 to 16 um) cut the noise but loaded each top plate with 7 to 15 fF in reset, far over the 4 fF line of the top-plate table. We kept the pair small (W 4.5 um, L 0.5 um) and added MOS integration capacitors on its drains, which brought the .noise estimate to 213 uV at tt and 261 uV at ff_hot. The input still adds 4.9 fF in reset.
+
+## Comparator memory at ff_hot
+
+At ff_hot the decisions alternated between 0 and 1 at a -100 uV input, because the narrow precharge devices on the pair's drains left the last decision's imbalance behind. The precharge devices were widened from 0.42 to 1.5 um and the output ones from 0.84 to 1 um. Decisions are now steady at 30 uV.
+
+## Comparator offset
+
+The input pair alone gave 5.9 mV of offset sigma at L 0.35 um. L was raised to 0.5 um, which gives 3.9 mV for the pair alone. The whole comparator shows 5.7 mV sigma over the 30 fixed-seed samples of the comparator bench at tt, still above the plan's 5 mV. The row is a report and gates nothing, and the offset is removed by the endpoint fit, but it costs range.
+
+## Loop clock too early
+
+The first clock stage rose 0.92 ns after ready fell, against about 1.3 ns that the control, driver and DAC need at tt. A settling-margin stage was added after the VREF replica driver, a pull-up into about 40 fF of MIM capacitance with a second level check, so the delay follows the driver and the capacitor corner rather than the supplies.
+
+## Early clock after a short ready
+
+The replica might not finish resetting before arm rose again, which would fire the next clock early. The register output (started), which clears quickly, was added to the clock gate.
+
+## Control outputs unknown at time zero
+
+The registers were held by a rising hold, so with sample and rst_n asserted from time zero there was no edge and Icarus left every output unknown. Hold and its clear are now driven combinationally, which Icarus evaluates once at time zero.
+
+## Stale decision in co-simulation
+
+In the whole converter an input at code 762 converted to 768 after an input at code 700, though alone it converted right. Ready and comp reached the co-simulated control through bridges of equal delay, so when both crossed within one analog time step Icarus saw them at the same time and could clock the register before the new decision arrived. In the real control ready passes the conv gate before it reaches the register clocks, while comp goes straight to D. The gate's delay, measured per corner from the kit's and2_1, now sits on the ready bridge and is taken off the output delay, so comp always leads ready and the total ready-to-DAC delay is unchanged.
+
+## Time reversal in the co-simulation
+
+ngspice can reject a time step after d_cosim has moved Icarus forward, and the Icarus shim then reports a time reversal as an error. The control's time unit was raised to 100 ps, which is the shim's tolerance. The control has no delays of its own, and the output delays sit on the bridges in ngspice, so this does not move any event.
+
+## Slow whole-converter runs
+
+The first adc_dc run took 20 CPU minutes for 17 conversions, because a 0.1 ns print step also capped the time step through the quiet tracking time. A 1 ns ceiling halved it. The gate-level control is about ten times slower than the co-simulated one, so the power bench runs one discarded and two measured conversions.
