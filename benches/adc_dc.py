@@ -42,6 +42,8 @@ def main():
     require(not unfinished, f"no end of conversion for the inputs at codes {unfinished}")
     codes = [result.code for result in results]
     print("codes: " + " ".join(f"{want}->{got}" for want, got in zip(CODES, codes)))
+    seconds = converter.analysis_seconds(conditions, "adc_dc")
+    print(f"ngspice analysis time {seconds:.0f} s for {len(CODES) + 1} conversions, {seconds / (len(CODES) + 1):.1f} s each")
 
     # VREF AT THE DECISIONS
     time = waves["time"]

@@ -24,7 +24,7 @@ TRACK = 100e-9
 # fine search starts from a window of twice that and runs at the tight tolerances.
 COARSE = (16.0, 7)  # window each side of the nominal threshold (LSB), bisection steps
 FINE = (0.5, 4)
-GROUPS = 3  # ngspice runs in parallel, one thread each
+GROUPS = 9  # ngspice runs in parallel, one thread each
 
 
 def decide_group(conditions, codes, inputs, name, options):

@@ -204,6 +204,7 @@ def deck(conditions, differential, title, view="cosim", ripple=None, force_codes
         "save " + " ".join(["v(sample)", "v(eoc)", "v(decision)", "v(vref)", *(f"v(data{bit})" for bit in range(BITS)), *saves]),
         "run",
         "wrdata waves.txt " + " ".join(["v(sample)", "v(eoc)", "v(decision)", "v(vref)", *(f"v(data{bit})" for bit in range(BITS)), *saves]),
+        "rusage all",
         ".endc",
         ".end",
     ]
@@ -224,6 +225,14 @@ def run(conditions, text, name="converter"):
     if done.returncode != 0 or fatal:
         raise RunError(f"ngspice failed ({fatal[0].strip() if fatal else f'exit {done.returncode}'}); see {folder / (name + '.log')}")
     return read_waves(waves)
+
+
+def analysis_seconds(conditions, name):
+    """ngspice's own count of the transient's analysis time in a finished run."""
+    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", (conditions.folder / f"{name}.log").read_text(errors="replace"))
+    if not found:
+        raise RunError(f"{name}.log gives no analysis time")
+    return float(found[-1])
 
 
 def read_waves(path):

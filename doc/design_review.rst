@@ -43,8 +43,8 @@ Findings of the first review
        detector reads that as a decision when the residue is small.
      - breaks converts
      - Ready is the XOR of the two StrongARM outputs after their inverters.
-     - ``comparator`` bench case with a 0.05 LSB residue (figure ``residue_ok``) at every
-       corner.
+     - ``comparator`` bench case with a 0.05 LSB residue, row ``comparator_residue`` of the
+       project's own configuration, at every corner.
    * - 4
      - The 512 reset acted only on the rising sample edge, so a late ready during tracking
        stepped the register, and the first conversion after reset started from an unknown

@@ -16,11 +16,20 @@ The corners of the sign-off cover tt, ss_cold and ff_hot. The supply and process
 | ss, -20 C | 1.98 / 1.62 | 3.52 | 1.93 | 1.59 | 3.47 | right, one ready |
 | ss, -20 C | 1.62 / 1.98 | 3.15 | 1.58 | 1.57 | 3.65 | right, one ready |
 
+Two more crossings were run through `signoff sim signoff/boule.toml comparator --corner CORNER --at vdd=V --samples 0`, which moves both supplies together. Their required delay was not simulated.
+
+| Process, temperature | vdda / vddd (V) | Clock delay (ns) | Resolve (ns) | 0.05 LSB residue | Noise estimate (uV) |
+|---|---|---|---|---|---|
+| ss, -20 C | 1.98 / 1.98 | 3.18 | 3.47 | right, one ready | 163 |
+| ff, 85 C | 1.62 / 1.62 | 1.50 | 2.07 | right, one ready | 255 |
+
+At ss, -20 C with both supplies at 1.98 V the clock delay shrinks by only 9% from its 1.62 V value, while the register path that it must cover is faster there than at 1.62 V.
+
 The clock stage's driver section runs from VREF like the real drivers, so its delay does not shrink with vddd while the DAC settles at the speed that VREF gives it.
 
 Not run yet:
 - sf and fs at both temperature ends, for the comparator, the drivers and the switch
 - ss at 85 C and 1.62 V, ff at -20 C and 1.62 V
-- ss, -20 C with both supplies at 1.98 V, with inputs near the quarter-scale thresholds (whole converter)
+- the whole converter at ss, -20 C with both supplies at 1.98 V, with inputs near the quarter-scale thresholds
 - res and cap corners against typical transistors
 - the whole converter at split supplies
