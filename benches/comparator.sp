@@ -2,6 +2,7 @@ boule_comparator sign-off: offset search, noise estimate, residue and loop timin
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/design/boule_comparator.spice
+.include $ROOT/design/boule_sample_switch.spice
 .include $ROOT/design/boule_cdac_estimate.spice
 
 .param vdd=1.8 vref=1.5
@@ -16,18 +17,18 @@ lrefpad vref1 vref 2n
 crefpad vref 0 1p
 
 * INPUTS
-* The top plates track through ideal bench switches that open at 0.2 ns, then
-* float on the CDAC's capacitance with every finger held at ground.
+* The top plates track through the sample switches, which open after 0.2 ns,
+* then float on the CDAC's capacitance with every finger held at ground.
 vinp sp 0 {0.75+vd/2}
 vinn sn 0 {0.75-vd/2}
 rsp sp sp1 500
 rsn sn sn1 500
 csp sp1 0 0.5p
 csn sn1 0 0.5p
-strackp sp1 inp track 0 trackswitch
-strackn sn1 inn track 0 trackswitch
-.model trackswitch sw vt=0.5 vh=0 ron=10 roff=1e12
-vtrack track 0 pwl(0 1 0.2n 1 0.25n 0)
+vsample samplesrc 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0)
+rsample samplesrc sample 50
+xswitchp sp1 inp sample vdda 0 boule_sample_switch
+xswitchn sn1 inn sample vdda 0 boule_sample_switch
 xcdac inp inn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 boule_cdac_estimate
 
 * CLOCK REQUEST
