@@ -34,6 +34,7 @@ signoff:
 # MAIN JOB
 convert: all
 	signoff sim signoff/boule.toml adc_dc --corner tt
+	@cat build/signoff/boule.sim.adc_dc/spec/adc_dc/tt/command.log
 
 # SIZING TABLES
 sizing:
