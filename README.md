@@ -17,7 +17,7 @@ Boule is a 10-bit, 2 MS/s fully differential SAR ADC in SKY130 at 1.8 V, meant f
 
 Every figure below comes from the schematic with wire-load estimates (no block is drawn yet) and names the run that made it. "tt" is the typical corner (tt, 1.8 V, 27 C), "ss_cold" is ss, 1.62 V, -20 C with high resistance and capacitance, and "ff_hot" is ff, 1.98 V, 85 C with low resistance and capacitance.
 
-All figures in this table come from one `signoff run signoff/boule.toml` of the whole project (bench named in the second column). They are simulated on the schematic, with the estimate netlist as the CDAC's wire load, and the control co-simulated in Icarus except in the power bench.
+All figures in this table come from the `signoff run signoff/boule.toml` of one CI run on a clean clone (bench named in the second column). They are simulated on the schematic, with the estimate netlist as the CDAC's wire load, and the control co-simulated in Icarus except in the power bench.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -28,14 +28,16 @@ All figures in this table come from one `signoff run signoff/boule.toml` of the 
 | Mid-scale code under 50 mV, 1.37 MHz supply ripple, at 1.68 V and 1.92 V | adc_ripple | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB |
 | Differential full scale | cdac | at least 1.8 V | 1.967 V | 1.967 V | 1.966 V |
 | Sampled capacitance per side | cdac | at least 200 fF | 259.2 fF | 258.4 fF | 260.4 fF |
-| Test-pin weights against the estimate's weights | weights | at most 0.25 LSB | 0.145 LSB | | |
+| Test-pin weights against the estimate's weights | weights | at most 0.25 LSB | 0.038 LSB | | |
 | Power with VREF at 2 MS/s, control as kit cells | adc_power | at most 100 uW | 42.5 uW | | |
-| Comparator offset sigma, 30 fixed-seed samples | comparator | reported | 5.73 mV | | |
+| Comparator offset sigma with the sample switches, 30 fixed-seed samples | comparator | reported | 6.40 mV | | |
+| Comparator decision on a 0.05 LSB residue, one ready | comparator | right | right | right | right |
+| Comparator input noise (.noise estimate) | comparator | at most 300 uV (plan) | 213 uV | 170 uV | 261 uV |
 | Outputs unknown after reset (Icarus) | logic | 0 | 0 | | |
 
 The rows on DNL, missing codes, SNDR and model agreement need the real-number model, and the flow rows need the control's OpenROAD flow. Neither is built yet, so those rows are open. No block is drawn yet, so none of the figures above is from an extracted layout.
 
-The power splits into 12.3 uW from vdda, 24.3 uW from vddd and 5.9 uW from VREF. The test-pin weights of bits 0 to 5 came out at 1.039, 2.018, 4.035, 8.010, 15.958 and 31.855 LSB against 1, 2, 4, 8, 16 and 32 from the estimate, with a search resolution of 0.06 LSB.
+The power splits into 12.3 uW from vdda, 24.3 uW from vddd and 5.9 uW from VREF. The test-pin weights of bits 0 to 5 came out at 1.038, 2.015, 4.030, 7.999, 15.999 and 31.998 LSB against 1, 2, 4, 8, 16 and 32 from the estimate, with a search resolution of 0.06 LSB. Each test conversion of the weight search runs in its own ngspice run, straight after reset. An earlier version of the bench ran four test conversions in sequence at a 150 ns period and found 0.145 LSB, which suggests that a test conversion still remembers the one before it at that period. This is not explained yet.
 
 The sign-off status of every row, met or not, is printed by `signoff run signoff/boule.toml`. The rows that are not met yet, and the parts that are not built yet, are listed with their reasons in `signoff/pending`.
 
@@ -83,6 +85,6 @@ make convert    # the main job: one whole-converter conversion sequence at tt, p
 
 ## CPU time
 
-One whole-converter conversion at tt costs about 42 CPU s of ngspice analysis on this machine (17 conversions, one of them discarded, in 12 CPU minutes in the tt run of adc_dc), against the plan's budget of 20 CPU s. Most of it goes to the 152 CDAC drivers, the comparator and the 48 kit interface cells as transistors while the search runs. The gate-level control of the power bench is about ten times slower again, so that bench converts only three times.
+One whole-converter conversion at tt costs about 30 CPU s of ngspice analysis (514 s for the 17 conversions of the tt run of adc_dc in CI, as ngspice counts it), against the plan's budget of 20 CPU s. Most of it goes to the 152 CDAC drivers, the comparator and the 48 kit interface cells as transistors while the search runs. The gate-level control of the power bench is about ten times slower again, so that bench converts only three times.
 
-A whole `signoff run` took 34 minutes of wall time on eight cores, most of it the adc_dc and adc_ripple runs at three corners and the weight search at tt. CI_TIME
+The whole of `.ci/run` took 1,422 s (24 minutes) on eight cores, of which the `signoff run` took 22 minutes, most of it the adc_dc and adc_ripple runs at three corners, the weight search at tt and the 30 comparator samples. On two cores it should take about three times as long, inside the 120-minute limit of CI but past the 30-minute aim.

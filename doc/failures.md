@@ -32,7 +32,7 @@ At ff_hot the decisions alternated between 0 and 1 at a -100 uV input, because t
 
 ## Comparator offset
 
-The input pair alone gave 5.9 mV of offset sigma at L 0.35 um. L was raised to 0.5 um, which gives 3.9 mV for the pair alone. The whole comparator shows 5.7 mV sigma over the 30 fixed-seed samples of the comparator bench at tt, still above the plan's 5 mV. The row is a report and gates nothing, and the offset is removed by the endpoint fit, but it costs range.
+The input pair alone gave 5.9 mV of offset sigma at L 0.35 um. L was raised to 0.5 um, which gives 3.9 mV for the pair alone. The whole comparator, tracking through the sample switches, shows 6.4 mV sigma over the 30 fixed-seed samples of the comparator bench at tt, still above the plan's 5 mV. The row is a report and gates nothing, and the offset is removed by the endpoint fit, but it costs range.
 
 ## Loop clock too early
 
