@@ -57,3 +57,7 @@ ngspice can reject a time step after d_cosim has moved Icarus forward, and the I
 ## Slow whole-converter runs
 
 The first adc_dc run took 20 CPU minutes for 17 conversions, because a 0.1 ns print step also capped the time step through the quiet tracking time. A 1 ns ceiling halved it. The gate-level control is about ten times slower than the co-simulated one, so the power bench runs one discarded and two measured conversions.
+
+## Memory between test conversions
+
+The first weight search ran four test conversions in sequence in each ngspice run, at a 150 ns period with 100 ns of tracking, and its weights missed the estimate's by up to 0.145 LSB (bit 5 at 31.855 LSB). With one test conversion a run, straight after reset, the miss fell to 0.038 LSB. A test conversion therefore still remembers the one before it at that period. The cause is not found yet: incomplete tracking through the switch, the top-plate charge left by the forced code, or VREF recovery are the candidates. The bench now runs one test conversion a run, and the cause stays open.
