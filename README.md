@@ -85,6 +85,6 @@ make convert    # the main job: one whole-converter conversion sequence at tt, p
 
 ## CPU time
 
-One whole-converter conversion at tt costs about 30 CPU s of ngspice analysis (514 s for the 17 conversions of the tt run of adc_dc in CI, as ngspice counts it), against the plan's budget of 20 CPU s. Most of it goes to the 152 CDAC drivers, the comparator and the 48 kit interface cells as transistors while the search runs. The gate-level control of the power bench is about ten times slower again, so that bench converts only three times.
+One whole-converter conversion at tt costs about 30 CPU s of ngspice analysis (514 s for the 17 conversions of the tt run of adc_dc in CI, as ngspice counts it), against the plan's budget of 20 CPU s. Each conversion simulates 304 CDAC driver transistors, the comparator with its clock stage, and 48 kit interface cells as transistors; how the time splits among them has not been measured. The gate-level control of the power bench is about ten times slower again, so that bench converts only three times.
 
 The whole of `.ci/run` took 1,422 s (24 minutes) on eight cores, of which the `signoff run` took 22 minutes, most of it the adc_dc and adc_ripple runs at three corners, the weight search at tt and the 30 comparator samples. On two cores it should take about three times as long, inside the 120-minute limit of CI but past the 30-minute aim.
