@@ -20,22 +20,24 @@ xdecap vrefpad 0 boule_vref_decap
 
 * INPUTS
 * Both inputs step from 0.70 V to the 0.75 V common mode at 5 ns while the switches track,
-* and the charge through the ammeters over that step gives the sampled capacitance.
+* and the charge through the ammeters over that step gives the sampled capacitance. The
+* ammeters sit between each switch and its top plate, so the switch's own input-side
+* diffusion is not counted.
 vinp inpsrc 0 pwl(0 0.70 5n 0.70 5.1n 0.75)
 vinn innsrc 0 pwl(0 0.70 5n 0.70 5.1n 0.75)
 rinp inpsrc inp 500
 rinn innsrc inn 500
 cinp inp 0 0.5p
 cinn inn 0 0.5p
-vmeterp inp inp_switch 0
-vmetern inn inn_switch 0
 
 * SAMPLE
 * Tracks until 50 ns, then holds for the code steps.
 vsample samplesrc 0 pulse({vdd} 0 50n 100p 100p 1u 2u)
 rsample samplesrc sample 50
-xswitchp inp_switch topp sample vdda 0 boule_sample_switch
-xswitchn inn_switch topn sample vdda 0 boule_sample_switch
+xswitchp inp topp_switch sample vdda 0 boule_sample_switch
+xswitchn inn topn_switch sample vdda 0 boule_sample_switch
+vmeterp topp_switch topp 0
+vmetern topn_switch topn 0
 
 * CODE
 * Code 512 while tracking, code 0 from 60 ns and code 1023 from 90 ns, through kit buffers on vddd.

@@ -44,12 +44,11 @@ xreadyload ready 0 0 vddd vddd readyin sky130_fd_sc_hd__buf_1
 xdecisionload decision 0 0 vddd vddd decisionin sky130_fd_sc_hd__buf_1
 
 * NOISE COPY
-* ngspice has no periodic noise analysis. The input pair and tail are copied
-* at the evaluation operating point (clock high, drains at mid-swing) and a
+* ngspice has no periodic noise analysis. A second instance of the comparator's
+* own input pair and tail is biased at the evaluation operating point (clock high, drains at mid-swing) and a
 * noiseless CCVS reads their drain current difference. The input-referred
 * density is integrated from 1 kHz to 1/(2 Tint), where Tint is the time from
 * the clock edge until the first output has fallen by 0.4 V at a 1 LSB input.
-* The copy's sizes must follow the comparator's.
 vnoisein gatep 0 dc 0.75 ac 1
 vnoiseref gaten 0 0.75
 vnoisetail noisetail 0 {vdd}
@@ -57,9 +56,7 @@ vnoisedp drainp 0 {vdd/2}
 vnoisedn drainn 0 {vdd/2}
 vsensep drainp sensep 0
 vsensen drainn sensen 0
-xnoisep sensep gatep noisesource 0 sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xnoisen sensen gaten noisesource 0 sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xnoisetail noisesource noisetail 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnoisepair sensep sensen gatep gaten noisetail 0 boule_comparator_pair
 hnoise noiseout 0 poly(2) vsensep vsensen 0 1k -1k
 rnoise noiseout 0 1g
 

@@ -1,10 +1,17 @@
-.subckt boule_comparator inp inn clkreq ready decision vdda vssa vddd vssd vref
-
-* STRONGARM LATCH
+* INPUT PAIR AND TAIL
+.subckt boule_comparator_pair dip din inp inn clk vssa
 * Input pair: sizing table nfet_01v8_lvt l=0.5, W set by offset and by 5 fF of input in reset
 xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinp dip inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xinn din inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+.ends boule_comparator_pair
+
+.subckt boule_comparator inp inn clkreq ready decision vdda vssa vddd vssd vref
+
+* STRONGARM LATCH
+* The input pair and tail are a subcircuit of their own, so the testbench's noise copy uses
+* the same devices.
+xpair dip din inp inn clk vssa boule_comparator_pair
 xnlatp outn outp dip vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnlatn outp outn din vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplatp outn outp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
