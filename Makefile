@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists test pytest signoff convert sizing clean
+.PHONY: all netlists test pytest signoff convert sizing crossings mismatch clean
 
 all: netlists cosim synth delays
 
@@ -39,6 +39,13 @@ convert: all
 # SIZING TABLES
 sizing:
 	$(PYTHON) design/sizing/sweep.py
+
+# RUNS OUTSIDE CI
+crossings: all
+	$(PYTHON) sweeps/crossings.py
+
+mismatch: all
+	$(PYTHON) sweeps/mismatch.py
 
 clean:
 	rm -rf build
