@@ -35,7 +35,7 @@ def main():
     inputs = [linearity.ideal_input(code, lsb) for code in CODES]
     text = converter.deck(conditions, [linearity.ideal_input(DISCARDED, lsb), *inputs], "adc_dc", saves=["v(xadc.ready)"])
     waves = converter.run(conditions, text, "adc_dc")
-    results = converter.conversions(waves, conditions.vdd)[1:]
+    results = converter.conversions(waves, conditions.vddd)[1:]
 
     require(len(results) == len(CODES), f"{len(results)} conversions for {len(CODES)} inputs")
     unfinished = [CODES[index] for index, result in enumerate(results) if result.code < 0]
@@ -47,7 +47,7 @@ def main():
 
     # VREF AT THE DECISIONS
     time = waves["time"]
-    decisions = crossings(time, waves["v(xadc.ready)"], conditions.vdd / 2)
+    decisions = crossings(time, waves["v(xadc.ready)"], conditions.vdda / 2)
     droops = []
     for result in results:
         quiet = value_at(time, waves["v(vref)"], result.start - 1e-9)

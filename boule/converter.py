@@ -37,6 +37,12 @@ class Conditions:
     header: Path
     netlist: Path
     folder: Path
+    vdda: float = None  # split supplies, where a corner sets them
+    vddd: float = None
+
+    def __post_init__(self):
+        self.vdda = self.vdd if self.vdda is None else self.vdda
+        self.vddd = self.vdd if self.vddd is None else self.vddd
 
     @classmethod
     def from_environment(cls):
@@ -44,8 +50,9 @@ class Conditions:
                    if not os.environ.get(name)]
         if missing:
             raise RunError(f"not run by the sign-off command: {', '.join(missing)} unset")
+        supply = {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in ("vdda", "vddd") if os.environ.get(f"SIGNOFF_{name.upper()}")}
         return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_VREF", "1.5")),
-                   Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+                   Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]), **supply)
 
 
 def delays_file(corner):
@@ -138,8 +145,8 @@ def supply(name, node, level, ripple=None):
 def deck(conditions, differential, title, view="cosim", ripple=None, force_codes=None, test=False, saves=(), stop=None,
          options="", vdda=None, vddd=None, period=PERIOD, track=TRACK):
     """A whole-converter deck: bench sources through their impedances, the top netlist, and a transient."""
-    vdda = conditions.vdd if vdda is None else vdda
-    vddd = conditions.vdd if vddd is None else vddd
+    vdda = conditions.vdda if vdda is None else vdda
+    vddd = conditions.vddd if vddd is None else vddd
     stop = stop or len(differential) * period
     positive, negative = input_steps(differential, period=period)
     extra = kit_cells(conditions.folder, [control_view(view), ROOT / "design" / "boule_adc.spice"], conditions.netlist)
