@@ -3,9 +3,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists test pytest signoff convert sizing clean
+.PHONY: all netlists layout plots test pytest signoff convert sizing clean
 
-all: netlists cosim synth delays
+all: netlists layout cosim synth delays
 
 # GENERATED NETLISTS
 netlists: design/boule_cdac.spice design/boule_cdac_estimate.spice design/boule_adc.spice
@@ -15,6 +15,12 @@ design/boule_cdac.spice design/boule_cdac_estimate.spice &: design/gen_cdac.py d
 
 design/boule_adc.spice: design/gen_top.py
 	$(PYTHON) design/gen_top.py
+
+# CDAC LAYOUT
+layout: build/layout/boule_cdac.gds
+
+build/layout/boule_cdac.gds: layout/boule_cdac.py design/cdac_geometry.py
+	$(PYTHON) layout/boule_cdac.py
 
 include rtl/rtl.mk
 

@@ -2,7 +2,6 @@ CDAC full-scale step and sampled capacitance
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/design/boule_cdac.spice
-.include $ROOT/design/boule_cdac_estimate.spice
 .include $ROOT/design/boule_sample_switch.spice
 .include $ROOT/design/boule_vref_decap.spice
 .include $ROOT/design/boule_comparator.spice
@@ -101,25 +100,8 @@ rdacn9 dacn9src dacn9in 50
 xdacn9 dacn9in 0 0 vddd vddd dacn9 sky130_fd_sc_hd__buf_2
 
 * CDAC
-xcdac topp topn dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dacn0 dacn1 dacn2 dacn3 dacn4
-+ dacn5 dacn6 dacn7 dacn8 dacn9 vrefpad 0 p00a p00b p01a p01b p02a p02b p03a p03b p04a p04b p05a
-+ p05b p06a p06b p07a p07b p08a p08b p09a p09b p10a p10b p11a p11b p12a p12b p13a p13b p14a p14b
-+ p15a p15b p16a p16b p17a p17b p18a p18b p19a p19b p20a p20b p21a p21b p22a p22b p23a p23b p24a
-+ p24b p25a p25b p26a p26b p27a p27b p28a p28b p29a p29b p30a p30b p31a p31b p32a p32b p33a p33b
-+ p34a p34b p35a p35b p36a p36b p37a p37b n00a n00b n01a n01b n02a n02b n03a n03b n04a n04b n05a
-+ n05b n06a n06b n07a n07b n08a n08b n09a n09b n10a n10b n11a n11b n12a n12b n13a n13b n14a n14b
-+ n15a n15b n16a n16b n17a n17b n18a n18b n19a n19b n20a n20b n21a n21b n22a n22b n23a n23b n24a
-+ n24b n25a n25b n26a n26b n27a n27b n28a n28b n29a n29b n30a n30b n31a n31b n32a n32b n33a n33b
-+ n34a n34b n35a n35b n36a n36b n37a n37b boule_cdac
-xwires topp topn 0 p00a p00b p01a p01b p02a p02b p03a p03b p04a p04b p05a p05b p06a p06b p07a p07b
-+ p08a p08b p09a p09b p10a p10b p11a p11b p12a p12b p13a p13b p14a p14b p15a p15b p16a p16b p17a
-+ p17b p18a p18b p19a p19b p20a p20b p21a p21b p22a p22b p23a p23b p24a p24b p25a p25b p26a p26b
-+ p27a p27b p28a p28b p29a p29b p30a p30b p31a p31b p32a p32b p33a p33b p34a p34b p35a p35b p36a
-+ p36b p37a p37b n00a n00b n01a n01b n02a n02b n03a n03b n04a n04b n05a n05b n06a n06b n07a n07b
-+ n08a n08b n09a n09b n10a n10b n11a n11b n12a n12b n13a n13b n14a n14b n15a n15b n16a n16b n17a
-+ n17b n18a n18b n19a n19b n20a n20b n21a n21b n22a n22b n23a n23b n24a n24b n25a n25b n26a n26b
-+ n27a n27b n28a n28b n29a n29b n30a n30b n31a n31b n32a n32b n33a n33b n34a n34b n35a n35b n36a
-+ n36b n37a n37b boule_cdac_estimate
+xcdac topp topn dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9
++ dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 dacn7 dacn8 dacn9 vrefpad 0 boule_cdac
 
 * COMPARATOR
 * Held in reset, so it loads the top plates with its input capacitance only.

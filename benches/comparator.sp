@@ -3,7 +3,7 @@ boule_comparator sign-off: offset search, noise estimate, residue and loop timin
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/design/boule_comparator.spice
 .include $ROOT/design/boule_sample_switch.spice
-.include $ROOT/design/boule_cdac_estimate.spice
+.include $ROOT/design/boule_cdac.spice
 
 .param vdd=1.8 vref=1.5
 .param vd=0
@@ -18,7 +18,8 @@ crefpad vref 0 1p
 
 * INPUTS
 * The top plates track through the sample switches, which open after 0.2 ns,
-* then float on the CDAC's capacitance with every finger held at ground.
+* then float on the CDAC's capacitance with every driver input at VREF, so every finger is
+* held at ground.
 vinp sp 0 {0.75+vd/2}
 vinn sn 0 {0.75-vd/2}
 rsp sp sp1 500
@@ -29,7 +30,8 @@ vsample samplesrc 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0)
 rsample samplesrc sample 50
 xswitchp sp1 inp sample vdda 0 boule_sample_switch
 xswitchn sn1 inn sample vdda 0 boule_sample_switch
-xcdac inp inn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 boule_cdac_estimate
+xcdac inp inn vref vref vref vref vref vref vref vref vref vref
++ vref vref vref vref vref vref vref vref vref vref vref 0 boule_cdac
 
 * CLOCK REQUEST
 vrequest requestsrc 0 pwl(0 0 0.3n 0 0.4n {vdd})

@@ -148,7 +148,6 @@ def deck(conditions, differential, title, view="cosim", ripple=None, force_codes
         f"* {title}",
         f'.include "{conditions.header}"',
         f'.include "{conditions.netlist}"',
-        f'.include "{ROOT / "design" / "boule_cdac_estimate.spice"}"',
         f'.include "{extra}"',
         f'.include "{control_view(view)}"',
         f'.include "{ROOT / "design" / "boule_adc.spice"}"',

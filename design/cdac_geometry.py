@@ -26,12 +26,16 @@ VIA_OFFSET = 0.085  # from the outer end of the pad
 SPINE_LAYER = "met3"
 SPINE_WIDTH = 0.33
 SPINE_OFFSET = 0.02  # from the outer end of the top finger
+SPINE_END = 0.065  # met3 past the outermost via2, top and bottom
 
-# BOTTOM-FINGER EXITS
+# BOTTOM-FINGER EXITS AND DRIVER COLUMNS
 # Finger a leaves at x < 0 and finger b at x > ROW_LENGTH, on its own track, under the spine,
-# to the driver column at that end.
-EXIT_LENGTH = 1.5  # beyond the row end
-DRIVER_WIRE_FF = 0.5  # per finger, exit via and driver drain wiring to substrate
+# to the driver column at that end. An inverter is two row pitches tall, so each column holds
+# two staggered sub-columns: even rows drive from the inner one and odd rows from the outer
+# one, whose exits pass over the inner sub-column on the same track.
+EXIT_LENGTH = 2.45  # row end to the output via of an inner driver
+DRIVER_AXIS = 2.12  # inner driver output to the shared n-tap, the mirror axis of the sub-columns
+DRIVER_WIRE_FF = 0.5  # per finger, via stack and driver drain wiring to substrate
 
 # ROWS
 ROWS = 38
@@ -59,6 +63,17 @@ def row_units():
     return [units[row] for row in range(ROWS)]
 
 
+def exit_length(row):
+    """Drawn met2 from the row end to the finger's driver output, um."""
+    return EXIT_LENGTH if row % 2 == 0 else EXIT_LENGTH + 2 * DRIVER_AXIS
+
+
+def spine_span():
+    """(bottom, top) of a met3 spine, in y."""
+    return (ROW_PITCH - VIA_SIZE / 2 - SPINE_END,
+            (ROWS - 1) * ROW_PITCH + VIA_SIZE / 2 + SPINE_END)
+
+
 def length_difference(kind, bit):
     """La - Lb of a row in um; dummy rows are drawn as unary units."""
     if kind == "binary":
@@ -76,3 +91,22 @@ def finger_lengths(kind, bit):
 # The P and N halves are drawn alike, side by side.
 HALVES = ("p", "n")
 ROW_UNITS = {half: row_units() for half in HALVES}
+
+
+# DRIVER INPUTS
+def driver_inputs(half, kind, bit):
+    """Inputs of the drivers of fingers a and b; the P half takes the complement code."""
+    if kind == "dummy":
+        return "vref", "vref"  # holds the dummy fingers at ground
+    if half == "p":
+        return f"dac{bit}", f"dacn{bit}"
+    return f"dacn{bit}", f"dac{bit}"
+
+
+def finger_inputs(half):
+    """{finger net: driver input} of one half."""
+    inputs = {}
+    for row, (kind, bit) in enumerate(ROW_UNITS[half]):
+        for side, node in zip("ab", driver_inputs(half, kind, bit)):
+            inputs[f"{half}{row:02d}{side}"] = node
+    return inputs
