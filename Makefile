@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout plots test pytest signoff convert sizing clean
+.PHONY: all netlists layout plots cdac-table test pytest signoff convert sizing clean
 
 all: netlists layout cosim synth delays
 
@@ -21,6 +21,16 @@ layout: build/layout/boule_cdac.gds
 
 build/layout/boule_cdac.gds: layout/boule_cdac.py design/cdac_geometry.py
 	$(PYTHON) layout/boule_cdac.py
+
+# LAYOUT PLOT AND EXTRACTION TABLE
+# The plot needs the klayout module, which the machine's PYTHON_EXE has.
+plots: layout
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/plot_layout.py
+
+cdac-table: netlists layout
+	signoff run signoff/boule_cdac.toml
+	signoff extract signoff/boule_cdac.toml boule_cdac
+	$(PYTHON) layout/extraction_table.py
 
 include rtl/rtl.mk
 

@@ -26,8 +26,9 @@ Findings of the first review
      - Unary ratio of at least 0.85, a 40 fF top-plate table, and an estimate netlist that
        carries every term. ``design/gen_cdac.py`` prints the estimated attenuation and fails
        below 0.63 at ss_cold.
-     - ``cdac`` bench at every corner on the estimate (row full_scale). Not yet on an
-       extracted array, which is not drawn.
+     - ``cdac`` bench at every corner on the extracted array (row full_scale), and
+       ``cdac_array`` in ``signoff/boule_cdac.toml`` on the drawn core alone. The low- and
+       high-capacitance extractions of the crossings are not run yet.
    * - 2
      - The switch charge at turn-off depends on the input, a 2% gain error with 0.4 to 1.3 LSB
        of curvature, so a model scaled by the stepped CDAC misses the transistor codes by about

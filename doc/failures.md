@@ -61,3 +61,17 @@ The first adc_dc run took 20 CPU minutes for 17 conversions, because a 0.1 ns pr
 ## Memory between test conversions
 
 The first weight search ran four test conversions in sequence in each ngspice run, at a 150 ns period with 100 ns of tracking, and its weights missed the estimate's by up to 0.145 LSB (bit 5 at 31.855 LSB). With one test conversion a run, straight after reset, the miss fell to 0.038 LSB. A test conversion therefore still remembers the one before it at that period. The cause is not found yet: incomplete tracking through the switch, the top-plate charge left by the forced code, or VREF recovery are the candidates. The bench now runs one test conversion a run, and the cause stays open.
+
+## CDAC layout rules
+
+The first drawn core failed DRC in five ways, each a rule of the kit that the driver cell or the column missed. All were fixed in `layout/boule_cdac.py`.
+
+- The local interconnect over each source contact ended flush with the contact on the gate side. Magic and KLayout both want 0.08 um of li on two opposite sides of a licon (li.5), so the source straps now run 0.08 um past the contact.
+- The poly contact sat 0.215 um from the pdiff. KLayout's deck accepts that, but Magic adds the psdm enclosure and asks for 0.235 um (licon.9 with psdm.5a). The pfet was moved out by 0.03 um, which widened each column by 0.06 um.
+- The n-tap strip ran to 0.15 um from the end of the n-well, against 0.18 um (diff/tap.10).
+- The tap contacts of the end rows sat 0.085 um from the end of the tap strip, against 0.12 um (licon.7). The tap strips were lengthened.
+- Two via1 on each supply strap were too close and too near the strap edge. The straps were widened to 0.7 um so that two vias fit.
+
+## Open finger passes LVS
+
+The first layout fault cut the odd rows' exits short of their drivers, and LVS still matched. A finger carries no device in the schematic, so a finger cut from its driver leaves an unnamed driver output and a finger net with capacitors only, which netgen matches by topology. LVS therefore proves each driver's gate and supplies, but not that each labelled finger reaches its own driver. The layout fault now moves the drivers' input vias onto the wrong bus lines, which LVS catches. A finger cut from its driver would show in the full-scale and weight benches only, and a single unary finger moves the full scale by about 3%, which the full_scale row would not catch.
