@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Draw the CDAC core, both halves with their driver columns, from the geometry table."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -150,12 +151,12 @@ def draw_column(top, driver, place, outward, inputs, bus_x):
     axis = inner + geometry.DRIVER_AXIS
     column_strips(top, place)
     wires = {}
-    for row, (finger, net) in enumerate(inputs.items()):
+    for row, net in enumerate(inputs.values()):
         y = track(row)
         origin = inner if row % 2 == 0 else outer
         # The pfet of an inner driver points outward and that of an outer driver inward.
         flip = (row % 2 == 0) != (outward > 0)
-        top.add(gdstk.Reference(driver, (place(origin), y), rotation=3.141592653589793 if flip else 0,
+        top.add(gdstk.Reference(driver, (place(origin), y), rotation=math.pi if flip else 0,
                                 x_reflection=flip))
         start = place(origin + INPUT[0] if row % 2 == 0 else origin - INPUT[0])
         wire_y = y + INPUT[1]
