@@ -3,9 +3,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists test pytest signoff convert sizing crossings mismatch clean
+.PHONY: all netlists layout plots cdac-table test pytest signoff convert sizing crossings mismatch clean
 
-all: netlists cosim synth delays
+all: netlists layout cosim synth delays
 
 # GENERATED NETLISTS
 netlists: design/boule_cdac.spice design/boule_cdac_estimate.spice design/boule_adc.spice
@@ -15,6 +15,22 @@ design/boule_cdac.spice design/boule_cdac_estimate.spice &: design/gen_cdac.py d
 
 design/boule_adc.spice: design/gen_top.py
 	$(PYTHON) design/gen_top.py
+
+# CDAC LAYOUT
+layout: build/layout/boule_cdac.gds
+
+build/layout/boule_cdac.gds: layout/boule_cdac.py design/cdac_geometry.py
+	$(PYTHON) layout/boule_cdac.py
+
+# LAYOUT PLOT AND EXTRACTION TABLE
+# The plot needs the klayout module, which the machine's PYTHON_EXE has.
+plots: layout
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/plot_layout.py
+
+cdac-table: netlists layout
+	signoff run signoff/boule_cdac.toml
+	signoff extract signoff/boule_cdac.toml boule_cdac
+	$(PYTHON) layout/extraction_table.py
 
 include rtl/rtl.mk
 
