@@ -81,12 +81,14 @@ let fint = 0
 * OFFSET SEARCH
 * Bisection over +-40 mV in 13 steps, below 10 uV. The SR latch gives the
 * decision once ready has risen; without a ready by the end (metastable), the
-* sign of the StrongARM outputs decides.
+* sign of the StrongARM outputs decides. Every transient steps at most 25 ps,
+* which moved the offset of a mismatch sample by 10 uV and the clock delay by
+* 8 ps against 5 ps steps, at half the run time.
 while step < 13
   let mid = (low + high)/2
   alterparam vd = $&mid
   reset
-  tran 5p 9n
+  tran 5p 9n 0 25p
   let half = v(vdda)[0]/2
   meas tran readymax max v(ready)
   meas tran dend find v(decision) at=8.99n
@@ -123,7 +125,7 @@ print offset_mv
 let mid = trip + lsb
 alterparam vd = $&mid
 reset
-tran 5p 26n
+tran 5p 26n 0 25p
 let half = v(vdda)[0]/2
 let drop = v(vdda)[0] - 0.4
 let tc1 = -1
@@ -183,7 +185,7 @@ print kickback_lsb
 let mid = high + 0.05*lsb
 alterparam vd = $&mid
 reset
-tran 5p 16n
+tran 5p 16n 0 25p
 let half = v(vdda)[0]/2
 let tc1 = -1
 let tc2 = -1
