@@ -58,6 +58,7 @@ sizing:
 
 # RUNS OUTSIDE CI
 crossings: all
+	$(PYTHON) sweeps/extract_metal.py
 	$(PYTHON) sweeps/crossings.py
 
 mismatch: all
