@@ -8,13 +8,16 @@ export TMPDIR := /tmp
 all: netlists cosim synth delays
 
 # GENERATED NETLISTS
-netlists: design/boule_cdac.spice design/boule_cdac_estimate.spice design/boule_adc.spice
+netlists: design/boule_cdac.spice design/boule_cdac_estimate.spice design/boule_adc.spice build/models/well_junctions.spice
 
 design/boule_cdac.spice design/boule_cdac_estimate.spice &: design/gen_cdac.py design/cdac_geometry.py
 	$(PYTHON) design/gen_cdac.py
 
 design/boule_adc.spice: design/gen_top.py
 	$(PYTHON) design/gen_top.py
+
+build/models/well_junctions.spice: design/gen_junctions.py
+	$(PYTHON) design/gen_junctions.py
 
 include rtl/rtl.mk
 

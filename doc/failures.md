@@ -4,7 +4,7 @@ Each entry is a failure met while designing, with its cause and the fix taken, o
 
 ## Sample switch on-resistance at ss_cold
 
-The transmission gate reaches 128 kohm near a 0.9 V input at ss_cold and 3.96 kohm at worst at tt, against the plan's 1 kohm. At ss, -20 C and 1.62 V the two thresholds with body effect add up to more than the supply, so both devices are barely on at mid-range. Widening does not help enough, because the switch capacitance eats into the attenuation. Tracking was lengthened to 200 ns, the most that a 300 ns conversion window allows at 2 MS/s. A bootstrapped nfet gate or a bulk-switched pfet would fix it, and both go beyond the plain transmission gate of the specification, so the row stays open until that is decided.
+The first transmission gate, with its wells on the rails, reached 128 kohm near a 0.9 V input at ss_cold. At ss, -20 C and 1.62 V the two thresholds with body effect add up to more than the supply, so both devices were barely on at mid-range. The switch now ties its wells to the input while it tracks. With the nfet at 4 um and the pfet at 12 um, the on-resistance at ss_cold is 267 ohm at 0.25 V, 4.6 kohm at 0.85 to 0.95 V and 687 ohm at 1.25 V (AC runs of the switch alone, tracking, with the header of the model bench at ss_cold). Tracking stays at 200 ns, the most that a 300 ns conversion window allows at 2 MS/s.
 
 ## Top plate to substrate above budget
 
@@ -61,3 +61,21 @@ The first adc_dc run took 20 CPU minutes for 17 conversions, because a 0.1 ns pr
 ## Memory between test conversions
 
 The first weight search ran four test conversions in sequence in each ngspice run, at a 150 ns period with 100 ns of tracking, and its weights missed the estimate's by up to 0.145 LSB (bit 5 at 31.855 LSB). With one test conversion a run, straight after reset, the miss fell to 0.038 LSB. A test conversion therefore still remembers the one before it at that period. The cause is not found yet: incomplete tracking through the switch, the top-plate charge left by the forced code, or VREF recovery are the candidates. The bench now runs one test conversion a run, and the cause stays open.
+
+## Kit well diodes that stop the transient
+
+With the combined library's p-well to deep n-well diode in the switch, every transient stopped with "timestep too small" at the first sampling edge, at any reltol. That subcircuit carries a series resistance of 900e-12 ohm per square micron, so each well diode adds a node held to its neighbour by about 1e10 S. A copy with no series resistance ran. The combined library also has no n-well to substrate diode. The well junctions now use the kit's own diode models from its ngspice library (pw2dn, ps2dn and ps2nw, series resistance 900 ohm per square micron), renamed by `design/gen_junctions.py` into build/models and scaled by the combined library's corner capacitances. The configuration includes that file in every simulation. A renamed copy is needed because the sign-off command turns any device line that names a kit model into a call of the combined library's subcircuit of that name.
+
+## Sampling SNDR and static transfer at ss_cold
+
+The sampling rows (SNDR at least 62 dB, static transfer within 0.5 LSB) are not met at ss_cold. The held samples of the near-Nyquist record are limited by the half-size dummies, not by the on-resistance. A slow coherent sine (1 cycle in 64 samples) through the same switch gives nearly the same SNDR as the near-Nyquist one, and without dummies the slow record reaches 71 dB. The dummies take their half of the channel charge from the top plate, while the main devices leave much less than half there, and that charge has kinks where each device stops conducting (near 1.0 V for the nfet and 0.7 V for the pfet at ss_cold). The odd part of that error survives the differential.
+
+The attempts, all at ss_cold:
+
+| Attempt | Switch | Run | SNDR | Static transfer | Top plate |
+|---|---|---|---|---|---|
+| 1 | nfet 4 um, pfet 12 um, dummies in wells tied to the top plate, nfet dummy on gate_p | model bench | 52.3 dB | 1.66 LSB | 31.1 fF |
+| 2 | as 1, nfet dummy one stage after the nfet opens, clock inverters doubled | switch pair with an ideal 262 fF load | 56.1 dB | | 31.1 fF |
+| 3 | as 2, dummies in their own wells on the rails (the design now) | model bench | 54.3 dB | 1.20 LSB | 24.4 fF |
+
+Wider switches did not help: nfet and pfet at 5 and 16 um or 6 and 18 um gave 56.2 to 56.7 dB with the pair and ideal load, because the dummies' error grows with the width. Without dummies a 4 and 12 um switch gave 64.3 dB with the pair and ideal load, so the on-resistance alone would meet the row. The best figure within the 26 fF line is 54.3 dB (model bench, schematic). The fix needs a dummy that takes only the charge that the switch leaves on the top plate, which the specification's half-size dummies do not allow, or a bootstrapped gate.
