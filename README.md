@@ -52,7 +52,7 @@ The sample switch now ties its wells to the input while it tracks, so the table 
 | Differential full scale | cdac | at least 1.8 V | 1.905 V | 1.907 V | 1.902 V |
 | Sampled capacitance per side | cdac | at least 200 fF | 288.1 fF | 288.6 fF | 278.6 fF |
 
-The sampled capacitance now includes the switched wells, which the input charges during tracking. The switch adds 24.4 fF to each top plate at ss_cold while it holds (largest over 0.2 to 1.3 V, AC runs of the switch alone). At the start of tracking no drain junction is forward biased by more than 10 mV at ss_cold, and the body currents of the switch, which are displacement currents, peak at 26 uA (nfet) and 117 uA (pfet) in a run of the switch pair with an ideal 262 fF load. Why the sampling rows miss at ss_cold is written up in `doc/failures.md`. The model bench writes its held samples to `sampling_records.csv` in its run folder for the real-number model.
+The sampled capacitance now includes the switched wells, which the input charges during tracking. While it holds, the switch adds at most 23.2 fF (tt), 24.4 fF (ss_cold) and 22.7 fF (ff_hot) to each top plate over 0.2 to 1.3 V, from AC runs of the switch alone, against the 26 fF line of the plan. At the start of tracking no drain junction is forward biased by more than 11 mV. The body currents of the switch are then displacement currents, with peaks of 26 uA (nfet) and 117 uA (pfet) at ss_cold and 47 uA and 139 uA at ff_hot, in runs of the switch pair with an ideal 262 fF load and ammeters in the body leads. Why the sampling rows miss at ss_cold is written up in `doc/failures.md`. The model bench writes its held samples to `sampling_records.csv` in its run folder for the real-number model.
 
 ## Blocks
 
@@ -103,3 +103,5 @@ make convert    # the main job: one whole-converter conversion sequence at tt, p
 One whole-converter conversion at tt costs about 30 CPU s of ngspice analysis (514 s for the 17 conversions of the tt run of adc_dc in CI, as ngspice counts it), against the plan's budget of 20 CPU s. Each conversion simulates 304 CDAC driver transistors, the comparator with its clock stage, and 48 kit interface cells as transistors; how the time splits among them has not been measured. The gate-level control of the power bench is about ten times slower again, so that bench converts only three times.
 
 The whole of `.ci/run` took 1,422 s (24 minutes) on eight cores, of which the `signoff run` took 22 minutes, most of it the adc_dc and adc_ripple runs at three corners, the weight search at tt and the 30 comparator samples. On two cores it should take about three times as long, inside the 120-minute limit of CI but past the 30-minute aim.
+
+The model bench runs its near-Nyquist record and its ramp as two ngspice runs side by side. They took 166 CPU s at tt, 188 CPU s at ss_cold and 193 CPU s at ff_hot of ngspice analysis (`signoff sim`, sine and ramp added), at reltol 1e-4.
