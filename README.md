@@ -51,6 +51,8 @@ The sample switch now ties its wells to the input while it tracks, so the table 
 | Sampling static transfer after endpoint fit | model | at most 0.5 LSB | 0.59 LSB (unmet) | 1.20 LSB (unmet) | 0.26 LSB |
 | Differential full scale | cdac | at least 1.8 V | 1.905 V | 1.907 V | 1.902 V |
 | Sampled capacitance per side | cdac | at least 200 fF | 288.1 fF | 288.6 fF | 278.6 fF |
+| Code error of sixteen DC inputs after endpoint fit | adc_dc | at most 2 LSB | 0.91 LSB | 1.06 LSB | not run |
+| Conversion time from the sampling edge | adc_dc | at most 300 ns | 48.4 ns | 74.6 ns | not run |
 
 The sampled capacitance now includes the switched wells, which the input charges during tracking. While it holds, the switch adds at most 23.2 fF (tt), 24.4 fF (ss_cold) and 22.7 fF (ff_hot) to each top plate over 0.2 to 1.3 V, from AC runs of the switch alone, against the 26 fF line of the plan. At the start of tracking no drain junction is forward biased by more than 11 mV. The body currents of the switch are then displacement currents, with peaks of 26 uA (nfet) and 117 uA (pfet) at ss_cold and 47 uA and 139 uA at ff_hot, in runs of the switch pair with an ideal 262 fF load and ammeters in the body leads. Why the sampling rows miss at ss_cold is written up in `doc/failures.md`. The model bench writes its held samples to `sampling_records.csv` in its run folder for the real-number model.
 
