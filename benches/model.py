@@ -154,7 +154,7 @@ def sine_record(conditions):
     text = deck(conditions, "model: near-Nyquist record of the sampling network", positive, negative, stop,
                 ["v(sample)", "v(topp)", "v(topn)"])
     waves, seconds = run(conditions, "sine", text)
-    edges, held = held_samples(waves, conditions.vdd, COUNT)
+    edges, held = held_samples(waves, conditions.vddd, COUNT)
     inputs = AMPLITUDE * numpy.sin(2 * math.pi * frequency * edges)
     return edges, inputs, held, seconds
 
@@ -171,7 +171,7 @@ def ramp_record(conditions):
     text = deck(conditions, "model: slow ramp through the sampling network", line(1), line(-1), stop,
                 ["v(sample)", "v(topp)", "v(topn)"])
     waves, seconds = run(conditions, "ramp", text)
-    edges, held = held_samples(waves, conditions.vdd, RAMP_COUNT)
+    edges, held = held_samples(waves, conditions.vddd, RAMP_COUNT)
     inputs = -FULL_SCALE / 2 + slope * (edges - first)
     return edges, inputs, held, seconds
 
