@@ -24,9 +24,8 @@ DISCARDED = 512  # the first conversion after reset
 
 
 def nominal_lsb(vref):
-    text = (converter.ROOT / "design" / "boule_cdac_estimate.spice").read_text()
     assignment = [(row, bit) for row, (kind, bit) in enumerate(cdac_geometry.ROW_UNITS["p"])]
-    return 2 * vref * estimate_attenuation(text, assignment) / 1024
+    return 2 * vref * estimate_attenuation(converter.ROOT / "design" / "boule_cdac_estimate.spice", assignment) / 1024
 
 
 def main():

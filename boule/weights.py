@@ -2,6 +2,7 @@
 
 import math
 import re
+from pathlib import Path
 
 from .linearity import MeasurementError
 
@@ -69,33 +70,90 @@ def weight_error(measured, expected):
 
 
 # CAPACITANCES FROM A NETLIST
-_VALUE = re.compile(r"^([0-9.]+(?:e[-+]?\d+)?)(f|p|a|n)?f?$", re.I)
-_SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, None: 1.0}
+_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnum])?f?$", re.I)
+_SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "meg": 1e6, None: 1.0}
+_FINGER = re.compile(r"^([pn])(\d\d)([ab])$")
 
 
 def capacitor_value(word):
+    """Farads from a SPICE value such as 5.6f, 5.6e-15 or 5.6fF."""
     match = _VALUE.match(word.strip())
     if not match:
         raise MeasurementError(f"unreadable capacitance {word!r}")
-    return float(match[1]) * _SCALE[match[2].lower() if match[2] else None]
+    value = float(match[1]) * _SCALE[match[2].lower() if match[2] else None]
+    if not math.isfinite(value) or value < 0:
+        raise MeasurementError(f"capacitance {word!r} is out of range")
+    return value
 
 
-def finger_capacitances(text, subcircuit, top):
-    """{finger net: capacitance to the top net} from the C elements of one subcircuit."""
-    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(subcircuit)}\s.*?^\.ends", text)
-    if not body:
-        raise MeasurementError(f"no subcircuit {subcircuit}")
-    found = {}
-    for line in body[0].split("\n"):
+def subcircuit_lines(path, subcircuit):
+    """The joined lines of one subcircuit of a SPICE file, comments dropped, lower case."""
+    text = Path(path).read_text(errors="replace")
+    lines = []
+    for raw in text.split("\n"):
+        line = re.split(r"\s[$;]", raw)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    inside = None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == subcircuit.lower():
+            inside = [line.lower()]
+        elif inside is not None:
+            inside.append(line.lower())
+            if words[0] == ".ends":
+                return inside
+    raise MeasurementError(f"{path} has no complete subcircuit {subcircuit}")
+
+
+def capacitors(path, subcircuit):
+    """[(node, node, farads)] for every C element of one subcircuit."""
+    found = []
+    for line in subcircuit_lines(path, subcircuit):
         words = line.split()
-        if len(words) >= 4 and words[0][0] in "cC":
-            first, second = words[1].lower(), words[2].lower()
-            if top in (first, second):
-                other = second if first == top else first
-                found[other] = found.get(other, 0.0) + capacitor_value(words[3])
-    if not found:
-        raise MeasurementError(f"{subcircuit} has no capacitor on {top}")
+        if not words[0].startswith("c"):
+            continue
+        if len(words) < 4:
+            raise MeasurementError(f"capacitor without a value in {subcircuit}: {line!r}")
+        value = words[3][2:] if words[3].startswith("c=") else words[3]
+        found.append((words[1], words[2], capacitor_value(value)))
     return found
+
+
+def net_capacitance(path, subcircuit, net):
+    """The sum of every capacitor on a net of one subcircuit, to whatever net."""
+    net = net.lower()
+    total = sum(value for first, second, value in capacitors(path, subcircuit) if net in (first, second) and first != second)
+    if total == 0:
+        raise MeasurementError(f"{subcircuit} has no capacitor on {net}")
+    return total
+
+
+def finger_capacitances(path, subcircuit, fingers=None):
+    """{finger net: capacitance to its own top plate} (p fingers to topp, n fingers to topn) in one subcircuit.
+
+    Every finger in fingers, by default every finger net on the port list, must have some.
+    """
+    lines = subcircuit_lines(path, subcircuit)
+    expected = [finger.lower() for finger in fingers] if fingers is not None else [
+        word for word in lines[0].split()[2:] if _FINGER.match(word)]
+    if not expected:
+        raise MeasurementError(f"{subcircuit} names no finger nets")
+    found = {}
+    for first, second, value in capacitors(path, subcircuit):
+        for finger, other in ((first, second), (second, first)):
+            match = _FINGER.match(finger)
+            if match and other == f"top{match[1]}":
+                found[finger] = found.get(finger, 0.0) + value
+    missing = [finger for finger in expected if not found.get(finger)]
+    if missing:
+        raise MeasurementError(f"{subcircuit} has no capacitance from {', '.join(missing[:4])} to its top plate"
+                               + (f" ({len(missing)} fingers)" if len(missing) > 4 else ""))
+    return {finger: found[finger] for finger in expected}
 
 
 def unit_weights(capacitances, assignment, half):
@@ -112,8 +170,23 @@ def unit_weights(capacitances, assignment, half):
     return sums
 
 
-def estimate_attenuation(text, assignment, transistor_load=22e-15):
+def expected_weights(path, subcircuit, row_units):
+    """{bit: weight in LSB} of the tested bits from the finger capacitances of both halves.
+
+    row_units is {half: [(kind, bit) for each row]}. A bit's differential weight is the sum of its two halves'.
+    """
+    sums = {bit: 0.0 for bit in range(BITS)}
+    for half in ("p", "n"):
+        units = row_units[half]
+        fingers = [f"{half}{row:02d}{side}" for row in range(len(units)) for side in "ab"]
+        capacitances = finger_capacitances(path, subcircuit, fingers)
+        for bit, value in unit_weights(capacitances, [(row, bit) for row, (kind, bit) in enumerate(units)], half).items():
+            sums[bit] += value
+    return weights_from_capacitance(sums)
+
+
+def estimate_attenuation(path, assignment, transistor_load=22e-15):
     """Sum of the P half's weights over its top-plate capacitance, with the switch and comparator's budget added."""
-    capacitances = finger_capacitances(text, "boule_cdac_estimate", "topp")
-    weights = unit_weights(capacitances, assignment, "p")
-    return sum(weights.values()) / (sum(capacitances.values()) + transistor_load)
+    fingers = [f"p{row:02d}{side}" for row in range(len(assignment)) for side in "ab"]
+    weights = unit_weights(finger_capacitances(path, "boule_cdac_estimate", fingers), assignment, "p")
+    return sum(weights.values()) / (net_capacitance(path, "boule_cdac_estimate", "topp") + transistor_load)

@@ -1,8 +1,16 @@
+import sys
+from pathlib import Path
+
 import pytest
 
 from boule.linearity import MeasurementError
-from boule.weights import (capacitor_value, finger_capacitances, search_codes, unit_weights, weight_error,
-                           weights_from_capacitance, weights_from_thresholds)
+from boule.weights import (capacitor_value, expected_weights, finger_capacitances, net_capacitance, search_codes, unit_weights,
+                           weight_error, weights_from_capacitance, weights_from_thresholds)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "design"))
+import cdac_geometry  # noqa: E402
 
 BINARY = {bit: float(1 << bit) for bit in range(5)} | {bit: 32.0 * (1 << (bit - 5)) for bit in range(5, 10)}
 
@@ -54,25 +62,76 @@ def test_worst_error_in_either_order():
     assert weight_error(ideal, first) == pytest.approx(0.3)
 
 
-def test_netlist_fingers():
-    text = """* estimate
-.subckt boule_cdac_estimate topp topn vssa p01a p01b p02a p02b
-c1 p01a topp 3.2f
-c2 topp p01b 0.2f
-c3 p02a topp 3.0f
-c4 p02b topp 2.9f
-c5 p01a vssa 1f
-.ends
-"""
-    caps = finger_capacitances(text, "boule_cdac_estimate", "topp")
-    assert caps["p01a"] == pytest.approx(3.2e-15)
-    assert "vssa" not in caps
-    sums = unit_weights(caps, [(1, 5), (2, 0)], "p")
-    assert sums[5] == pytest.approx(3.0e-15)
-    assert sums[0] == pytest.approx(0.1e-15)
+def test_flat_extraction_fingers():
+    caps = finger_capacitances(CASES / "cdac_flat.spice", "boule_cdac")
+    assert sorted(caps) == ["n00a", "n00b", "n01a", "n01b", "p00a", "p00b", "p01a", "p01b"]
+    assert caps["p00a"] == pytest.approx(2.81e-15)  # parallel, both node orders
+    assert caps["p00b"] == pytest.approx(0.4e-15)
+    assert caps["p01a"] == pytest.approx(5.6e-15)  # its 0.02f to topn is left out
+    assert caps["n00b"] == pytest.approx(0.41e-15)  # continued line
+    assert caps["n01a"] == pytest.approx(5.6e-15)
+    assert caps["n01b"] == pytest.approx(0.44e-15)  # its 0.03f to topp is left out
 
 
-@pytest.mark.parametrize("word", ["abc", "3.2q", "", "f"])
+def test_flat_extraction_unit_weights():
+    caps = finger_capacitances(CASES / "cdac_flat.spice", "boule_cdac")
+    assert unit_weights(caps, [(0, 0), (1, 5)], "p")[0] == pytest.approx(2.41e-15)
+    assert unit_weights(caps, [(0, 0), (1, 5)], "n")[5] == pytest.approx(5.16e-15)
+    assert unit_weights(caps, [(0, 0), (1, 5)], "n")[0] == pytest.approx(2.49e-15)
+
+
+def test_named_subcircuit_only():
+    caps = finger_capacitances(CASES / "cdac_flat.spice", "boule_cdac_other")
+    assert caps == {"p00a": pytest.approx(9e-15), "p00b": pytest.approx(9e-15)}
+
+
+def test_top_plate_total():
+    assert net_capacitance(CASES / "cdac_flat.spice", "boule_cdac", "topp") == pytest.approx(20.58e-15)
+
+
+def test_garbled_finger_capacitance_fails():
+    with pytest.raises(MeasurementError, match="0.44q"):
+        finger_capacitances(CASES / "cdac_garbled.spice", "boule_cdac")
+
+
+def test_finger_without_top_plate_capacitance_fails():
+    with pytest.raises(MeasurementError, match="p01b"):
+        finger_capacitances(CASES / "cdac_open_finger.spice", "boule_cdac")
+
+
+def test_finger_asked_for_but_absent_fails():
+    with pytest.raises(MeasurementError, match="p02a"):
+        finger_capacitances(CASES / "cdac_flat.spice", "boule_cdac", ["p00a", "p02a"])
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(MeasurementError):
+        finger_capacitances(CASES / "cdac_flat.spice", "boule_cdac_estimate")
+
+
+def test_missing_file_fails():
+    with pytest.raises(OSError):
+        finger_capacitances(CASES / "no_such_file.spice", "boule_cdac")
+
+
+def test_estimate_netlist_known_weights():
+    # The estimate is drawn to exact binary length differences, and its LSB row carries the
+    # row-end fringe of about 3e-5 LSB.
+    found = expected_weights(ROOT / "design" / "boule_cdac_estimate.spice", "boule_cdac_estimate", cdac_geometry.ROW_UNITS)
+    for bit in range(6):
+        assert found[bit] == pytest.approx(1 << bit, abs=1e-3)
+    caps = finger_capacitances(ROOT / "design" / "boule_cdac_estimate.spice", "boule_cdac_estimate")
+    assert len(caps) == 152
+    assert caps["p01a"] == pytest.approx(5.64867e-15)
+    assert caps["n00b"] == pytest.approx(0.20822e-15)
+
+
+@pytest.mark.parametrize("word, farads", [("5.6f", 5.6e-15), ("5.6e-15", 5.6e-15), ("5.6fF", 5.6e-15), ("0.2p", 2e-13), ("4.4E-16", 4.4e-16)])
+def test_capacitance_notations(word, farads):
+    assert capacitor_value(word) == pytest.approx(farads)
+
+
+@pytest.mark.parametrize("word", ["abc", "3.2q", "", "f", "-1f", "1.2.3f", "{cval}"])
 def test_garbled_capacitance_fails(word):
     with pytest.raises(MeasurementError):
         capacitor_value(word)
