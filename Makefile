@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists test pytest signoff convert sizing clean
+.PHONY: all netlists test pytest signoff convert memory sizing clean
 
 all: netlists cosim synth delays
 
@@ -35,6 +35,16 @@ signoff:
 convert: all
 	signoff sim signoff/boule.toml adc_dc --corner tt
 	@cat build/signoff/boule.sim.adc_dc/spec/adc_dc/tt/command.log
+
+# TEST-CONVERSION MEMORY
+# Takes the header and netlist of the last 'signoff sim signoff/boule.toml weights --corner tt'.
+MEMORY_FROM := $(CURDIR)/build/signoff/boule.sim.weights
+memory:
+	@test -f $(MEMORY_FROM)/spec/weights/tt/header.spice || { echo "run 'signoff sim signoff/boule.toml weights --corner tt' first"; exit 1; }
+	mkdir -p build/memory
+	SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_VREF=1.5 SIGNOFF_DIR=$(CURDIR)/build/memory \
+	SIGNOFF_HEADER=$(MEMORY_FROM)/spec/weights/tt/header.spice SIGNOFF_NETLIST=$(MEMORY_FROM)/spec/weights/tt/cells.spice \
+	SPICE_USERINIT_DIR=$(MEMORY_FROM)/spice $(PYTHON) benches/conversion_memory.py | tee build/memory/result.txt
 
 # SIZING TABLES
 sizing:

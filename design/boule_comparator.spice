@@ -21,6 +21,10 @@ xrson outp clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xrsdp dip clk vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrsdn din clk vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+* The tail is precharged too. Left floating, it crept up through the input pair during reset,
+* so the pair's gate charge, and with it the top plates, depended on the time since the last decision.
+xrstail tail clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * OUTPUT DETECTORS
 * Trip set well below the latch's metastable level, so the common-mode fall
 * of both outputs during evaluation switches neither of them.
