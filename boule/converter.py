@@ -154,6 +154,7 @@ def deck(conditions, differential, title, view="cosim", ripple=None, force_codes
         f'.include "{ROOT / "design" / "boule_adc.spice"}"',
         f'.include "{delays_file(conditions.corner)}"',
         f".param vddd_level={vddd}",
+        ".options klu",
         options,
         "",
         "* SUPPLIES",
@@ -196,8 +197,8 @@ def deck(conditions, differential, title, view="cosim", ripple=None, force_codes
         "ceoc eoc 0 20f",
         "cdecision decision 0 20f",
         "",
-        # A 1 ns ceiling lets the quiet tracking time pass in long steps.
-        f".tran 0.1n {stop:.6g} 0 1n",
+        # A 5 ns ceiling lets the quiet tracking time pass in long steps.
+        f".tran 0.1n {stop:.6g} 0 5n",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
