@@ -2,6 +2,7 @@
 """weights: bit weights found through the test pin, against the weights of the finger capacitances."""
 
 import dataclasses
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,89 +10,114 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from boule import converter, linearity, weights  # noqa: E402
-from boule.converter import Conditions, RunError, report, require  # noqa: E402
+from boule.converter import Conditions, RunError, crossings, report, require, value_at  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from adc_dc import cdac_geometry, nominal_lsb  # noqa: E402
 
-# The weights need about 50 uV of resolution on a 0.75 V node, which the default tolerances miss.
-OPTIONS = ".options reltol=1e-5 vntol=1e-7 chgtol=1e-16"
+# The weights need about 50 uV of resolution on a 0.75 V node. On the estimate netlist this
+# search made the same 27 decisions at reltol 1e-5 as here, in three times the CPU time.
+OPTIONS = ".options reltol=1e-4 vntol=1e-6 chgtol=1e-15"
 # A tester needs one decision a sample, so the test conversions run at a shorter period than 2 MS/s.
 PERIOD = 150e-9
 TRACK = 100e-9
 
-# The coarse search runs at the default tolerances and brackets each threshold to 0.25 LSB. The
-# fine search starts from a window of twice that and runs at the tight tolerances.
-COARSE = (16.0, 7)  # window each side of the nominal threshold (LSB), bisection steps
-FINE = (0.5, 4)
-GROUPS = 9  # ngspice runs in parallel, one thread each
+# The threshold estimate comes from the residue on the top plates at the comparator's clock edge,
+# and the test pin then bisects a window of WINDOW LSB each side of it.
+ESTIMATES = 2  # the second removes the residue's gain error, 0.03 LSB at the span codes
+WINDOW = 0.1875
+STEPS = 3
+JOBS = int(os.environ.get("WEIGHTS_JOBS", 9))  # ngspice runs side by side, one thread each
+
+# One test conversion a run, straight after reset. The first conversion after reset sees the
+# comparator's tail node at rest, and every later one sees it still recovering from the last
+# evaluation, so a run that holds both kinds mixes two transfers.
+PROBES = ["v(xadc.topp)", "v(xadc.topn)", "v(xadc.xcomparator.clk)"]
 
 
-def decide_group(conditions, codes, inputs, name, options):
-    """One run of test conversions, one per code, and the raw decision of each."""
+
+def capacitance_source(conditions):
+    """The file and subcircuit whose finger capacitances set the expected weights."""
+    # boule_cdac carries no capacitors until the array is drawn, so the estimate that the decks
+    # include beside it stands in for the extraction in conditions.netlist.
+    return converter.ROOT / "design" / "boule_cdac_estimate.spice", "boule_cdac_estimate"
+
+
+def test_conversion(conditions, code, differential, name, options):
+    """One run with one test conversion: (decision, top-plate residue at the comparator's clock edge)."""
     conditions.folder.mkdir(exist_ok=True)
-    # The register is held at 512 through reset and tracking, so the first test conversion is kept.
-    text = converter.deck(conditions, inputs, name, force_codes=codes, test=True, options=options, period=PERIOD, track=TRACK)
+    text = converter.deck(conditions, [differential], name, force_codes=[code], test=True, options=options,
+                          period=PERIOD, track=TRACK, saves=PROBES)
     waves = converter.run(conditions, text, name)
     results = converter.conversions(waves, conditions.vdd, track=TRACK)
-    require(len(results) == len(codes), f"{name}: {len(results)} test conversions for {len(codes)} codes")
-    require(all(result.code >= 0 for result in results), f"{name}: a test conversion gave no eoc")
-    return [converter.value_at(waves["time"], waves["v(decision)"], result.end + 5e-9) > conditions.vdd / 2 for result in results]
+    require(len(results) == 1 and results[0].code >= 0, f"{name}: the test conversion of code {code} gave no eoc")
+    time = waves["time"]
+    clocks = [edge for edge in crossings(time, waves["v(xadc.xcomparator.clk)"], conditions.vdd / 2)
+              if results[0].start < edge < results[0].end]
+    require(len(clocks) == 1, f"{name}: {len(clocks)} comparator clock edges in one test conversion")
+    before = clocks[0] - 20e-12
+    residue = value_at(time, waves["v(xadc.topp)"], before) - value_at(time, waves["v(xadc.topn)"], before)
+    decision = value_at(time, waves["v(decision)"], results[0].end + 5e-9) > conditions.vdd / 2
+    return decision, residue, converter.analysis_seconds(conditions, name)
 
 
-def decide(conditions, codes, inputs, name, options):
-    """The decisions of every code at one bisection step, in groups that run side by side."""
-    groups = [list(range(len(codes)))[index::GROUPS] for index in range(GROUPS)]
-    with ThreadPoolExecutor(max_workers=GROUPS) as pool:
-        futures = [pool.submit(decide_group, dataclasses.replace(conditions, folder=conditions.folder / f"group{index}"),
-                               [codes[i] for i in group], [inputs[i] for i in group], name, options)
-                   for index, group in enumerate(groups)]
-        answers = [future.result() for future in futures]
-    decisions = [False] * len(codes)
-    for group, answer in zip(groups, answers):
-        for index, above in zip(group, answer):
-            decisions[index] = above
-    return decisions
+def test_conversions(conditions, codes, inputs, name, options):
+    """Every code's test conversion at its input, each in its own run and folder."""
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = [pool.submit(test_conversion, dataclasses.replace(conditions, folder=conditions.folder / f"code{code}"),
+                               code, differential, f"{name}_{code}", options)
+                   for code, differential in zip(codes, inputs)]
+        return [future.result() for future in futures]
 
 
 def main():
     conditions = Conditions.from_environment()
     lsb = nominal_lsb(conditions.vref)
     codes = weights.search_codes()
+    seconds = []
 
-    # BISECTION OF EACH THRESHOLD
-    # A decision of one means the input lies above the forced code's threshold.
+    # THRESHOLD ESTIMATE
+    # At default tolerances the residue of a lone test conversion agrees with reltol 1e-5 within
+    # 0.002 LSB. A decision of one means the input lies above the forced code's threshold.
     centres = [linearity.ideal_input(code, lsb) - 0.5 * lsb for code in codes]
-    for phase, (window, steps), options in (("coarse", COARSE, ""), ("fine", FINE, OPTIONS)):
-        low = [centre - window * lsb for centre in centres]
-        high = [centre + window * lsb for centre in centres]
-        for step in range(steps):
-            middle = [(a + b) / 2 for a, b in zip(low, high)]
-            for index, above in enumerate(decide(conditions, codes, middle, f"{phase}_{step:02d}", options)):
-                if above:
-                    high[index] = middle[index]
-                else:
-                    low[index] = middle[index]
-        stuck = [code for code, centre, a, b in zip(codes, centres, low, high)
-                 if a == centre - window * lsb or b == centre + window * lsb]
-        require(not stuck, f"{phase} search: the thresholds of codes {stuck} lie outside its window")
-        centres = [(a + b) / 2 for a, b in zip(low, high)]
-    thresholds = dict(zip(codes, centres))
+    for index in range(ESTIMATES):
+        answers = test_conversions(conditions, codes, centres, f"estimate{index}", "")
+        seconds += [answer[2] for answer in answers]
+        centres = [differential - residue for differential, (decision, residue, _) in zip(centres, answers)]
+
+    # BISECTION THROUGH THE TEST PIN
+    low = [centre - WINDOW * lsb for centre in centres]
+    high = [centre + WINDOW * lsb for centre in centres]
+    for step in range(STEPS):
+        middle = [(a + b) / 2 for a, b in zip(low, high)]
+        answers = test_conversions(conditions, codes, middle, f"fine{step}", OPTIONS)
+        seconds += [answer[2] for answer in answers]
+        for index, (above, residue, _) in enumerate(answers):
+            if above:
+                high[index] = middle[index]
+            else:
+                low[index] = middle[index]
+    stuck = [code for code, centre, a, b in zip(codes, centres, low, high)
+             if a == centre - WINDOW * lsb or b == centre + WINDOW * lsb]
+    require(not stuck, f"the thresholds of codes {stuck} lie outside the window around their estimates")
+    thresholds = {code: (a + b) / 2 for code, a, b in zip(codes, low, high)}
     measured = weights.weights_from_thresholds(thresholds)
 
     # WEIGHTS OF THE FINGER CAPACITANCES
-    text = (converter.ROOT / "design" / "boule_cdac_estimate.spice").read_text()
-    # The differential weight of a bit is the sum of its two halves' weights.
-    halves = []
-    for half in ("p", "n"):
-        assignment = [(row, bit) for row, (kind, bit) in enumerate(cdac_geometry.ROW_UNITS[half])]
-        halves.append(weights.unit_weights(weights.finger_capacitances(text, "boule_cdac_estimate", f"top{half}"), assignment, half))
-    expected = weights.weights_from_capacitance({bit: halves[0][bit] + halves[1][bit] for bit in range(weights.BITS)})
+    path, subcircuit = capacitance_source(conditions)
+    deck = (conditions.folder / f"code{codes[0]}" / f"estimate0_{codes[0]}.sp").read_text()
+    require(f'.include "{path}"' in deck, f"the expected weights come from {path}, which the decks do not simulate")
+    expected = weights.expected_weights(path, subcircuit, cdac_geometry.ROW_UNITS)
+    print(f"expected weights from {subcircuit} in {path}")
     print("bit  test pin  capacitance (LSB)")
     for bit in weights.TEST_BITS:
         print(f"{bit:3d}  {measured[bit]:8.3f}  {expected[bit]:8.3f}")
+    print("code  estimate  threshold (mV)")
+    for code, centre in zip(codes, centres):
+        print(f"{code:4d}  {centre * 1e3:9.4f}  {thresholds[code] * 1e3:9.4f}")
+    print(f"ngspice analysis time {sum(seconds):.0f} s in {len(seconds)} runs")
     report({"weight_err_lsb": weights.weight_error(measured, expected),
-            "resolution_lsb": 2 * FINE[0] / 2 ** FINE[1]})
+            "resolution_lsb": 2 * WINDOW / 2 ** STEPS})
 
 
 if __name__ == "__main__":
