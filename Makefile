@@ -42,7 +42,7 @@ MEMORY_FROM := $(CURDIR)/build/signoff/boule.sim.weights
 memory:
 	@test -f $(MEMORY_FROM)/spec/weights/tt/header.spice || { echo "run 'signoff sim signoff/boule.toml weights --corner tt' first"; exit 1; }
 	mkdir -p build/memory
-	SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_VREF=1.5 SIGNOFF_DIR=$(CURDIR)/build/memory \
+	set -o pipefail; SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_VREF=1.5 SIGNOFF_DIR=$(CURDIR)/build/memory \
 	SIGNOFF_HEADER=$(MEMORY_FROM)/spec/weights/tt/header.spice SIGNOFF_NETLIST=$(MEMORY_FROM)/spec/weights/tt/cells.spice \
 	SPICE_USERINIT_DIR=$(MEMORY_FROM)/spice $(PYTHON) benches/conversion_memory.py | tee build/memory/result.txt
 

@@ -29,11 +29,8 @@ WINDOW = 0.1875
 STEPS = 3
 JOBS = int(os.environ.get("WEIGHTS_JOBS", 9))  # ngspice runs side by side, one thread each
 
-# One test conversion a run, straight after reset. The first conversion after reset sees the
-# comparator's tail node at rest, and every later one sees it still recovering from the last
-# evaluation, so a run that holds both kinds mixes two transfers.
+# Each run holds one test conversion, straight after reset, so no figure depends on JOBS.
 PROBES = ["v(xadc.topp)", "v(xadc.topn)", "v(xadc.xcomparator.clk)"]
-
 
 
 def capacitance_source(conditions):
