@@ -58,7 +58,7 @@ vnoisedp drainp 0 {vdd/2}
 vnoisedn drainn 0 {vdd/2}
 vsensep drainp sensep 0
 vsensen drainn sensen 0
-xnoisepair sensep sensen gatep gaten noisetail 0 boule_comparator_pair
+xnoisepair sensep sensen gatep gaten noisetail noisesource 0 boule_comparator_pair
 hnoise noiseout 0 poly(2) vsensep vsensen 0 1k -1k
 rnoise noiseout 0 1g
 
