@@ -128,3 +128,34 @@ Cases of the second reading
        allowance at each corner, and the co-simulation delays must come from that routed
        timing.
      - The flow is not built yet (pending rows ``boule:spec:flow_setup_slack`` and ``flow``).
+
+Findings on the first landing
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - The weights bench read its expected weights from the estimate's file, not from the
+       netlist that sign-off simulates, so once the array is drawn test_pin_weights would
+       compare the test pin with the estimate.
+     - makes test_pin_weights meaningless once drawn
+     - ``boule/weights.py`` reads the finger-to-top-plate capacitors of a named file and
+       subcircuit, and the bench names them in one place and checks that its decks include
+       that file. It names the estimate until ``boule_cdac`` carries the extracted capacitors.
+     - ``tests/test_weights.py`` on flat extraction-style cases and on the estimate as a known
+       answer; ``weights`` bench at tt.
+   * - 14
+     - Test conversions back to back at a 150 ns period moved the test-pin weights by 0.11 to
+       0.145 LSB. The cause was the comparator's floating tail, which shifted a threshold by
+       up to 0.665 LSB after another conversion. VREF recovery was ruled out.
+     - risk to test_pin_weights and to any code that follows another
+     - The tail is precharged to vdda during reset.
+     - ``make memory``, recorded in ``doc/failures.md`` (largest shift 0.0003 LSB after the
+       fix).

@@ -56,7 +56,7 @@ ngspice can reject a time step after d_cosim has moved Icarus forward, and the I
 
 ## Slow whole-converter runs
 
-The first adc_dc run took 20 CPU minutes for 17 conversions, because a 0.1 ns print step also capped the time step through the quiet tracking time. A 1 ns ceiling halved it. The gate-level control is about ten times slower than the co-simulated one, so the power bench runs one discarded and two measured conversions.
+The first adc_dc run took 20 CPU minutes for 17 conversions, because a 0.1 ns print step also capped the time step through the quiet tracking time. A 1 ns ceiling halved it, and a 5 ns ceiling with the KLU solver later took off another 17% with the same codes. The gate-level control is about ten times slower than the co-simulated one, so the power bench runs one discarded and two measured conversions.
 
 ## Memory between test conversions
 
