@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from boule import converter, linearity  # noqa: E402
-from boule.converter import Conditions, RunError, crossings, report, require, value_at  # noqa: E402
+from boule.converter import Conditions, RunError, report, require, value_at  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from adc_dc import nominal_lsb  # noqa: E402
@@ -32,14 +32,10 @@ def sequence(conditions, codes, inputs, name, period, track):
     results = converter.conversions(waves, conditions.vdd, track=track)
     require(len(results) == len(codes) and all(result.code >= 0 for result in results), f"{name}: a test conversion gave no eoc")
     time = waves["time"]
-    clocks = crossings(time, waves["v(xadc.xcomparator.clk)"], conditions.vdd / 2)
     rest = value_at(time, waves["v(vref)"], track - 1e-9)
     found = []
     for result, differential in zip(results, inputs):
-        edges = [edge for edge in clocks if result.start < edge < result.end]
-        require(len(edges) == 1, f"{name}: {len(edges)} comparator clock edges in a test conversion")
-        before = edges[0] - 20e-12
-        residue = value_at(time, waves["v(xadc.topp)"], before) - value_at(time, waves["v(xadc.topn)"], before)
+        residue = converter.residue_at_clock(waves, result.start, result.end, conditions.vdd)
         found.append((differential - residue, value_at(time, waves["v(vref)"], result.start) - rest,
                       value_at(time, waves["v(xadc.xcomparator.tail)"], result.start - 50e-12)))
     return found

@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from boule import converter, linearity, weights  # noqa: E402
-from boule.converter import Conditions, RunError, crossings, report, require, value_at  # noqa: E402
+from boule.converter import Conditions, RunError, report, require, value_at  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from adc_dc import cdac_geometry, nominal_lsb  # noqa: E402
@@ -48,13 +48,8 @@ def test_conversion(conditions, code, differential, name, options):
     waves = converter.run(conditions, text, name)
     results = converter.conversions(waves, conditions.vdd, track=TRACK)
     require(len(results) == 1 and results[0].code >= 0, f"{name}: the test conversion of code {code} gave no eoc")
-    time = waves["time"]
-    clocks = [edge for edge in crossings(time, waves["v(xadc.xcomparator.clk)"], conditions.vdd / 2)
-              if results[0].start < edge < results[0].end]
-    require(len(clocks) == 1, f"{name}: {len(clocks)} comparator clock edges in one test conversion")
-    before = clocks[0] - 20e-12
-    residue = value_at(time, waves["v(xadc.topp)"], before) - value_at(time, waves["v(xadc.topn)"], before)
-    decision = value_at(time, waves["v(decision)"], results[0].end + 5e-9) > conditions.vdd / 2
+    residue = converter.residue_at_clock(waves, results[0].start, results[0].end, conditions.vdd)
+    decision = value_at(waves["time"], waves["v(decision)"], results[0].end + 5e-9) > conditions.vdd / 2
     return decision, residue, converter.analysis_seconds(conditions, name)
 
 

@@ -288,6 +288,15 @@ def conversions(waves, vddd, track=TRACK):
     return found
 
 
+def residue_at_clock(waves, start, end, vdd, lead=20e-12):
+    """topp - topn just before the one rising comparator clock edge between start and end."""
+    time = waves["time"]
+    edges = [edge for edge in crossings(time, waves["v(xadc.xcomparator.clk)"], vdd / 2) if start < edge < end]
+    require(len(edges) == 1, f"{len(edges)} comparator clock edges between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
+    before = edges[0] - lead
+    return value_at(time, waves["v(xadc.topp)"], before) - value_at(time, waves["v(xadc.topn)"], before)
+
+
 def report(figures):
     """Print figures as 'name = value' lines for the sign-off command."""
     for name, value in figures.items():
