@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout plots cdac-table test pytest signoff convert memory sizing crossings mismatch clean
+.PHONY: all netlists layout plots cdac-table test pytest signoff convert memory weights-estimate sizing crossings mismatch clean
 
 all: netlists layout cosim synth delays
 
@@ -65,12 +65,20 @@ memory:
 	SIGNOFF_HEADER=$(MEMORY_FROM)/spec/weights/tt/header.spice SIGNOFF_NETLIST=$(MEMORY_FROM)/spec/weights/tt/cells.spice \
 	SPICE_USERINIT_DIR=$(MEMORY_FROM)/spice $(PYTHON) benches/conversion_memory.py | tee build/memory/result.txt
 
+# KNOWN-ANSWER WEIGHT SEARCH
+# The estimate stands in for the drawn array, so the expected weights are known exactly.
+weights-estimate: all
+	WEIGHTS_CDAC=boule_cdac_estimate signoff sim signoff/boule.toml weights --corner tt
+
 # SIZING TABLES
 sizing:
 	$(PYTHON) design/sizing/sweep.py
 
 # RUNS OUTSIDE CI
+CROSSINGS := sf_cold sf_hot fs_cold fs_hot ss_hot ff_cold ss_cold_high ss_cold_vdda_high ss_cold_vddd_high tt_rc_high tt_rc_low
+
 crossings: all
+	$(MAKE) delays CTRL_CORNERS="$(CROSSINGS)"
 	$(PYTHON) sweeps/extract_metal.py
 	$(PYTHON) sweeps/crossings.py
 

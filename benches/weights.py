@@ -33,18 +33,23 @@ JOBS = int(os.environ.get("WEIGHTS_JOBS", 9))  # ngspice runs side by side, one 
 PROBES = ["v(xadc.topp)", "v(xadc.topn)", "v(xadc.xcomparator.clk)"]
 
 
+# The known-answer run (make weights-estimate) puts the estimate in place of the drawn array,
+# whose weights are known exactly.
+CDAC = os.environ.get("WEIGHTS_CDAC", "boule_cdac")
+
+
 def capacitance_source(conditions):
-    """The file and subcircuit whose finger capacitances set the expected weights."""
-    # boule_cdac carries no capacitors until the array is drawn, so the estimate that the decks
-    # include beside it stands in for the extraction in conditions.netlist.
-    return converter.ROOT / "design" / "boule_cdac_estimate.spice", "boule_cdac_estimate"
+    """The file and subcircuit whose finger capacitances set the expected weights: the CDAC as simulated."""
+    if CDAC == "boule_cdac_estimate":
+        return converter.ROOT / "design" / "boule_cdac_estimate.spice", CDAC
+    return conditions.netlist, "boule_cdac"
 
 
 def test_conversion(conditions, code, differential, name, options):
     """One run with one test conversion: (decision, top-plate residue at the comparator's clock edge)."""
     conditions.folder.mkdir(exist_ok=True)
     text = converter.deck(conditions, [differential], name, force_codes=[code], test=True, options=options,
-                          period=PERIOD, track=TRACK, saves=PROBES)
+                          period=PERIOD, track=TRACK, saves=PROBES, cdac=CDAC)
     waves = converter.run(conditions, text, name)
     results = converter.conversions(waves, conditions.vdd, track=TRACK)
     require(len(results) == 1 and results[0].code >= 0, f"{name}: the test conversion of code {code} gave no eoc")

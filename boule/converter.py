@@ -142,8 +142,23 @@ def supply(name, node, level, ripple=None):
     return f"{name} {node} 0 {level}"
 
 
+def top_netlists(folder, cdac):
+    """Files that define boule_adc with the named CDAC: the drawn boule_cdac, or its estimate stand-in."""
+    top = ROOT / "design" / "boule_adc.spice"
+    if cdac == "boule_cdac":
+        return [top]
+    if cdac != "boule_cdac_estimate":
+        raise ValueError(cdac)
+    text, count = re.subn(r"\bboule_cdac$", cdac, top.read_text(), flags=re.M)
+    if count != 1:
+        raise RunError(f"{top} holds {count} boule_cdac instances")
+    copy = folder / "boule_adc_estimate.spice"
+    copy.write_text(text)
+    return [ROOT / "design" / "boule_cdac_estimate.spice", copy]
+
+
 def deck(conditions, differential, title, view="cosim", ripple=None, force_codes=None, test=False, saves=(), stop=None,
-         options="", vdda=None, vddd=None, period=PERIOD, track=TRACK):
+         options="", vdda=None, vddd=None, period=PERIOD, track=TRACK, cdac="boule_cdac"):
     """A whole-converter deck: bench sources through their impedances, the top netlist, and a transient."""
     vdda = conditions.vdda if vdda is None else vdda
     vddd = conditions.vddd if vddd is None else vddd
@@ -157,7 +172,7 @@ def deck(conditions, differential, title, view="cosim", ripple=None, force_codes
         f'.include "{conditions.netlist}"',
         f'.include "{extra}"',
         f'.include "{control_view(view)}"',
-        f'.include "{ROOT / "design" / "boule_adc.spice"}"',
+        *(f'.include "{path}"' for path in top_netlists(conditions.folder, cdac)),
         f'.include "{delays_file(conditions.corner)}"',
         f".param vddd_level={vddd}",
         ".options klu",

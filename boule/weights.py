@@ -170,6 +170,16 @@ def unit_weights(capacitances, assignment, half):
     return sums
 
 
+def undriven_fingers(path, subcircuit, fingers):
+    """Fingers that are no terminal of any transistor in the subcircuit, which LVS cannot see."""
+    terminals = set()
+    for line in subcircuit_lines(path, subcircuit)[1:]:
+        words = line.split()
+        if words and words[0][0] in "xXmM":
+            terminals.update(word.lower() for word in words[1:5])
+    return [finger for finger in fingers if finger.lower() not in terminals]
+
+
 def expected_weights(path, subcircuit, row_units):
     """{bit: weight in LSB} of the tested bits from the finger capacitances of both halves.
 
@@ -180,6 +190,9 @@ def expected_weights(path, subcircuit, row_units):
         units = row_units[half]
         fingers = [f"{half}{row:02d}{side}" for row in range(len(units)) for side in "ab"]
         capacitances = finger_capacitances(path, subcircuit, fingers)
+        undriven = undriven_fingers(path, subcircuit, fingers)
+        if undriven:
+            raise MeasurementError(f"{subcircuit} has fingers that reach no transistor: {', '.join(undriven[:4])}")
         for bit, value in unit_weights(capacitances, [(row, bit) for row, (kind, bit) in enumerate(units)], half).items():
             sums[bit] += value
     return weights_from_capacitance(sums)

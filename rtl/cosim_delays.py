@@ -13,10 +13,22 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 CELLS = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
+# Process, vddd and temperature of the sign-off corners, then of the crossings outside CI
 CORNERS = {
     "tt": ("tt", 1.80, 27),
     "ss_cold": ("ss", 1.62, -20),
     "ff_hot": ("ff", 1.98, 85),
+    "sf_cold": ("sf", 1.62, -20),
+    "sf_hot": ("sf", 1.62, 85),
+    "fs_cold": ("fs", 1.62, -20),
+    "fs_hot": ("fs", 1.62, 85),
+    "ss_hot": ("ss", 1.62, 85),
+    "ff_cold": ("ff", 1.62, -20),
+    "ss_cold_high": ("ss", 1.98, -20),
+    "ss_cold_vdda_high": ("ss", 1.62, -20),
+    "ss_cold_vddd_high": ("ss", 1.98, -20),
+    "tt_rc_high": ("tt", 1.80, 27),
+    "tt_rc_low": ("tt", 1.80, 27),
 }
 
 CLOCK_SINKS = 22        # flops on the gated ready in the synthesized netlist
@@ -44,7 +56,9 @@ def deck(section, supply, temperature):
         "* D is high at the first clock and low at the second, so Q rises and then falls.",
         f"vdata d 0 pwl(0 {supply} 6n {supply} 6.1n 0)",
         "xgate ready_cell vddd vssd vssd vddd vddd step sky130_fd_sc_hd__and2_1",
-        "xflop step d vddd vssd vssd vddd vddd q sky130_fd_sc_hd__dfrtp_1",
+        "* The register starts reset, since a flop can power up holding a one.",
+        f"vreset reset_b 0 pwl(0 0 0.5n 0 0.6n {supply})",
+        "xflop step d reset_b vssd vssd vddd vddd q sky130_fd_sc_hd__dfrtp_1",
     ]
     for index in range(CLOCK_SINKS - 1):
         lines.append(f"xsink{index} step vssd vddd vssd vssd vddd vddd q_sink{index} sky130_fd_sc_hd__dfrtp_1")

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from boule.linearity import MeasurementError
-from boule.weights import (capacitor_value, expected_weights, finger_capacitances, net_capacitance, search_codes, unit_weights,
+from boule.weights import (capacitor_value, expected_weights, finger_capacitances, net_capacitance, search_codes, undriven_fingers, unit_weights,
                            weight_error, weights_from_capacitance, weights_from_thresholds)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -120,7 +120,8 @@ def test_estimate_netlist_known_weights():
     found = expected_weights(ROOT / "design" / "boule_cdac_estimate.spice", "boule_cdac_estimate", cdac_geometry.ROW_UNITS)
     for bit in range(6):
         assert found[bit] == pytest.approx(1 << bit, abs=1e-3)
-    caps = finger_capacitances(ROOT / "design" / "boule_cdac_estimate.spice", "boule_cdac_estimate")
+    fingers = [f"{half}{row:02d}{side}" for half in "pn" for row in range(38) for side in "ab"]
+    caps = finger_capacitances(ROOT / "design" / "boule_cdac_estimate.spice", "boule_cdac_estimate", fingers)
     assert len(caps) == 152
     assert caps["p01a"] == pytest.approx(5.64867e-15)
     assert caps["n00b"] == pytest.approx(0.20822e-15)
@@ -154,3 +155,13 @@ def test_nan_threshold_fails():
 def test_missing_finger_fails():
     with pytest.raises(MeasurementError):
         unit_weights({"p01a": 1e-15}, [(1, 5)], "p")
+
+
+def test_undriven_fingers():
+    assert undriven_fingers(CASES / "cdac_flat.spice", "boule_cdac", ["p00a", "p00b", "P01A"]) == ["p00b", "P01A"]
+    assert undriven_fingers(ROOT / "design" / "boule_cdac_estimate.spice", "boule_cdac_estimate", ["p00a", "n37b"]) == []
+
+
+def test_undriven_finger_fails_the_expected_weights():
+    with pytest.raises(MeasurementError, match="reach no transistor"):
+        expected_weights(CASES / "cdac_flat.spice", "boule_cdac", {"p": [("binary", 0), ("unary", 5)], "n": [("binary", 0), ("unary", 5)]})
