@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second reading of it added three more
-cases. Each failing case below is kept with its severity, the fix that the design carries, and the
+The plan was reviewed before any circuit existed, a second reading of it added three cases on the
+test inputs and the loop timing, and the first landing was then reviewed together with the revised
+plan. Each failing case below is kept with its severity, the fix that the design carries, and the
 test or run that covers it. Where no test covers a case yet, the line says so and names the row of
 ``signoff/pending`` that holds it open.
 
@@ -69,8 +70,9 @@ Findings of the first review
      - The locked corners leave out sf and fs, where PMOS-only paths and the metastable level
        are worst.
      - risk to converts and conversion_time
-     - Comparator, driver and switch benches are to run at sf and fs in the crossings run.
-     - Not run yet (pending row ``crossings``).
+     - Comparator, CDAC and sampling benches run at sf and fs at both temperature ends in the
+       crossings run.
+     - ``make crossings``, recorded in ``doc/crossings.md``.
    * - 7
      - The weights bench had no LSB of its own, and scaling by the CDAC alone left out 6% of
        the top plate. The default reltol cannot resolve 0.25 LSB.
@@ -85,7 +87,7 @@ Findings of the first review
      - breaks the 30-minute aim
      - ``adc_dc`` is the one bench that runs the sixteen transistor inputs. Faults aim at short
        benches.
-     - CPU time per conversion and CI time are recorded in the README.
+     - CPU time per conversion, CPU time per bench and CI time are recorded in the README.
    * - 9
      - A 20 pF VREF decap behind 5 ohm and 2 nH leaves 0.32 LSB of droop after the worst
        trial.
@@ -93,8 +95,46 @@ Findings of the first review
      - At least 50 pF of MOS and MIM decoupling with series damping.
      - ``adc_dc`` row vref_droop at every corner.
 
-Cases of the second reading
----------------------------
+Cases on the test inputs and loop timing
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Sixteen inputs at codes 32 + 64k all lie 32 LSB from every threshold of bits 9 to 6 and
+       share low bits 00000, so a DAC that settles to only 90% of each step passes every row.
+     - hides a failure of converts
+     - The inputs of ``adc_dc`` vary their low bits, and six lie 5 to 6 LSB from a quarter- or
+       eighth-scale threshold on the side where a lagging DAC decides wrongly.
+     - ``adc_dc`` rows converts and converts_tt.
+   * - S2
+     - The replica's driver section ran from vddd while the real drivers run from VREF, so at
+       ss, -20 C and both supplies at 1.98 V the delay shrinks and the DAC is left unsettled.
+     - risk to converts
+     - The replica's driver is an inverter on VREF with a finger load.
+     - ``adc_dc`` and the comparator bench at ss, -20 C with both supplies at 1.98 V and at split
+       supplies, in ``make crossings`` (``doc/crossings.md``).
+   * - S3
+     - Nothing ties the routed control's ready-to-DAC delay to the replica. Extra gates, clock
+       tree and wires at the slow corner let the comparator fire before the DAC settles.
+     - risk to converts
+     - The replica carries the gating gate and the force mux as well as the register. The flow
+       must constrain the routed ready-to-dac and ready-to-conv delays to the replica's
+       allowance at each corner, and the co-simulation delays must come from that routed
+       timing.
+     - The flow is not built yet (pending rows ``boule:spec:flow_setup_slack`` and ``flow``).
+
+Findings of the second review
+-----------------------------
+
+Findings 10 to 12 come from reading the first landing, 13 to 20 from a review of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -106,32 +146,93 @@ Cases of the second reading
      - Fix
      - Test or run
    * - 10
-     - Sixteen inputs at codes 32 + 64k all lie 32 LSB from every threshold of bits 9 to 6 and
-       share low bits 00000, so a DAC that settles to only 90% of each step passes every row.
-     - hides a failure of converts
-     - The inputs of ``adc_dc`` vary their low bits, and six lie 5 to 6 LSB from a quarter- or
-       eighth-scale threshold on the side where a lagging DAC decides wrongly.
-     - ``adc_dc`` rows converts and converts_tt.
+     - The first switch (wells on the rails) held a -0.5 dBFS near-Nyquist sine with an SNDR of
+       61.8 dB at tt, 29.7 dB at ss_cold and 74.9 dB at ff_hot, because body effect left the
+       gate near 128 kohm at mid-range. DC inputs and slow ramps never show it.
+     - breaks sndr at ss_cold
+     - Switch with switched wells, sized on ss_cold records. The model bench holds the sampling
+       network to 62 dB at every corner.
+     - ``model`` bench, row ``sampling_sndr``. Met at tt and ff_hot, missed at ss_cold (54.3 dB)
+       after three recorded attempts; the half-size dummies limit it (``doc/failures.md``).
+       Pending row ``boule:spec:sampling_sndr``.
    * - 11
-     - The replica's driver section ran from vddd while the real drivers run from VREF, so at
-       ss, -20 C and both supplies at 1.98 V the delay shrinks and the DAC is left unsettled.
-     - risk to converts
-     - The replica's driver is an inverter on VREF with a finger load.
-     - Comparator bench at split and high supplies, recorded in ``doc/crossings.md``. The whole
-       converter at ss, -20 C and both supplies at 1.98 V is not run yet (pending row
-       ``crossings``).
+     - The weights bench read its expected weights from the estimate's file, not from the
+       netlist that sign-off simulates.
+     - makes test_pin_weights meaningless once drawn
+     - ``boule/weights.py`` reads the finger-to-top-plate capacitors of the drawn array from
+       ``$SIGNOFF_NETLIST`` and refuses a finger that reaches no transistor. The bench checks
+       that its decks include that file.
+     - ``weights`` bench at tt on the extracted array; ``tests/test_weights.py`` on flat
+       extraction-style cases; the known-answer run on the estimate (``make weights-estimate``).
    * - 12
-     - Nothing ties the routed control's ready-to-DAC delay to the replica. Extra gates, clock
-       tree and wires at the slow corner let the comparator fire before the DAC settles.
-     - risk to converts
-     - The replica carries the gating gate and the force mux as well as the register. The flow
-       must constrain the routed ready-to-dac and ready-to-conv delays to the replica's
-       allowance at each corner, and the co-simulation delays must come from that routed
-       timing.
-     - The flow is not built yet (pending rows ``boule:spec:flow_setup_slack`` and ``flow``).
+     - Test conversions back to back at a 150 ns period moved the test-pin weights by 0.11 to
+       0.145 LSB. The cause was the comparator's floating tail, which shifted a threshold by
+       up to 0.665 LSB after another conversion. VREF recovery was ruled out.
+     - risk to test_pin_weights and to any code that follows another
+     - The tail is precharged to vdda during reset.
+     - ``make memory``, recorded in ``doc/failures.md`` (largest shift 0.0003 LSB after the
+       fix).
+   * - 13
+     - A 66 dB sampling share needs about seven times the switch width, which would drop the
+       full scale near 1.5 V.
+     - breaks full_scale or sndr
+     - Sampling share of 62 dB and a 26 fF switch line in the top-plate table.
+     - The switch adds 24.4 fF at ss_cold in hold (AC runs of the switch alone). ``cdac`` and
+       ``cdac_array`` rows full_scale at every corner.
+   * - 14
+     - Half-size dummies in the switched wells release about 0.9 LSB of kinked charge when the
+       wells step after sampling.
+     - breaks sampling nonlinearity
+     - Dummies in wells of their own, on the rails.
+     - ``model`` bench, row ``sampling_inl``. Missed at tt (0.58 LSB) and ss_cold (1.20 LSB);
+       the dummies' own charge, not the well step, sets it (``doc/failures.md``). Pending row
+       ``boule:spec:sampling_inl``.
+   * - 15
+     - Sign-off extracts nominal metal at every corner, so the CDAC's metal never follows the
+       cap corner while the switch and comparator do.
+     - breaks full_scale unseen
+     - Full scale of at least 1.8 V also with Magic's low-capacitance extraction.
+     - ``make crossings``: ``cdac_array`` on lrlc and hrhc extractions at the three corners
+       (``doc/crossings.md``).
+   * - 16
+     - The near-Nyquist record with the extracted CDAC, repeated by several benches and faults
+       at three corners, would take CI to about 270 CPU minutes.
+     - breaks the 30-minute aim
+     - The records run once per corner in the model bench and are 64 samples long. The weight
+       search and the conversion cost were cut.
+     - CPU table per bench and CI time in the README.
+   * - 17
+     - The plan named the n+ to p-well diode for the p-well to deep n-well junction.
+     - minor
+     - The switch uses the pw2dn, ps2dn and ps2nw well diodes with areas and perimeters. The
+       combined library's versions stop a transient, so the kit's ngspice-library models are
+       used under project names (``design/gen_junctions.py``).
+     - ``model`` bench sampling records.
+   * - 18
+     - If the wells follow the input at once at the start of tracking, the drain junctions
+       conduct into the wells and the substrate.
+     - minor
+     - The wells join the input about 20 ns into tracking at ss_cold, after the gate has pulled
+       the top plate near the input.
+     - One run of the switch pair with ammeters in the body leads: no junction forward biased by
+       more than 11 mV, body currents displacement only (README).
+   * - 19
+     - Budget arithmetic slips (58.9 dB summed, not 59.1 dB; 0.62, not 0.64).
+     - minor
+     - Budgets restated from the estimate and measured figures.
+     - None needed.
+   * - 20
+     - The benches' nominal LSB comes from the estimate's attenuation formula, 2.2% off the
+       converter's, so a model built from capacitances alone misses by about 10 LSB at the ends.
+     - breaks model_agreement
+     - The model's attenuation is to come from a transistor run at its corner.
+     - The model is not built yet (pending rows ``boule:spec:model_agreement`` and ``model``).
 
 Findings on the first landing
 -----------------------------
+
+The first landing was read once more against the revised plan. R1 to R3 are findings 10 to 12
+above.
 
 .. list-table::
    :header-rows: 1
@@ -142,21 +243,23 @@ Findings on the first landing
      - Severity
      - Fix
      - Test or run
-   * - 13
-     - The weights bench read its expected weights from the estimate's file, not from the
-       netlist that sign-off simulates, so once the array is drawn test_pin_weights would
-       compare the test pin with the estimate.
-     - makes test_pin_weights meaningless once drawn
-     - ``boule/weights.py`` reads the finger-to-top-plate capacitors of a named file and
-       subcircuit, and the bench names them in one place and checks that its decks include
-       that file. It names the estimate until ``boule_cdac`` carries the extracted capacitors.
-     - ``tests/test_weights.py`` on flat extraction-style cases and on the estimate as a known
-       answer; ``weights`` bench at tt.
-   * - 14
-     - Test conversions back to back at a 150 ns period moved the test-pin weights by 0.11 to
-       0.145 LSB. The cause was the comparator's floating tail, which shifted a threshold by
-       up to 0.665 LSB after another conversion. VREF recovery was ruled out.
-     - risk to test_pin_weights and to any code that follows another
-     - The tail is precharged to vdda during reset.
-     - ``make memory``, recorded in ``doc/failures.md`` (largest shift 0.0003 LSB after the
-       fix).
+   * - R4
+     - The comparator bench's noise copy repeated the input pair's sizes by hand, so the two
+       could drift apart.
+     - risk to comparator_noise
+     - The input pair and tail are the subcircuit ``boule_comparator_pair``, which the
+       comparator and the bench's noise copy both instance.
+     - ``comparator`` bench, row comparator_noise (213 uV at tt, as before the change).
+   * - R5
+     - The cdac bench metered the sampled charge on the switch's input side, so the switch's
+       input-side diffusion counted towards the sampled capacitance.
+     - overstates sampled_capacitance by a few fF
+     - The meters sit between each switch and its top plate.
+     - ``cdac`` bench, row sampled_capacitance.
+   * - R6
+     - LVS proves each driver's gate and supplies, but a finger cut from its driver still
+       matches, because a finger carries no device in the schematic.
+     - hides a broken finger from converts and full_scale
+     - The weights bench refuses a finger net that reaches no transistor in the extracted
+       netlist.
+     - ``weights`` bench at tt; ``tests/test_weights.py`` (undriven finger case).

@@ -60,7 +60,23 @@ The first adc_dc run took 20 CPU minutes for 17 conversions, because a 0.1 ns pr
 
 ## Memory between test conversions
 
-The first weight search ran four test conversions in sequence in each ngspice run, at a 150 ns period with 100 ns of tracking, and its weights missed the estimate's by up to 0.145 LSB (bit 5 at 31.855 LSB). With one test conversion a run, straight after reset, the miss fell to 0.038 LSB. A test conversion therefore still remembers the one before it at that period. The cause is not found yet: incomplete tracking through the switch, the top-plate charge left by the forced code, or VREF recovery are the candidates. The bench now runs one test conversion a run, and the cause stays open.
+The first weight search ran four test conversions in sequence in each ngspice run, at a 150 ns period with 100 ns of tracking, and its weights missed the estimate's by up to 0.145 LSB (bit 5 at 31.855 LSB). With one test conversion a run, straight after reset, the miss fell to 0.038 LSB.
+
+`make memory` runs `benches/conversion_memory.py` at tt on the schematic. It converts the codes 992, 32, 992, 516, 32, 516, 512 and 544 back to back, each with its input near its threshold, once at the tester's 150 ns period and once with tracking lengthened from 100 ns to 400 ns. Each threshold is read from the top-plate residue at the comparator's clock edge (reltol 1e-4) and compared with the same code converted alone after reset. The residue leaves out the comparator's own decision, which the weights bench covers. On the netlist with the floating tail it gave:
+
+| Run | Largest threshold shift | VREF at the sampling edges, from rest | Comparator tail at the sampling edge, full-scale codes |
+|---|---|---|---|
+| Each code alone | | within 0.7 uV | 1.028 V |
+| Back to back, 100 ns tracking | 0.665 LSB | within 0.7 uV | 0.835 to 0.837 V |
+| Back to back, 400 ns tracking | 0.424 LSB | within 0.7 uV | 0.879 V |
+
+- VREF is not the cause. It is back within 0.7 uV at every sampling edge, because the bottom plates return to code 512 when tracking starts and give back the charge that the forced code took. The 265 ns recovery of the decap never shows. A one-off run of the 100 ns sequence at default tolerances with VREF driven straight from its source (bond wire and pad left out) gave the same shifts within 0.04 LSB.
+- Incomplete tracking is not the cause either. Four times the tracking time removed only a third of the shift, and the shift did not depend on the code before (32 after 992 and after 516 differ by 0.01 LSB).
+- The shift follows the StrongARM's tail node. During reset the tail floats and charges through the input pair towards the higher top plate less a threshold, in subthreshold, so it is still creeping when the next sample is taken. After reset it starts from its DC level, and after a decision from ground. The input pair's gate charge depends on the tail, so when the forced code swings the top plates the residue moves with it: 0.65 LSB for the span codes, which swing 0.46 V, 0.21 LSB for code 544 and nothing for code 512, whose DAC does not move.
+
+A 0.42/0.15 um pfet (xrstail) now precharges the tail to vdda with the drains while the comparator is reset, so every decision starts from the same tail voltage and the input pair is off while the top plates track. With it, the same two sequences shift no threshold by more than 0.0003 LSB, and the tail sits at 1.800 V at every sampling edge.
+
+The weights bench still runs one test conversion a run, so that its thresholds do not depend on how many runs go side by side. With the fix it gives a largest weight error of 0.060 LSB at tt.
 
 ## CDAC layout rules
 
@@ -93,21 +109,3 @@ The attempts, all at ss_cold:
 | 3 | as 2, dummies in their own wells on the rails (the design now) | model bench | 54.3 dB | 1.20 LSB | 24.4 fF |
 
 Wider switches did not help: nfet and pfet at 5 and 16 um or 6 and 18 um gave 56.2 to 56.7 dB with the pair and ideal load, because the dummies' error grows with the width. Without dummies a 4 and 12 um switch gave 64.3 dB with the pair and ideal load, so the on-resistance alone would meet the row. The best figure within the 26 fF line is 54.3 dB (model bench, schematic). The fix needs a dummy that takes only the charge that the switch leaves on the top plate, which the specification's half-size dummies do not allow, or a bootstrapped gate.
-
-The first weight search ran four test conversions in sequence in each ngspice run, at a 150 ns period with 100 ns of tracking, and its weights missed the estimate's by up to 0.145 LSB (bit 5 at 31.855 LSB). With one test conversion a run, straight after reset, the miss fell to 0.038 LSB.
-
-`make memory` runs `benches/conversion_memory.py` at tt on the schematic. It converts the codes 992, 32, 992, 516, 32, 516, 512 and 544 back to back, each with its input near its threshold, once at the tester's 150 ns period and once with tracking lengthened from 100 ns to 400 ns. Each threshold is read from the top-plate residue at the comparator's clock edge (reltol 1e-4) and compared with the same code converted alone after reset. The residue leaves out the comparator's own decision, which the weights bench covers. On the netlist with the floating tail it gave:
-
-| Run | Largest threshold shift | VREF at the sampling edges, from rest | Comparator tail at the sampling edge, full-scale codes |
-|---|---|---|---|
-| Each code alone | | within 0.7 uV | 1.028 V |
-| Back to back, 100 ns tracking | 0.665 LSB | within 0.7 uV | 0.835 to 0.837 V |
-| Back to back, 400 ns tracking | 0.424 LSB | within 0.7 uV | 0.879 V |
-
-- VREF is not the cause. It is back within 0.7 uV at every sampling edge, because the bottom plates return to code 512 when tracking starts and give back the charge that the forced code took. The 265 ns recovery of the decap never shows. A one-off run of the 100 ns sequence at default tolerances with VREF driven straight from its source (bond wire and pad left out) gave the same shifts within 0.04 LSB.
-- Incomplete tracking is not the cause either. Four times the tracking time removed only a third of the shift, and the shift did not depend on the code before (32 after 992 and after 516 differ by 0.01 LSB).
-- The shift follows the StrongARM's tail node. During reset the tail floats and charges through the input pair towards the higher top plate less a threshold, in subthreshold, so it is still creeping when the next sample is taken. After reset it starts from its DC level, and after a decision from ground. The input pair's gate charge depends on the tail, so when the forced code swings the top plates the residue moves with it: 0.65 LSB for the span codes, which swing 0.46 V, 0.21 LSB for code 544 and nothing for code 512, whose DAC does not move.
-
-A 0.42/0.15 um pfet (xrstail) now precharges the tail to vdda with the drains while the comparator is reset, so every decision starts from the same tail voltage and the input pair is off while the top plates track. With it, the same two sequences shift no threshold by more than 0.0003 LSB, and the tail sits at 1.800 V at every sampling edge.
-
-The weights bench still runs one test conversion a run, so that its thresholds do not depend on how many runs go side by side. With the fix it gives a largest weight error of 0.060 LSB at tt.
