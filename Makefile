@@ -79,6 +79,7 @@ CROSSINGS := sf_cold sf_hot fs_cold fs_hot ss_hot ff_cold ss_cold_high ss_cold_v
 
 crossings: all
 	$(MAKE) delays CTRL_CORNERS="$(CROSSINGS)"
+	signoff extract signoff/boule_cdac.toml boule_cdac
 	$(PYTHON) sweeps/extract_metal.py
 	$(PYTHON) sweeps/crossings.py
 

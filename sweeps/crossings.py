@@ -149,18 +149,40 @@ def write_page(path):
             lines.append(f"The row table of this run could not be read: {result['error']}")
         for about, worst, where, status in result["rows"]:
             lines.append(f"- {about}: {status}, worst {worst} at {where}")
+    lines += metal_weights()
     path.write_text("\n".join(lines) + "\n")
+
+
+def metal_weights():
+    """Bit weights of the finger capacitances in each extraction of the drawn CDAC, in LSB of the span."""
+    sys.path[:0] = [str(ROOT), str(ROOT / "design")]
+    import cdac_geometry
+    from boule import weights
+
+    extractions = {"nominal": ROOT / "build" / "extracted" / "boule_cdac.spice"}
+    extractions.update({style: ROOT / "build" / "sweeps" / style / "boule_cdac.spice" for style in ("lrlc", "hrhc")})
+    lines = ["", "## Weights of the drawn CDAC with metal corners", "",
+             "Expected test-pin weights from the finger-to-top-plate capacitances of each extraction of the drawn",
+             "CDAC (`signoff extract` for nominal metal, `sweeps/extract_metal.py` for the others), divided by the",
+             "span of codes 32 to 992 as the weights bench divides its thresholds.", "",
+             "| Extraction | " + " | ".join(f"bit {bit}" for bit in weights.TEST_BITS) + " |",
+             "|---" * (len(weights.TEST_BITS) + 1) + "|"]
+    for style, path in extractions.items():
+        found = weights.expected_weights(path, "boule_cdac", cdac_geometry.ROW_UNITS)
+        lines.append(f"| {style} | " + " | ".join(f"{found[bit]:.4f}" for bit in weights.TEST_BITS) + " |")
+    return lines
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--bench", action="append", choices=sorted(PLAN), help="rerun only these benches")
+    parser.add_argument("--page", action="store_true", help="write the page from the stored runs, running nothing")
     arguments = parser.parse_args()
 
     log_path = ROOT / "build" / "crossings.log"
     log_path.parent.mkdir(parents=True, exist_ok=True)
     with open(log_path, "a") as log:
-        for bench in arguments.bench or PLAN:
+        for bench in [] if arguments.page else arguments.bench or PLAN:
             run_bench(bench, log)
     write_page(ROOT / "doc" / "crossings.md")
 

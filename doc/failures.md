@@ -108,4 +108,4 @@ The attempts, all at ss_cold:
 | 2 | as 1, nfet dummy one stage after the nfet opens, clock inverters doubled | switch pair with an ideal 262 fF load | 56.1 dB | | 31.1 fF |
 | 3 | as 2, dummies in their own wells on the rails (the design now) | model bench | 54.3 dB | 1.20 LSB | 24.4 fF |
 
-Wider switches did not help: nfet and pfet at 5 and 16 um or 6 and 18 um gave 56.2 to 56.7 dB with the pair and ideal load, because the dummies' error grows with the width. Without dummies a 4 and 12 um switch gave 64.3 dB with the pair and ideal load, so the on-resistance alone would meet the row. The best figure within the 26 fF line is 54.3 dB (model bench, schematic). The fix needs a dummy that takes only the charge that the switch leaves on the top plate, which the specification's half-size dummies do not allow, or a bootstrapped gate.
+Wider switches did not help: nfet and pfet at 5 and 16 um or 6 and 18 um gave 56.2 to 56.7 dB with the pair and ideal load, because the dummies' error grows with the width. Without dummies a 4 and 12 um switch gave 64.3 dB with the pair and ideal load, so the on-resistance alone would meet the row. The best figure within the 26 fF line is 54.3 dB (model bench, schematic). The crossing runs (`make crossings`) show that the shortfall follows vdda more than the process: at ss and -20 C the same switch reaches 76.6 dB and 0.14 LSB with both supplies at 1.98 V, and 78.1 dB with vdda alone at 1.98 V, while every corner at 1.62 V stays between 54.3 and 60.4 dB. The channel charge that each device leaves, and with it the dummies' error, bends where the gate overdrive runs out, and at 1.62 V that happens inside the input range. The fix needs a dummy that takes only the charge that the switch leaves on the top plate, which the specification's half-size dummies do not allow, or a bootstrapped gate.
