@@ -82,6 +82,9 @@ xarm ready clkreq vssd vssd vddd vddd arm sky130_fd_sc_hd__and2b_1
 xlate arm vssd vssd vddd vddd armlate sky130_fd_sc_hd__buf_1
 xreg armlate vddd arm vssd vssd vddd vddd started sky130_fd_sc_hd__dfrtp_1
 xmux started vssd vssd vssd vssd vddd vddd pick sky130_fd_sc_hd__mux2i_1
+* The control's dac ports are buf_4 into about 120 fF of gates and bus wiring, while this
+* buf_2 drives one driver gate; the adc_dc inputs near the quarter-scale thresholds check the
+* margin that is left.
 xport pick vssd vssd vddd vddd drive sky130_fd_sc_hd__buf_2
 
 * replica driver, rising edge as the slower one of the CDAC's driver

@@ -263,3 +263,10 @@ above.
      - The weights bench refuses a finger net that reaches no transistor in the extracted
        netlist.
      - ``weights`` bench at tt; ``tests/test_weights.py`` (undriven finger case).
+   * - R7
+     - The drawn array's dac bus lines add up to 73 fF of wiring per line, which the estimate
+       did not carry. With buf_2 port cells the VREF drivers conducted from rail to rail on
+       every edge and the droop at ff_hot reached 0.27 LSB.
+     - breaks vref_droop
+     - The control's dac and dacn ports are buf_4.
+     - ``adc_dc`` row vref_droop at every corner on the extracted array.

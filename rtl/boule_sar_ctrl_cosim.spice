@@ -101,26 +101,29 @@ Aout [dac0_late dac1_late dac2_late dac3_late dac4_late dac5_late dac6_late dac7
 + input_load=0
 
 * PORT CELLS
-Xout_dac0 dac0_drive vssd vssd vddd vddd dac0 sky130_fd_sc_hd__buf_2
-Xout_dac1 dac1_drive vssd vssd vddd vddd dac1 sky130_fd_sc_hd__buf_2
-Xout_dac2 dac2_drive vssd vssd vddd vddd dac2 sky130_fd_sc_hd__buf_2
-Xout_dac3 dac3_drive vssd vssd vddd vddd dac3 sky130_fd_sc_hd__buf_2
-Xout_dac4 dac4_drive vssd vssd vddd vddd dac4 sky130_fd_sc_hd__buf_2
-Xout_dac5 dac5_drive vssd vssd vddd vddd dac5 sky130_fd_sc_hd__buf_2
-Xout_dac6 dac6_drive vssd vssd vddd vddd dac6 sky130_fd_sc_hd__buf_2
-Xout_dac7 dac7_drive vssd vssd vddd vddd dac7 sky130_fd_sc_hd__buf_2
-Xout_dac8 dac8_drive vssd vssd vddd vddd dac8 sky130_fd_sc_hd__buf_2
-Xout_dac9 dac9_drive vssd vssd vddd vddd dac9 sky130_fd_sc_hd__buf_2
-Xout_dacn0 dacn0_drive vssd vssd vddd vddd dacn0 sky130_fd_sc_hd__buf_2
-Xout_dacn1 dacn1_drive vssd vssd vddd vddd dacn1 sky130_fd_sc_hd__buf_2
-Xout_dacn2 dacn2_drive vssd vssd vddd vddd dacn2 sky130_fd_sc_hd__buf_2
-Xout_dacn3 dacn3_drive vssd vssd vddd vddd dacn3 sky130_fd_sc_hd__buf_2
-Xout_dacn4 dacn4_drive vssd vssd vddd vddd dacn4 sky130_fd_sc_hd__buf_2
-Xout_dacn5 dacn5_drive vssd vssd vddd vddd dacn5 sky130_fd_sc_hd__buf_2
-Xout_dacn6 dacn6_drive vssd vssd vddd vddd dacn6 sky130_fd_sc_hd__buf_2
-Xout_dacn7 dacn7_drive vssd vssd vddd vddd dacn7 sky130_fd_sc_hd__buf_2
-Xout_dacn8 dacn8_drive vssd vssd vddd vddd dacn8 sky130_fd_sc_hd__buf_2
-Xout_dacn9 dacn9_drive vssd vssd vddd vddd dacn9 sky130_fd_sc_hd__buf_2
+* The dac lines carry about 120 fF of driver gates and bus wiring each in the drawn array, and
+* a buf_2 edge there let the VREF drivers conduct from rail to rail long enough to pull VREF
+* 0.27 LSB at ff_hot. The dac ports are buf_4.
+Xout_dac0 dac0_drive vssd vssd vddd vddd dac0 sky130_fd_sc_hd__buf_4
+Xout_dac1 dac1_drive vssd vssd vddd vddd dac1 sky130_fd_sc_hd__buf_4
+Xout_dac2 dac2_drive vssd vssd vddd vddd dac2 sky130_fd_sc_hd__buf_4
+Xout_dac3 dac3_drive vssd vssd vddd vddd dac3 sky130_fd_sc_hd__buf_4
+Xout_dac4 dac4_drive vssd vssd vddd vddd dac4 sky130_fd_sc_hd__buf_4
+Xout_dac5 dac5_drive vssd vssd vddd vddd dac5 sky130_fd_sc_hd__buf_4
+Xout_dac6 dac6_drive vssd vssd vddd vddd dac6 sky130_fd_sc_hd__buf_4
+Xout_dac7 dac7_drive vssd vssd vddd vddd dac7 sky130_fd_sc_hd__buf_4
+Xout_dac8 dac8_drive vssd vssd vddd vddd dac8 sky130_fd_sc_hd__buf_4
+Xout_dac9 dac9_drive vssd vssd vddd vddd dac9 sky130_fd_sc_hd__buf_4
+Xout_dacn0 dacn0_drive vssd vssd vddd vddd dacn0 sky130_fd_sc_hd__buf_4
+Xout_dacn1 dacn1_drive vssd vssd vddd vddd dacn1 sky130_fd_sc_hd__buf_4
+Xout_dacn2 dacn2_drive vssd vssd vddd vddd dacn2 sky130_fd_sc_hd__buf_4
+Xout_dacn3 dacn3_drive vssd vssd vddd vddd dacn3 sky130_fd_sc_hd__buf_4
+Xout_dacn4 dacn4_drive vssd vssd vddd vddd dacn4 sky130_fd_sc_hd__buf_4
+Xout_dacn5 dacn5_drive vssd vssd vddd vddd dacn5 sky130_fd_sc_hd__buf_4
+Xout_dacn6 dacn6_drive vssd vssd vddd vddd dacn6 sky130_fd_sc_hd__buf_4
+Xout_dacn7 dacn7_drive vssd vssd vddd vddd dacn7 sky130_fd_sc_hd__buf_4
+Xout_dacn8 dacn8_drive vssd vssd vddd vddd dacn8 sky130_fd_sc_hd__buf_4
+Xout_dacn9 dacn9_drive vssd vssd vddd vddd dacn9 sky130_fd_sc_hd__buf_4
 Xout_clkreq clkreq_drive vssd vssd vddd vddd clkreq sky130_fd_sc_hd__buf_2
 Xout_data0 data0_drive vssd vssd vddd vddd data0 sky130_fd_sc_hd__buf_2
 Xout_data1 data1_drive vssd vssd vddd vddd data1 sky130_fd_sc_hd__buf_2

@@ -71,7 +71,7 @@ def deck(section, supply, temperature):
         f"cq q 0 {2 * WIRE_PER_SINK}",
         "",
         "* PORT CELL AND COMPLEMENT",
-        "xport out vssd vssd vddd vddd port sky130_fd_sc_hd__buf_2",
+        "xport out vssd vssd vddd vddd port sky130_fd_sc_hd__buf_4",
         "xcomplement out vssd vssd vddd vddd port_n sky130_fd_sc_hd__inv_1",
         f"cout out 0 {2 * WIRE_PER_SINK}",
         "",

@@ -103,8 +103,10 @@ foreach pin $view_inputs net $inputs {
     lappend lines "Xin_$pin $pin vssd vssd vddd vddd ${net}_core sky130_fd_sc_hd__buf_1"
     lappend core_nodes ${net}_core
 }
+# The dac ports drive the drawn array's long bus lines, so they take buf_4 as in the co-simulated view.
 foreach pin $view_outputs net $outputs {
-    lappend lines "Xout_$pin ${net}_core vssd vssd vddd vddd $pin sky130_fd_sc_hd__buf_2"
+    set port_cell [expr {[string match dac* $pin] ? "sky130_fd_sc_hd__buf_4" : "sky130_fd_sc_hd__buf_2"}]
+    lappend lines "Xout_$pin ${net}_core vssd vssd vddd vddd $pin $port_cell"
     lappend core_nodes ${net}_core
 }
 lappend lines "Xgates [join $core_nodes] vddd vssd boule_sar_ctrl_gates"

@@ -109,3 +109,7 @@ The attempts, all at ss_cold:
 | 3 | as 2, dummies in their own wells on the rails (the design now) | model bench | 54.3 dB | 1.20 LSB | 24.4 fF |
 
 Wider switches did not help: nfet and pfet at 5 and 16 um or 6 and 18 um gave 56.2 to 56.7 dB with the pair and ideal load, because the dummies' error grows with the width. Without dummies a 4 and 12 um switch gave 64.3 dB with the pair and ideal load, so the on-resistance alone would meet the row. The best figure within the 26 fF line is 54.3 dB (model bench, schematic). The crossing runs (`make crossings`) show that the shortfall follows vdda more than the process: at ss and -20 C the same switch reaches 76.6 dB and 0.14 LSB with both supplies at 1.98 V, and 78.1 dB with vdda alone at 1.98 V, while every corner at 1.62 V stays between 54.3 and 60.4 dB. The channel charge that each device leaves, and with it the dummies' error, bends where the gate overdrive runs out, and at 1.62 V that happens inside the input range. The fix needs a dummy that takes only the charge that the switch leaves on the top plate, which the specification's half-size dummies do not allow, or a bootstrapped gate.
+
+## VREF droop at ff_hot with the drawn array
+
+With the drawn CDAC, the VREF droop at the decisions rose from 0.09 to 0.27 LSB at ff_hot, over the 0.25 LSB row. The estimate netlist carried no bus wiring, while the extracted dac9 line carries 73 fF of wiring on top of its 32 driver gates. The buf_2 port cells then gave slow edges at the driver inputs, and the fast-corner drivers conducted from VREF to vssa through each transition. VREF dipped by 3.9 LSB after the first trial instead of 1.7 LSB and was still 0.28 LSB off at the second decision. Three runs of adc_dc at ff_hot separated the causes: the estimate in place of the extraction gave 0.094 LSB, the first switch 0.23 LSB, and a 1 ns step ceiling 0.29 LSB. Moving MOS decoupling from the damped to the direct section made it 0.51 LSB, because the bond wire rang harder. The dac and dacn port cells of the control are now buf_4, in the co-simulated view and in the synthesized netlist, which gives 0.171 LSB at ff_hot (signoff sim, adc_dc) with the same codes at every corner and 47.2 uW at tt.
