@@ -64,16 +64,10 @@ sign-off corners. Below each table, the rows are as the sign-off command judged 
 
 | Crossing | Conditions | code_err_lsb | conv_ns | vref_droop_lsb | offset_lsb |
 |---|---|---|---|---|---|
-| ss_cold_high | ss, -20 C, 1.98 V, high R and C | 1.015 | 67.04 | 0.05494 | 0 |
-| ss_cold_vdda_high | ss, -20 C, vdda 1.98 V, vddd 1.62 V, high R and C | 1.015 | 72.06 | 0.05776 | 0 |
-| ss_cold_vddd_high | ss, -20 C, vdda 1.62 V, vddd 1.98 V, high R and C | 0.5633 | 70.92 | 0.02608 | 0 |
+| ss_cold_high | ss, -20 C, 1.98 V, high R and C | missing | missing | missing | missing |
+| ss_cold_vdda_high | ss, -20 C, vdda 1.98 V, vddd 1.62 V, high R and C | missing | missing | missing | missing |
+| ss_cold_vddd_high | ss, -20 C, vdda 1.62 V, vddd 1.98 V, high R and C | missing | missing | missing | missing |
 
-- Sixteen DC inputs, code error after endpoint fit, typical (transistors): met on the schematic, worst 1.015 LSB at ss_cold_high
-- Sixteen DC inputs, code error after endpoint fit (transistors, extracted CDAC): met on the schematic, worst 1.015 LSB at ss_cold_high
-- Sampling edge to end of conversion (transistors, extracted CDAC): met on the schematic, worst 72.059 ns at ss_cold_vdda_high
-- Sampling edge to end of conversion, for 4 MS/s (transistors, extracted CDAC): met on the schematic (stretch), worst 72.059 ns at ss_cold_vdda_high
-- VREF droop at the comparator decisions of a conversion, in LSB of VREF/1024 (transistors, extracted CDAC): met on the schematic, worst 0.057761 LSB at ss_cold_vdda_high
-- Untrimmed converter offset, reported (transistors, extracted CDAC): measured on the schematic (stretch), worst 0 LSB at ss_cold_high
 
 ## cdac_array_lrlc
 
