@@ -24,8 +24,8 @@ Full scale of the extracted core from the cdac_array bench of `signoff run signo
 
 | Corner | Full scale |
 |---|---|
-| tt | 1.9708 V |
-| ss_cold | 1.9709 V |
-| ff_hot | 1.9702 V |
+| tt | 1.9128 V |
+| ss_cold | 1.9145 V |
+| ff_hot | 1.9102 V |
 
 The drawn core, both halves with their drivers and buses, covers 3666 um2 (0.00367 mm2), from the same run.
