@@ -40,7 +40,7 @@ Every figure in this table comes from the `signoff run signoff/boule.toml` of on
 
 The power splits into 14.5 uW from vdda, 26.8 uW from vddd and 5.9 uW from VREF. The test-pin weights of bits 0 to 5 came out at 1.001, 2.045, 3.999, 7.997, 15.994 and 32.004 LSB against 0.999, 1.999, 3.998, 7.996, 15.991 and 32.000 LSB from the extracted finger capacitances, with a search resolution of 0.047 LSB. The known-answer run on the estimate netlist (`make weights-estimate`, `signoff sim` at tt) gave 0.046 LSB against the estimate's exact weights.
 
-The converter offset reads 0 LSB at all three corners without mismatch, at the 0.5 LSB resolution of the endpoint fit. Over five fixed-seed mismatch samples of the whole converter at tt (`make mismatch`) it spans -6.5 to 3.0 LSB, with a standard deviation of 3.5 LSB, and the code error after endpoint fit stays at 0.75 to 0.94 LSB. The table is in `doc/mismatch.md`.
+The converter offset reads 0 LSB at all three corners without mismatch, at the 0.5 LSB resolution of the endpoint fit. Over five fixed-seed mismatch samples of the whole converter at tt (`make mismatch`) it spans -7.0 to 3.0 LSB, with a standard deviation of 3.7 LSB, and the code error after endpoint fit stays at 0.50 to 0.91 LSB. The table is in `doc/mismatch.md`.
 
 ## Drawn CDAC
 

@@ -64,10 +64,16 @@ sign-off corners. Below each table, the rows are as the sign-off command judged 
 
 | Crossing | Conditions | code_err_lsb | conv_ns | vref_droop_lsb | offset_lsb |
 |---|---|---|---|---|---|
-| ss_cold_high | ss, -20 C, 1.98 V, high R and C | missing | missing | missing | missing |
-| ss_cold_vdda_high | ss, -20 C, vdda 1.98 V, vddd 1.62 V, high R and C | missing | missing | missing | missing |
-| ss_cold_vddd_high | ss, -20 C, vdda 1.62 V, vddd 1.98 V, high R and C | missing | missing | missing | missing |
+| ss_cold_high | ss, -20 C, 1.98 V, high R and C | 1.015 | 66.95 | 0.05499 | 0 |
+| ss_cold_vdda_high | ss, -20 C, vdda 1.98 V, vddd 1.62 V, high R and C | 1.015 | 71.98 | 0.05415 | 0 |
+| ss_cold_vddd_high | ss, -20 C, vdda 1.62 V, vddd 1.98 V, high R and C | 0.5633 | 70.83 | 0.02697 | 0 |
 
+- Sixteen DC inputs, code error after endpoint fit, typical (transistors): met on the schematic, worst 1.015 LSB at ss_cold_high
+- Sixteen DC inputs, code error after endpoint fit (transistors, extracted CDAC): met on the schematic, worst 1.015 LSB at ss_cold_high
+- Sampling edge to end of conversion (transistors, extracted CDAC): met on the schematic, worst 71.976 ns at ss_cold_vdda_high
+- Sampling edge to end of conversion, for 4 MS/s (transistors, extracted CDAC): met on the schematic (stretch), worst 71.976 ns at ss_cold_vdda_high
+- VREF droop at the comparator decisions of a conversion, in LSB of VREF/1024 (transistors, extracted CDAC): met on the schematic, worst 0.05499 LSB at ss_cold_high
+- Untrimmed converter offset, reported (transistors, extracted CDAC): measured on the schematic (stretch), worst 0 LSB at ss_cold_high
 
 ## cdac_array_lrlc
 

@@ -7,10 +7,10 @@ the code error is the largest over the sixteen inputs after endpoint offset and 
 
 | Seed | Offset (LSB) | Code error (LSB) | Conversion time (ns) | VREF droop (LSB) |
 |---|---|---|---|---|
-| 1 | -6.50 | 0.89 | 49.9 | 0.118 |
-| 2 | 3.00 | 0.94 | 48.7 | 0.117 |
-| 3 | -1.50 | 0.91 | 47.9 | 0.112 |
-| 4 | 0.50 | 0.89 | 49.4 | 0.113 |
-| 5 | -0.50 | 0.75 | 50.3 | 0.117 |
+| 1 | -7.00 | 0.63 | 49.8 | 0.108 |
+| 2 | 3.00 | 0.50 | 48.7 | 0.121 |
+| 3 | -1.50 | 0.91 | 48.0 | 0.116 |
+| 4 | 0.50 | 0.89 | 49.3 | 0.112 |
+| 5 | -0.50 | 0.91 | 50.3 | 0.111 |
 
-Across the 5 samples the offset has a mean of -1.00 LSB and a standard deviation of 3.50 LSB.
+Across the 5 samples the offset has a mean of -1.10 LSB and a standard deviation of 3.70 LSB.
