@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 import concurrent.futures
 import csv
+import dataclasses
 import math
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,9 +14,9 @@ from boule import converter, sampling  # noqa: E402
 from boule.converter import Conditions, RunError, crossings, report, require  # noqa: E402
 
 # RECORD PLAN
-# Full scale is taken as the cdac bench's 1.967 V differential at tt with the first switch, so
-# -0.5 dBFS is 0.929 V peak differential. It only scales the stimulus and the LSB.
-FULL_SCALE = 1.967
+# Full scale is taken as the cdac bench's 1.913 V differential at tt on the drawn array with the
+# switched-well switch, so -0.5 dBFS is 0.903 V peak differential. It scales the stimulus and the LSB.
+FULL_SCALE = 1.913
 LSB = FULL_SCALE / 1024
 COMMON = 0.75
 PERIOD = converter.PERIOD
@@ -31,7 +30,6 @@ READ_DELAY = 20e-9  # after the sampling edge, once the wells have returned to t
 CHECK_DELAY = 60e-9
 # A held sample must hold to about 0.1 LSB (0.2 mV), which the default reltol does not promise.
 OPTIONS = ".options reltol=1e-4 abstol=1e-11"
-SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
 def sampling_edge(index):
@@ -112,21 +110,13 @@ def deck(conditions, title, positive, negative, stop, saves):
 
 def run(conditions, name, text):
     """One ngspice run in a folder of its own, returning its waveforms and analysis time."""
-    folder = conditions.folder / name
-    folder.mkdir(exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICE_INIT)
-    (folder / f"{name}.sp").write_text(text)
-    converter.kit_cells(folder, [folder / f"{name}.sp"], conditions.netlist)
-    (folder / "waves.txt").unlink(missing_ok=True)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / f"{name}.log").read_text(errors="replace")
-    fatal = converter._FATAL.search(output)
-    if done.returncode != 0 or fatal:
-        raise RunError(f"ngspice failed ({fatal[0].strip() if fatal else f'exit {done.returncode}'}); see {folder / (name + '.log')}")
-    seconds = re.findall(r"Total analysis time \(seconds\) = (\S+)", output)
-    require(seconds, f"{name}.log gives no analysis time")
-    return converter.read_waves(folder / "waves.txt"), float(seconds[-1])
+    own = dataclasses.replace(conditions, folder=conditions.folder / name)
+    own.folder.mkdir(exist_ok=True)
+    deck_path = own.folder / f"{name}.sp"
+    deck_path.write_text(text)
+    converter.kit_cells(own.folder, [deck_path], conditions.netlist)
+    waves = converter.run(own, text, name)
+    return waves, converter.analysis_seconds(own, name)
 
 
 def held_samples(waves, vdd, count):
