@@ -15,7 +15,7 @@ Boule is a 10-bit, 2 MS/s fully differential SAR ADC in SKY130 at 1.8 V, meant f
 
 ## Results
 
-Every figure in this table comes from the `signoff run signoff/boule.toml` of one run of `.ci/run` on a clean clone, read from the bench logs that it leaves. The CDAC is the drawn core, extracted by Magic with nominal metal. The switch, comparator and VREF decap are schematics with junction areas. The control is co-simulated in Icarus through its kit port cells, except in the power bench, which simulates its synthesized kit-cell netlist. "tt" is tt, 1.8 V, 27 C; "ss_cold" is ss, 1.62 V, -20 C with high resistance and capacitance; "ff_hot" is ff, 1.98 V, 85 C with low resistance and capacitance.
+Every figure in this table comes from the `signoff run signoff/boule.toml` of one run of `.ci/run` on a clean clone (the sampling rows from the final run, after the model bench took the drawn array's full scale; the others from the run before it, with the same circuits and benches), read from the bench logs that it leaves. The CDAC is the drawn core, extracted by Magic with nominal metal. The switch, comparator and VREF decap are schematics with junction areas. The control is co-simulated in Icarus through its kit port cells, except in the power bench, which simulates its synthesized kit-cell netlist. "tt" is tt, 1.8 V, 27 C; "ss_cold" is ss, 1.62 V, -20 C with high resistance and capacitance; "ff_hot" is ff, 1.98 V, 85 C with low resistance and capacitance.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
@@ -29,8 +29,8 @@ Every figure in this table comes from the `signoff run signoff/boule.toml` of on
 | Full scale of the drawn core alone (`signoff/boule_cdac.toml`) | cdac_array | at least 1.8 V | 1.913 V | 1.915 V | 1.910 V | extracted layout |
 | Test-pin weights against the extracted weights | weights | at most 0.25 LSB | 0.046 LSB | | | transistors, extracted CDAC |
 | Power with VREF at 2 MS/s | adc_power | at most 100 uW | 47.2 uW | | | transistors, gate-level control |
-| Sampling network SNDR, held samples, -0.5 dBFS at 31/64 of fs | model | at least 62 dB (project row) | 64.6 dB | 54.3 dB, missed | 69.0 dB | transistors, extracted CDAC |
-| Sampling static transfer after endpoint fit | model | at most 0.5 LSB (project row) | 0.58 LSB, missed | 1.20 LSB, missed | 0.26 LSB | transistors, extracted CDAC |
+| Sampling network SNDR, held samples, -0.5 dBFS at 31/64 of fs | model | at least 62 dB (project row) | 65.4 dB | 54.5 dB, missed | 69.0 dB | transistors, extracted CDAC |
+| Sampling static transfer after endpoint fit | model | at most 0.5 LSB (project row) | 0.51 LSB, missed | 1.20 LSB, missed | 0.26 LSB | transistors, extracted CDAC |
 | Comparator offset sigma, 30 fixed-seed samples | comparator | reported | 6.85 mV | | | transistors |
 | Comparator decision on a 0.05 LSB residue, one ready | comparator | right (project row) | right | right | right | transistors |
 | Comparator input noise (.noise estimate) | comparator | at most 300 uV (project row) | 213 uV | 170 uV | 261 uV | transistors |
@@ -126,7 +126,7 @@ make cdac-table plots  # estimate against extraction, and the layout plot (needs
 
 ## CPU time
 
-The whole of `.ci/run` took 1,230 s (20.5 minutes) on eight cores in the run of the results table. The table below is printed by `sweeps/bench_times.py` from that run's folders: ngspice's own count of analysis time, summed over the runs of each bench and corner, and the wall time of the corner's run folder. The comparator deck prints no analysis time, and its runs take about a minute each.
+The final `.ci/run` on a clean clone took 17.7 minutes on eight cores and 131 CPU minutes of user time (`/usr/bin/time -v`). The run before it took 1,230 s (20.5 minutes), and the table below comes from that one. The table below is printed by `sweeps/bench_times.py` from that run's folders: ngspice's own count of analysis time, summed over the runs of each bench and corner, and the wall time of the corner's run folder. The comparator deck prints no analysis time, and its runs take about a minute each.
 
 | Bench | Corner | Runs | ngspice analysis (CPU min) | Wall (min) |
 |---|---|---|---|---|
@@ -142,7 +142,7 @@ The whole of `.ci/run` took 1,230 s (20.5 minutes) on eight cores in the run of 
 | comparator | ss_cold, ff_hot | nominal | not printed | 0.8, 0.9 |
 | logic | none | reset test in Icarus | not printed | under 0.1 |
 
-That is about 160 CPU minutes of ngspice analysis besides the comparator's 33 runs, which add roughly 30 more, so CI sits above the plan's 160 CPU minutes while its wall time holds the 30-minute aim. The adc_ripple run at ss_cold and 1.92 V is the longest single run.
+The analysis times sum to about 160 CPU minutes, and the comparator's 33 runs add more, while the final run measured 131 CPU minutes of user time for the whole of CI. ngspice counts its analysis time as elapsed time, so on a loaded machine it reads above the user time. The adc_ripple run at ss_cold and 1.92 V is the longest single run.
 
 One conversion of adc_dc at tt cost 30.7 CPU s in CI (8.7 minutes for 17 conversions), against 13.4 s for the same run on the development machine with fewer jobs beside it. The time goes into the 50 ns of each search, not into tracking, and about half of the time points in a conversion are set by the loop clock stage, a chain of about twelve edges for every bit, which must stay transistors because it is the loop's timing reference. The KLU solver and a 5 ns step ceiling gave the same sixteen codes as the default solver and a 1 ns ceiling, in 17% less time. The runs are written up in `doc/failures.md` (Slow whole-converter runs).
 
