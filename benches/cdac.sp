@@ -6,7 +6,6 @@ CDAC full-scale step and sampled capacitance
 .include $ROOT/design/boule_vref_decap.spice
 .include $ROOT/design/boule_comparator.spice
 
-.param vdd=1.8 vref=1.5
 
 * SUPPLIES
 vdda vdda 0 {vdd}

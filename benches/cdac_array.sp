@@ -6,7 +6,6 @@ Drawn CDAC alone, extracted: full-scale code step
 .include $ROOT/design/boule_vref_decap.spice
 .include $ROOT/design/boule_comparator.spice
 
-.param vdd=1.8 vref=1.5
 
 * SUPPLIES
 vdda vdda 0 {vdd}

@@ -5,7 +5,6 @@ boule_comparator sign-off: offset search, noise estimate, residue and loop timin
 .include $ROOT/design/boule_sample_switch.spice
 .include $ROOT/design/boule_cdac.spice
 
-.param vdd=1.8 vref=1.5
 .param vd=0
 
 * SUPPLIES

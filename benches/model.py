@@ -3,6 +3,7 @@ import concurrent.futures
 import csv
 import dataclasses
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -10,8 +11,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy  # noqa: E402
 
-from boule import converter, sampling  # noqa: E402
-from boule.converter import Conditions, RunError, crossings, report, require  # noqa: E402
+from boule import converter, linearity, model, sampling  # noqa: E402
+from boule.converter import Conditions, RunError, crossings, report, require, value_at  # noqa: E402
+from boule.weights import half_weights  # noqa: E402
+
+sys.path.insert(0, str(converter.ROOT / "design"))
+import cdac_geometry  # noqa: E402
 
 # RECORD PLAN
 # Full scale is taken as the cdac bench's 1.913 V differential at tt on the drawn array with the
@@ -31,25 +36,52 @@ CHECK_DELAY = 60e-9
 # A held sample must hold to about 0.1 LSB (0.2 mV), which the default reltol does not promise.
 OPTIONS = ".options reltol=1e-4 abstol=1e-11"
 
+# CODE STEPS AFTER THE RAMP
+# Once the last ramp sample has been read, its held top plates are stepped to codes 0 and 1023
+# and read 40 ns after each step, which gives each half's whole top-plate capacitance.
+STEP_CODES = (0, 1023)
+STEP_START = CHECK_DELAY + 10e-9
+STEP_SPACING = 50e-9
+STEP_READ = 40e-9
+
+# MODEL RUNS
+DENSITY_HITS = 128  # per LSB, so the counting error stays near 0.1 LSB of DNL with 0.15 LSB of noise
+DENSITY_OVERDRIVE = 1.03  # of the model's full scale
+SINE_SEED = 1
+DENSITY_SEED = 2
+COMPARATOR_DECK = converter.ROOT / "benches" / "comparator.sp"
+
 
 def sampling_edge(index):
     return TRACK + index * PERIOD + EDGE / 2
 
 
-def top_plate_load(code=512):
-    """Both halves of the drawn CDAC, as sign-off simulates it, with their drivers holding a code through kit buffers on vddd."""
+def held_levels(points):
+    """PWL text of a level that changes at each (time, level) after the first, with 100 ps edges."""
+    line = [points[0]]
+    for time, level in points[1:]:
+        line += [(time, line[-1][1]), (time + EDGE, level)]
+    return converter.pwl(line)
+
+
+def top_plate_load(vddd, steps=((0.0, 512),)):
+    """Both halves of the drawn CDAC, as sign-off simulates it, driven by kit buf_4 port cells on vddd.
+
+    steps is [(time, code)], starting at time zero.
+    """
     lines = []
     for bit in range(converter.BITS):
-        high = code >> bit & 1
-        lines.append(f"xdac{bit} {'vddd' if high else 'vssd'} vssd vssd vddd vddd dac{bit} sky130_fd_sc_hd__buf_2")
-        lines.append(f"xdacn{bit} {'vssd' if high else 'vddd'} vssd vssd vddd vddd dacn{bit} sky130_fd_sc_hd__buf_2")
+        for name, complement in ((f"dac{bit}", False), (f"dacn{bit}", True)):
+            levels = [(time, vddd if (code >> bit & 1) != complement else 0) for time, code in steps]
+            lines.append(f"v{name} {name}_in 0 {held_levels(levels)}")
+            lines.append(f"x{name} {name}_in vssd vssd vddd vddd {name} sky130_fd_sc_hd__buf_4")
     bits = " ".join(f"dac{bit}" for bit in range(converter.BITS))
     complements = " ".join(f"dacn{bit}" for bit in range(converter.BITS))
     lines.append(f"xcdac topp topn {bits} {complements} vref vssa boule_cdac")
     return lines
 
 
-def deck(conditions, title, positive, negative, stop, saves):
+def deck(conditions, title, positive, negative, stop, saves, steps=((0.0, 512),)):
     vdda, vddd = conditions.vdda, conditions.vddd
     lines = [
         f"* {title}",
@@ -88,7 +120,7 @@ def deck(conditions, title, positive, negative, stop, saves):
         "xswitchn vinn topn sample vdda vssa boule_sample_switch",
         "",
         "* TOP-PLATE LOAD",
-        *top_plate_load(),
+        *top_plate_load(vddd, steps),
         "",
         "* COMPARATOR IN RESET",
         "rclock clkreq vssd 50",
@@ -152,50 +184,148 @@ def sine_record(conditions):
 def ramp_record(conditions):
     first, last = sampling_edge(1), sampling_edge(RAMP_COUNT)
     slope = FULL_SCALE / (last - first)
-    stop = last + CHECK_DELAY + 5e-9
+    step_times = [last + STEP_START + index * STEP_SPACING for index in range(len(STEP_CODES))]
+    stop = step_times[-1] + STEP_SPACING
 
     def line(sign):
         return converter.pwl([(0, COMMON + sign * (-FULL_SCALE / 2 - slope * first) / 2),
                               (stop, COMMON + sign * (-FULL_SCALE / 2 + slope * (stop - first)) / 2)])
 
-    text = deck(conditions, "model: slow ramp through the sampling network", line(1), line(-1), stop,
-                ["v(sample)", "v(topp)", "v(topn)"])
+    text = deck(conditions, "model: slow ramp through the sampling network, then code steps", line(1), line(-1), stop,
+                ["v(sample)", "v(topp)", "v(topn)", "v(vref)"], steps=[(0.0, 512), *zip(step_times, STEP_CODES)])
     waves, seconds = run(conditions, "ramp", text)
     edges, held = held_samples(waves, conditions.vddd, RAMP_COUNT)
     inputs = -FULL_SCALE / 2 + slope * (edges - first)
-    return edges, inputs, held, seconds
+
+    # TOP-PLATE STEPS
+    time = waves["time"]
+    before = step_times[0] - 5e-9
+    steps = {}
+    for half in ("p", "n"):
+        top = waves[f"v(top{half})"]
+        steps[half] = [(code, value_at(time, top, when + STEP_READ) - value_at(time, top, before),
+                        value_at(time, waves["v(vref)"], when + STEP_READ)) for code, when in zip(STEP_CODES, step_times)]
+    quiet = value_at(time, waves["v(vref)"], before)
+    return edges, inputs, held, seconds, steps, quiet
 
 
-def write_records(path, records):
+# COMPARATOR
+def comparator_run(conditions):
+    """Offset and .noise estimate of the comparator at the corner, from its own sign-off deck run here."""
+    folder = conditions.folder / "comparator"
+    folder.mkdir(exist_ok=True)
+    lines = COMPARATOR_DECK.read_text().splitlines()
+    body = [line for line in lines[1:] if not line.lower().startswith((".lib ", ".include "))]
+    kit = converter.kit_cells(folder, [COMPARATOR_DECK], conditions.netlist)
+    text = "\n".join([lines[0], f'.include "{conditions.header}"', f'.include "{conditions.netlist}"', f'.include "{kit}"',
+                      *body]) + "\n"
+    log = converter.run_deck(folder, text, "comparator")
+    figures = {}
+    for name in ("offset_mv", "noise_uv"):
+        found = re.findall(rf"^{name} = (\S+)", log, re.M)
+        require(len(found) == 1, f"the comparator run printed {name} {len(found)} times")
+        figures[name] = float(found[0])
+    require(figures["noise_uv"] > 0, "the comparator run gives no noise")
+    return figures
+
+
+# MODEL
+def parameters(conditions, steps, quiet, comparator, seed):
+    halves = half_weights(conditions.netlist, "boule_cdac", cdac_geometry.ROW_UNITS)
+    weights = {half: [halves[half][bit] for bit in range(converter.BITS)] for half in halves}
+    capacitance = {half: model.fit_top_capacitance(steps[half], weights[half], half, quiet) for half in halves}
+    require(conditions.temperature is not None, "SIGNOFF_TEMP is unset, so kT/C has no temperature")
+    # The comparator decides up above its trip point, so the model's offset is the trip point negated.
+    return model.Parameters(weights["p"], weights["n"], capacitance["p"], capacitance["n"], conditions.vref,
+                            conditions.temperature, offset=-comparator["offset_mv"] * 1e-3,
+                            noise_rms=comparator["noise_uv"] * 1e-6, seed=seed)
+
+
+def extended(points, values, at):
+    """Linear interpolation through (points, values), carried on along the end segments."""
+    inside = numpy.interp(at, points, values)
+    low = values[0] + (at - points[0]) * (values[1] - values[0]) / (points[1] - points[0])
+    high = values[-1] + (at - points[-1]) * (values[-1] - values[-2]) / (points[-1] - points[-2])
+    return numpy.where(at < points[0], low, numpy.where(at > points[-1], high, inside))
+
+
+def density_inputs(inputs, held, full_scale):
+    """A slow ramp of inputs, sampled through the static transfer, that overdrives both ends of the model's full scale.
+
+    The transfer is the ramp record's seventeen held samples, interpolated and carried on past its ends.
+    """
+    order = numpy.argsort(inputs)
+    inputs, held = numpy.asarray(inputs)[order], numpy.asarray(held)[order]
+    ends = extended(held, inputs, numpy.array([-1, 1]) * DENSITY_OVERDRIVE * full_scale / 2)
+    count = round(DENSITY_OVERDRIVE * 2 ** converter.BITS * DENSITY_HITS)
+    ramp = numpy.linspace(ends[0], ends[1], count)
+    return extended(inputs, held, ramp)
+
+
+def write_table(path, header, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["record", "index", "edge_s", "input_v", "held_v"])
-        for name, (edges, inputs, held, _) in records.items():
-            for index, (edge, value, sample) in enumerate(zip(edges, inputs, held)):
-                writer.writerow([name, index, f"{edge:.12g}", f"{value:.9g}", f"{sample:.9g}"])
+        writer.writerow(header)
+        writer.writerows(rows)
 
 
 def main():
     conditions = Conditions.from_environment()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         sine = pool.submit(sine_record, conditions)
         ramp = pool.submit(ramp_record, conditions)
-        records = {"sine": sine.result(), "ramp": ramp.result()}
-    write_records(conditions.folder / "sampling_records.csv", records)
-
-    _, _, held, sine_seconds = records["sine"]
-    _, inputs, ramp_held, ramp_seconds = records["ramp"]
+        comparator = pool.submit(comparator_run, conditions).result()
+        sine, ramp = sine.result(), ramp.result()
+    edges, inputs, held, sine_seconds = sine
+    ramp_edges, ramp_inputs, ramp_held, ramp_seconds, steps, quiet = ramp
+    write_table(conditions.folder / "sampling_records.csv", ["record", "index", "edge_s", "input_v", "held_v"],
+                [[name, index, f"{edge:.12g}", f"{value:.9g}", f"{sample:.9g}"]
+                 for name, record in (("sine", (edges, inputs, held)), ("ramp", (ramp_edges, ramp_inputs, ramp_held)))
+                 for index, (edge, value, sample) in enumerate(zip(*record))])
     print(f"ngspice analysis time {sine_seconds:.0f} s for the sine record, {ramp_seconds:.0f} s for the ramp")
+
+    # MODEL ON THE RECORDS
+    folder = conditions.folder / "model"
+    folder.mkdir(exist_ok=True)
+    model.compile_model(folder)
+    sine_parameters = parameters(conditions, steps, quiet, comparator, SINE_SEED)
+    density_parameters = dataclasses.replace(sine_parameters, seed=DENSITY_SEED)
+    full_scale = sine_parameters.full_scale()
+    sine_codes = model.convert(folder, sine_parameters, held, "sine")
+    density_codes = model.convert(folder, density_parameters, density_inputs(ramp_inputs, ramp_held, full_scale), "density")
+    dnl, inl, missing = linearity.code_density(density_codes)
+    hits = numpy.bincount(density_codes, minlength=2 ** converter.BITS)
+    write_table(conditions.folder / "model_sine.csv", ["index", "held_v", "code"],
+                [[index, f"{value:.9g}", code] for index, (value, code) in enumerate(zip(held, sine_codes))])
+    write_table(conditions.folder / "model_density.csv", ["code", "hits", "dnl_lsb", "inl_lsb"],
+                [[code, hits[code], f"{dnl[code - 1]:.5f}", f"{inl[code - 1]:.5f}"] for code in range(1, 2 ** converter.BITS - 1)])
+    sndr = sampling.sndr_db(sine_codes, CYCLES)
+
+    kelvin = conditions.temperature + 273.15
+    ktc = math.sqrt(1.380649e-23 * kelvin * (1 / sine_parameters.ctop_p + 1 / sine_parameters.ctop_n))
+    print("model parameters: " + ", ".join(f"{line}" for line in sine_parameters.lines()))
     report({
         "sampling_sndr_db": sampling.sndr_db(held, CYCLES),
         "sampling_harmonic_dbc": sampling.largest_harmonic_dbc(held, CYCLES),
-        "sampling_inl_lsb": sampling.static_nonlinearity_lsb(inputs, ramp_held, LSB),
-        "sampling_gain": (ramp_held[-1] - ramp_held[0]) / (inputs[-1] - inputs[0]),
+        "sampling_inl_lsb": sampling.static_nonlinearity_lsb(ramp_inputs, ramp_held, LSB),
+        "sampling_gain": (ramp_held[-1] - ramp_held[0]) / (ramp_inputs[-1] - ramp_inputs[0]),
+        "sndr_db": sndr,
+        "enob": (sndr - 1.76) / 6.02,
+        "dnl_lsb": float(numpy.max(numpy.abs(dnl))),
+        "inl_lsb": float(numpy.max(numpy.abs(inl))),
+        "missing_codes": missing,
+        "density_hits_per_code": float(hits[1:-1].mean()),
+        "model_full_scale_v": full_scale,
+        "ctop_p_ff": sine_parameters.ctop_p * 1e15,
+        "ctop_n_ff": sine_parameters.ctop_n * 1e15,
+        "comparator_offset_mv": comparator["offset_mv"],
+        "comparator_noise_uv": comparator["noise_uv"],
+        "ktc_uv": ktc * 1e6,
     })
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (RunError, ValueError) as error:
+    except (RunError, model.ModelError, ValueError) as error:
         sys.exit(f"model: {error}")

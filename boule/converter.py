@@ -39,6 +39,7 @@ class Conditions:
     folder: Path
     vdda: float = None  # split supplies, where a corner sets them
     vddd: float = None
+    temperature: float = None
 
     def __post_init__(self):
         self.vdda = self.vdd if self.vdda is None else self.vdda
@@ -51,6 +52,8 @@ class Conditions:
         if missing:
             raise RunError(f"not run by the sign-off command: {', '.join(missing)} unset")
         supply = {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in ("vdda", "vddd") if os.environ.get(f"SIGNOFF_{name.upper()}")}
+        if os.environ.get("SIGNOFF_TEMP"):
+            supply["temperature"] = float(os.environ["SIGNOFF_TEMP"])
         return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_VREF", "1.5")),
                    Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]), **supply)
 
@@ -233,19 +236,25 @@ def deck(conditions, differential, title, view="cosim", ripple=None, force_codes
     return "\n".join(lines) + "\n"
 
 
-def run(conditions, text, name="converter"):
-    """Run one deck in the run folder and return its waveforms as {vector: array}."""
-    folder = conditions.folder
-    link_vvp(folder)
+def run_deck(folder, text, name):
+    """Run one deck in batch mode in the folder, and return its log once it has passed every check."""
     (folder / f"{name}.sp").write_text(text)
-    waves = folder / "waves.txt"
-    waves.unlink(missing_ok=True)
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     output = (folder / f"{name}.log").read_text(errors="replace")
     fatal = _FATAL.search(output)
     if done.returncode != 0 or fatal:
         raise RunError(f"ngspice failed ({fatal[0].strip() if fatal else f'exit {done.returncode}'}); see {folder / (name + '.log')}")
+    return output
+
+
+def run(conditions, text, name="converter"):
+    """Run one deck in the run folder and return its waveforms as {vector: array}."""
+    folder = conditions.folder
+    link_vvp(folder)
+    waves = folder / "waves.txt"
+    waves.unlink(missing_ok=True)
+    run_deck(folder, text, name)
     return read_waves(waves)
 
 

@@ -2,6 +2,8 @@
 
 import math
 
+import numpy
+
 
 class MeasurementError(ValueError):
     """An input that a measurement cannot use."""
@@ -47,3 +49,26 @@ def offset_lsb(inputs, codes, lsb, mid_code=511.5):
 def ideal_input(code, lsb, mid_code=512):
     """Differential input at the centre of a code."""
     return (code + 0.5 - mid_code) * lsb
+
+
+def code_density(codes, bits=10, least_hits=16):
+    """(DNL, INL, missing codes) from the codes of a linear ramp that overdrives both ends, in LSB.
+
+    The end codes collect the overdrive and are left out. INL is the running sum of DNL, so it
+    is zero at both ends of the inner codes, an endpoint fit.
+    """
+    codes = numpy.asarray(list(codes))
+    if codes.ndim != 1 or not numpy.issubdtype(codes.dtype, numpy.integer):
+        raise MeasurementError("codes must be a list of whole numbers")
+    if codes.size == 0 or codes.min() < 0 or codes.max() >= 2 ** bits:
+        raise MeasurementError(f"codes outside 0 .. {2 ** bits - 1}")
+    hits = numpy.bincount(codes, minlength=2 ** bits)
+    if hits[0] == 0 or hits[-1] == 0:
+        raise MeasurementError("the ramp does not reach both end codes")
+    inner = hits[1:-1]
+    mean = inner.mean()
+    if mean < least_hits:
+        raise MeasurementError(f"{mean:.1f} hits per code on average, fewer than {least_hits}")
+    dnl = inner / mean - 1
+    inl = numpy.cumsum(dnl)
+    return dnl, inl, int(numpy.count_nonzero(inner == 0))

@@ -180,12 +180,12 @@ def undriven_fingers(path, subcircuit, fingers):
     return [finger for finger in fingers if finger.lower() not in terminals]
 
 
-def expected_weights(path, subcircuit, row_units):
-    """{bit: weight in LSB} of the tested bits from the finger capacitances of both halves.
+def half_weights(path, subcircuit, row_units):
+    """{half: {bit: sum of Ca - Cb}} from the finger capacitances of both halves, in farads.
 
-    row_units is {half: [(kind, bit) for each row]}. A bit's differential weight is the sum of its two halves'.
+    row_units is {half: [(kind, bit) for each row]}. A finger that reaches no transistor is refused.
     """
-    sums = {bit: 0.0 for bit in range(BITS)}
+    found = {}
     for half in ("p", "n"):
         units = row_units[half]
         fingers = [f"{half}{row:02d}{side}" for row in range(len(units)) for side in "ab"]
@@ -193,9 +193,14 @@ def expected_weights(path, subcircuit, row_units):
         undriven = undriven_fingers(path, subcircuit, fingers)
         if undriven:
             raise MeasurementError(f"{subcircuit} has fingers that reach no transistor: {', '.join(undriven[:4])}")
-        for bit, value in unit_weights(capacitances, [(row, bit) for row, (kind, bit) in enumerate(units)], half).items():
-            sums[bit] += value
-    return weights_from_capacitance(sums)
+        found[half] = unit_weights(capacitances, [(row, bit) for row, (kind, bit) in enumerate(units)], half)
+    return found
+
+
+def expected_weights(path, subcircuit, row_units):
+    """{bit: weight in LSB} of the tested bits; a bit's differential weight is the sum of its two halves'."""
+    halves = half_weights(path, subcircuit, row_units)
+    return weights_from_capacitance({bit: halves["p"][bit] + halves["n"][bit] for bit in range(BITS)})
 
 
 def estimate_attenuation(path, assignment, transistor_load=22e-15):

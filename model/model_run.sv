@@ -1,0 +1,128 @@
+// Runs the converter model on a file of held inputs and writes one code per conversion.
+`timescale 1ps / 1ps
+
+module model_run;
+
+  localparam integer PERIOD_PS = 500000;  // 2 MS/s
+  localparam integer TRACK_PS = 200000;
+  localparam integer RESET_PS = 20000;
+
+  real        vin = 0.0;
+  logic       sample = 1'b1;
+  logic       rst_n = 1'b0;
+  logic       test = 1'b0;
+  logic [9:0] force_code = 10'd0;
+  wire  [9:0] data;
+  wire        eoc, decision;
+
+  boule_adc_model model (.*);
+
+  // PARAMETER FILE
+  // One "name value" pair a line. A name the model lacks, or one left out, stops the run.
+  localparam integer PARAMETERS = 28;
+
+  task automatic set_parameter(input string name, input real value, output integer slot);
+    integer index;
+    slot = -1;
+    if ($sscanf(name, "weight_p%d", index) == 1 && index >= 0 && index < 10) begin
+      model.weight_p[index] = value;
+      slot = index;
+    end else if ($sscanf(name, "weight_n%d", index) == 1 && index >= 0 && index < 10) begin
+      model.weight_n[index] = value;
+      slot = 10 + index;
+    end else if (name == "ctop_p") begin
+      model.ctop_p = value;
+      slot = 20;
+    end else if (name == "ctop_n") begin
+      model.ctop_n = value;
+      slot = 21;
+    end else if (name == "vref") begin
+      model.vref = value;
+      slot = 22;
+    end else if (name == "temperature") begin
+      model.temperature = value;
+      slot = 23;
+    end else if (name == "offset") begin
+      model.offset = value;
+      slot = 24;
+    end else if (name == "noise_rms") begin
+      model.noise_rms = value;
+      slot = 25;
+    end else if (name == "sampling_noise") begin
+      model.sampling_noise = value != 0.0;
+      slot = 26;
+    end else if (name == "seed") begin
+      model.seed = $rtoi(value);
+      slot = 27;
+    end
+  endtask
+
+  task automatic read_parameters(input string path);
+    integer                  handle, count, slot;
+    string                   name;
+    real                     value;
+    logic [PARAMETERS - 1:0] given;
+    given = '0;
+    handle = $fopen(path, "r");
+    if (handle == 0) $fatal(1, "cannot open %s", path);
+    while (!$feof(handle)) begin
+      count = $fscanf(handle, " %s %f ", name, value);
+      if (count == -1) break;
+      if (count != 2) $fatal(1, "unreadable line in %s", path);
+      set_parameter(name, value, slot);
+      if (slot < 0) $fatal(1, "unknown parameter %s in %s", name, path);
+      given[slot] = 1'b1;
+    end
+    $fclose(handle);
+    if (!(&given)) $fatal(1, "%s leaves out parameters (given %b)", path, given);
+  endtask
+
+  // CONVERSIONS
+  // The first conversion after reset is discarded. Each code is read at the end of its
+  // period, where eoc must be high.
+  task automatic convert(input real value, output logic [9:0] code);
+    sample = 1'b1;
+    #1000 vin = value;
+    #(TRACK_PS - 1000) sample = 1'b0;
+    #(PERIOD_PS - TRACK_PS - 1000);
+    if (eoc !== 1'b1) $fatal(1, "no end of conversion for the input %g V", value);
+    code = data;
+    #1000;
+  endtask
+
+  initial begin
+    string      parameters, inputs, codes;
+    integer     source, sink, count, conversions;
+    real        value;
+    logic [9:0] code;
+
+    if (!$value$plusargs("parameters=%s", parameters)) $fatal(1, "+parameters= missing");
+    if (!$value$plusargs("inputs=%s", inputs)) $fatal(1, "+inputs= missing");
+    if (!$value$plusargs("codes=%s", codes)) $fatal(1, "+codes= missing");
+    read_parameters(parameters);
+
+    source = $fopen(inputs, "r");
+    if (source == 0) $fatal(1, "cannot open %s", inputs);
+    sink = $fopen(codes, "w");
+    if (sink == 0) $fatal(1, "cannot write %s", codes);
+
+    #RESET_PS rst_n = 1'b1;
+    #(PERIOD_PS - RESET_PS);
+    convert(0.0, code);
+
+    conversions = 0;
+    while (!$feof(source)) begin
+      count = $fscanf(source, " %f ", value);
+      if (count == -1) break;
+      if (count != 1) $fatal(1, "unreadable input after %0d conversions", conversions);
+      convert(value, code);
+      $fdisplay(sink, "%0d", code);
+      conversions++;
+    end
+    $fclose(source);
+    $fclose(sink);
+    $display("conversions = %0d", conversions);
+    $finish;
+  end
+
+endmodule
