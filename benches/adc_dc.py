@@ -8,9 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy  # noqa: E402
 
-from boule import converter, linearity  # noqa: E402
+from boule import converter, linearity, model  # noqa: E402
 from boule.converter import Conditions, RunError, crossings, report, require, value_at  # noqa: E402
-from boule.weights import estimate_attenuation  # noqa: E402
+from boule.weights import estimate_attenuation, half_weights  # noqa: E402
 
 sys.path.insert(0, str(converter.ROOT / "design"))
 import cdac_geometry  # noqa: E402
@@ -21,6 +21,7 @@ import cdac_geometry  # noqa: E402
 # 640, just below 384, 768 and 896), because inputs at 32 + 64k are blind to an unsettled DAC.
 CODES = [10, 57, 134, 200, 262, 379, 455, 520, 590, 645, 700, 762, 830, 891, 960, 1013]
 DISCARDED = 512  # the first conversion after reset
+CLOCK_LEAD = 20e-12  # top plates are read this long before each comparator clock edge
 
 
 def nominal_lsb(vref):
@@ -28,11 +29,48 @@ def nominal_lsb(vref):
     return 2 * vref * estimate_attenuation(converter.ROOT / "design" / "boule_cdac_estimate.spice", assignment) / 1024
 
 
+def decision_plates(waves, result, vdd):
+    """[(topp, topn, vref)] just before each of the ten comparator clock edges of a conversion."""
+    time = waves["time"]
+    edges = [edge for edge in crossings(time, waves["v(xadc.xcomparator.clk)"], vdd / 2) if result.start < edge < result.end]
+    require(len(edges) == converter.BITS, f"{len(edges)} comparator clock edges in the conversion at {result.start * 1e9:.0f} ns")
+    return [tuple(value_at(time, waves[name], edge - CLOCK_LEAD) for name in ("v(xadc.topp)", "v(xadc.topn)", "v(vref)"))
+            for edge in edges]
+
+
+def model_agreement(conditions, waves, results):
+    """The model on the held top plates of these conversions, against their codes.
+
+    The model's top-plate capacitances are fitted to the top-plate steps of the same searches, and
+    its weights come from the simulated netlist. Transient runs are noiseless, so the model runs
+    with no noise, kT/C or offset.
+    """
+    halves = half_weights(conditions.netlist, "boule_cdac", cdac_geometry.ROW_UNITS)
+    weights = {half: [halves[half][bit] for bit in range(converter.BITS)] for half in halves}
+    plates = [decision_plates(waves, result, conditions.vdda) for result in results]
+    quiet = float(numpy.mean([first[2] for first, *_ in plates]))
+    capacitance = {}
+    for index, half in enumerate(("p", "n")):
+        steps = [(trial, later[index] - first[index], later[2]) for result, (first, *rest) in zip(results, plates)
+                 for trial, later in zip(model.trial_codes(result.code)[1:], rest)]
+        capacitance[half] = model.fit_top_capacitance(steps, weights[half], half, quiet)
+    require(conditions.temperature is not None, "SIGNOFF_TEMP is unset")
+    parameters = model.Parameters(weights["p"], weights["n"], capacitance["p"], capacitance["n"], conditions.vref,
+                                  conditions.temperature, sampling_noise=False)
+    held = [first[0] - first[1] for first, *_ in plates]
+    folder = conditions.folder / "model"
+    folder.mkdir(exist_ok=True)
+    codes = model.convert(folder, parameters, held, "agreement")
+    return {"agree_lsb": max(abs(modelled - result.code) for modelled, result in zip(codes, results)),
+            "codes": codes, "full_scale": parameters.full_scale()}
+
+
 def main():
     conditions = Conditions.from_environment()
     lsb = nominal_lsb(conditions.vref)
     inputs = [linearity.ideal_input(code, lsb) for code in CODES]
-    text = converter.deck(conditions, [linearity.ideal_input(DISCARDED, lsb), *inputs], "adc_dc", saves=["v(xadc.ready)"])
+    saves = ["v(xadc.ready)", "v(xadc.topp)", "v(xadc.topn)", "v(xadc.xcomparator.clk)"]
+    text = converter.deck(conditions, [linearity.ideal_input(DISCARDED, lsb), *inputs], "adc_dc", saves=saves)
     waves = converter.run(conditions, text, "adc_dc")
     results = converter.conversions(waves, conditions.vddd)[1:]
 
@@ -53,7 +91,12 @@ def main():
         droops += [abs(quiet - value_at(time, waves["v(vref)"], when)) for when in decisions if result.start < when <= result.end]
     require(len(droops) >= 10 * len(results), f"{len(droops)} decisions found in {len(results)} conversions")
 
+    agreement = model_agreement(conditions, waves, results)
+    print("model codes: " + " ".join(f"{got}->{modelled}" for got, modelled in zip(codes, agreement["codes"])))
+
     report({
+        "agree_lsb": agreement["agree_lsb"],
+        "model_full_scale_v": agreement["full_scale"],
         "code_err_lsb": linearity.endpoint_error(inputs, codes),
         "conv_ns": max(result.time_ns for result in results),
         "vref_droop_lsb": max(droops) / (conditions.vref / 1024),
@@ -65,5 +108,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RunError, ValueError) as error:
+    except (RunError, model.ModelError, ValueError) as error:
         sys.exit(f"adc_dc: {error}")
