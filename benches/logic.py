@@ -1,22 +1,31 @@
 #!/usr/bin/env python3
-import subprocess
+import os
 import sys
 import tempfile
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-with tempfile.TemporaryDirectory() as folder:
-    binary = Path(folder) / "tb_reset.vvp"
-    subprocess.run(
-        ["iverilog", "-g2012", "-o", str(binary),
-         str(ROOT / "rtl" / "boule_sar_ctrl.sv"), str(ROOT / "tests" / "logic" / "tb_reset.sv")],
-        check=True,
-    )
-    run = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
+from boule import logic  # noqa: E402
 
-lines = [line for line in run.stdout.splitlines() if line.startswith("unknown_outputs = ")]
-if run.returncode != 0 or len(lines) != 1:
-    sys.stderr.write(run.stdout + run.stderr)
-    sys.exit("reset simulation failed")
-print(lines[0])
+
+def main():
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = Path(os.environ.get("SIGNOFF_DIR") or scratch)
+        try:
+            reset, _ = logic.reset_test(folder)
+            print(f"unknown_outputs = {reset['unknown_outputs']}")
+            sys.stdout.flush()
+            counts, log = logic.model_bench(folder)
+        except logic.LogicError as error:
+            sys.exit(f"logic bench failed: {error}")
+
+    # Failing cases go to the log, ahead of the figures.
+    for line in logic.failure_lines(log):
+        print(line)
+    for name in ("conversions", "test_conversions", "special_cases", "failures"):
+        print(f"{name} = {counts[name]}")
+
+
+if __name__ == "__main__":
+    main()
