@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout plots cdac-table test pytest signoff convert memory weights-estimate sizing crossings mismatch clean
+.PHONY: all netlists layout plots datasheet-plots cdac-table test pytest signoff convert memory weights-estimate sizing crossings mismatch clean
 
 all: netlists layout cosim synth delays
 
@@ -29,6 +29,12 @@ build/layout/boule_cdac.gds: layout/boule_cdac.py design/cdac_geometry.py
 # The plot needs the klayout module, which the machine's PYTHON_EXE has.
 plots: layout
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/plot_layout.py
+
+# DATASHEET PLOTS
+# Drawn from the run folders of the last 'signoff run signoff/boule.toml'.
+RUNS := build/signoff/boule/spec
+datasheet-plots:
+	$(PYTHON) doc/plots/datasheet_plots.py $(RUNS)
 
 cdac-table: netlists layout
 	signoff run signoff/boule_cdac.toml

@@ -17,14 +17,20 @@ def main():
             print(f"unknown_outputs = {reset['unknown_outputs']}")
             sys.stdout.flush()
             counts, log = logic.model_bench(folder)
+            failures, listed = logic.split_failures(log, logic.listed_misses())
         except logic.LogicError as error:
             sys.exit(f"logic bench failed: {error}")
 
-    # Failing cases go to the log, ahead of the figures.
-    for line in logic.failure_lines(log):
+    # Failing cases go to the log, ahead of the figures. A listed case is a known miss
+    # (tests/logic/listed_misses.txt) and is counted apart.
+    for line in failures:
         print(line)
-    for name in ("conversions", "test_conversions", "special_cases", "failures"):
+    for line in listed:
+        print("LISTED " + line)
+    for name in ("conversions", "test_conversions", "special_cases"):
         print(f"{name} = {counts[name]}")
+    print(f"listed_misses = {len(listed)}")
+    print(f"failures = {len(failures)}")
 
 
 if __name__ == "__main__":

@@ -30,11 +30,12 @@ EDGE = converter.EDGE
 COUNT = 64
 CYCLES = 31
 AMPLITUDE = FULL_SCALE / 2 * 10 ** (-0.5 / 20)
+SINE_PARTS = 2  # run side by side
 RAMP_COUNT = 17
 READ_DELAY = 20e-9  # after the sampling edge, once the wells have returned to the rails
 CHECK_DELAY = 60e-9
 # A held sample must hold to about 0.1 LSB (0.2 mV), which the default reltol does not promise.
-OPTIONS = ".options reltol=1e-4 abstol=1e-11"
+OPTIONS = ".options reltol=1e-4 abstol=1e-11 klu"
 
 # CODE STEPS AFTER THE RAMP
 # Once the last ramp sample has been read, its held top plates are stepped to codes 0 and 1023
@@ -167,16 +168,21 @@ def held_samples(waves, vdd, count):
     return numpy.asarray(edges), held
 
 
-def sine_record(conditions):
+def sine_record(conditions, part):
+    """One of the record's parts, each a run of its own that starts with a tracking period and is shifted on by whole periods."""
     frequency = CYCLES / COUNT / PERIOD
     sampling.coherent_cycles(frequency, 1 / PERIOD, COUNT)
-    positive = f"sin({COMMON} {AMPLITUDE / 2:.6g} {frequency:.9g})"
-    negative = f"sin({COMMON} {-AMPLITUDE / 2:.6g} {frequency:.9g})"
-    stop = sampling_edge(COUNT) + CHECK_DELAY + 5e-9
-    text = deck(conditions, "model: near-Nyquist record of the sampling network", positive, negative, stop,
-                ["v(sample)", "v(topp)", "v(topn)"])
-    waves, seconds = run(conditions, "sine", text)
-    edges, held = held_samples(waves, conditions.vddd, COUNT)
+    count = COUNT // SINE_PARTS
+    shift = part * count * PERIOD
+    phase = 360 * frequency * shift % 360
+    positive = f"sin({COMMON} {AMPLITUDE / 2:.6g} {frequency:.9g} 0 0 {phase:.6g})"
+    negative = f"sin({COMMON} {-AMPLITUDE / 2:.6g} {frequency:.9g} 0 0 {phase:.6g})"
+    stop = sampling_edge(count) + CHECK_DELAY + 5e-9
+    text = deck(conditions, f"model: near-Nyquist record of the sampling network, part {part + 1} of {SINE_PARTS}",
+                positive, negative, stop, ["v(sample)", "v(topp)", "v(topn)"])
+    waves, seconds = run(conditions, f"sine{part + 1}", text)
+    edges, held = held_samples(waves, conditions.vddd, count)
+    edges = edges + shift
     inputs = AMPLITUDE * numpy.sin(2 * math.pi * frequency * edges)
     return edges, inputs, held, seconds
 
@@ -271,12 +277,13 @@ def write_table(path, header, rows):
 
 def main():
     conditions = Conditions.from_environment()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        sine = pool.submit(sine_record, conditions)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=SINE_PARTS + 2) as pool:
+        parts = [pool.submit(sine_record, conditions, part) for part in range(SINE_PARTS)]
         ramp = pool.submit(ramp_record, conditions)
         comparator = pool.submit(comparator_run, conditions).result()
-        sine, ramp = sine.result(), ramp.result()
-    edges, inputs, held, sine_seconds = sine
+        parts, ramp = [part.result() for part in parts], ramp.result()
+    edges, inputs, held = (numpy.concatenate([part[index] for part in parts]) for index in range(3))
+    sine_seconds = sum(part[3] for part in parts)
     ramp_edges, ramp_inputs, ramp_held, ramp_seconds, steps, quiet = ramp
     write_table(conditions.folder / "sampling_records.csv", ["record", "index", "edge_s", "input_v", "held_v"],
                 [[name, index, f"{edge:.12g}", f"{value:.9g}", f"{sample:.9g}"]

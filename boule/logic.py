@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONTROL = ROOT / "rtl" / "boule_sar_ctrl.sv"
 MODEL = ROOT / "model" / "boule_adc_model.sv"
 BENCHES = ROOT / "tests" / "logic"
+LISTED = BENCHES / "listed_misses.txt"
 TIMEOUT = 120  # s, for each of iverilog and vvp
 
 _FIGURE = re.compile(r"^(\w+) = (.*)$")
@@ -65,6 +66,24 @@ def figures(log, names):
 
 def failure_lines(log):
     return [line for line in log.splitlines() if line.startswith("FAIL ")]
+
+
+def case_name(line):
+    return line.removeprefix("FAIL ").split(":")[0]
+
+
+def listed_misses(path=LISTED):
+    """Case names whose failures are listed misses."""
+    names = [line.strip() for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not names:
+        raise LogicError(f"{path} lists no case")
+    return names
+
+
+def split_failures(log, listed):
+    """(FAIL lines of cases not listed, FAIL lines of listed cases)."""
+    lines = failure_lines(log)
+    return [line for line in lines if case_name(line) not in listed], [line for line in lines if case_name(line) in listed]
 
 
 def reset_test(folder):

@@ -7,8 +7,7 @@ import pytest
 
 from boule import logic
 
-# Cases of the model bench that fail on the committed control (doc/logic_bench.md).
-KNOWN_MISSES = ("conversion after a ready late across the next sampling edge",)
+KNOWN_MISSES = tuple(logic.listed_misses())
 FAULT = logic.ROOT / "tests" / "faults" / "ctrl_hold_without_reset.patch"
 
 LOG = """\
@@ -85,5 +84,17 @@ def test_bench_prints_each_figure_once(tmp_path):
                          env={"PATH": os.environ["PATH"], "SIGNOFF_DIR": str(tmp_path)},
                          capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
-    for name in ("unknown_outputs", "conversions", "test_conversions", "special_cases", "failures"):
+    for name in ("unknown_outputs", "conversions", "test_conversions", "special_cases", "listed_misses", "failures"):
         assert sum(line.startswith(f"{name} = ") for line in run.stdout.splitlines()) == 1, run.stdout
+
+
+def test_listed_cases_are_counted_apart():
+    log = "FAIL first case: wrong\nFAIL second case: wrong\nFAIL first case: again\n"
+    failures, listed = logic.split_failures(log, ["first case"])
+    assert failures == ["FAIL second case: wrong"] and len(listed) == 2
+
+
+def test_empty_list_of_misses_raises(tmp_path):
+    (tmp_path / "listed.txt").write_text("# no case\n")
+    with pytest.raises(logic.LogicError):
+        logic.listed_misses(tmp_path / "listed.txt")

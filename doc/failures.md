@@ -113,3 +113,7 @@ Wider switches did not help: nfet and pfet at 5 and 16 um or 6 and 18 um gave 56
 ## VREF droop at ff_hot with the drawn array
 
 With the drawn CDAC, the VREF droop at the decisions rose from 0.09 to 0.27 LSB at ff_hot, over the 0.25 LSB row. The estimate netlist carried no bus wiring, while the extracted dac9 line carries 73 fF of wiring on top of its 32 driver gates. The buf_2 port cells then gave slow edges at the driver inputs, and the fast-corner drivers conducted from VREF to vssa through each transition. VREF dipped by 3.9 LSB after the first trial instead of 1.7 LSB and was still 0.28 LSB off at the second decision. Three runs of adc_dc at ff_hot separated the causes: the estimate in place of the extraction gave 0.094 LSB, the first switch 0.23 LSB, and a 1 ns step ceiling 0.29 LSB. Moving MOS decoupling from the damped to the direct section made it 0.51 LSB, because the bond wire rang harder. The dac and dacn port cells of the control are now buf_4, in the co-simulated view and in the synthesized netlist, which gives 0.171 LSB at ff_hot (signoff sim, adc_dc) with the same codes at every corner and 47.2 uW at tt.
+
+## Block decks at 1.8 V at every corner
+
+The comparator, cdac and cdac_array decks each set `.param vdd=1.8 vref=1.5` below the header that the sign-off command writes for the corner. ngspice keeps the last definition, so those decks ran at 1.8 V at ss_cold and ff_hot and at every crossing, while the whole-converter benches, which write their own decks, ran at the corner's supply. The line is gone from the three decks, and the header's values now hold. Rerun at ss_cold (signoff sim), the comparator still decided a 0.05 LSB residue right with one ready, at 170 uV of noise, and the full scale read 1.915 V.
