@@ -35,11 +35,12 @@ Findings of the first review
        of curvature, so a model scaled by the stepped CDAC misses the transistor codes by about
        10 LSB at the ends.
      - breaks model_agreement
-     - The model is to take the sampled transfer from a short transistor run at each corner.
-       Sampling nonlinearity budget 0.5 LSB after endpoint fit.
-     - ``adc_dc`` row converts covers the curvature on transistors. The model and its
-       agreement row are not built yet (pending rows ``boule:spec:model_agreement``,
-       ``boule:spec:dnl``).
+     - The model takes the held samples of the sampling network at each corner: the near-Nyquist
+       record for SNDR and the slow ramp as its static transfer for DNL. In adc_dc it takes the
+       held top plates of the same conversions. Sampling nonlinearity budget 0.5 LSB after
+       endpoint fit.
+     - ``adc_dc`` row model_agreement at every corner, and ``model`` rows dnl and sndr, which
+       run the model on the transistor records.
    * - 3
      - Both StrongARM outputs fall together towards vdda/2 during evaluation. A NAND-type
        detector reads that as a decision when the residue is small.
@@ -225,8 +226,11 @@ Findings 10 to 12 come from reading the first landing, 13 to 20 from a review of
      - The benches' nominal LSB comes from the estimate's attenuation formula, 2.2% off the
        converter's, so a model built from capacitances alone misses by about 10 LSB at the ends.
      - breaks model_agreement
-     - The model's attenuation is to come from a transistor run at its corner.
-     - The model is not built yet (pending rows ``boule:spec:model_agreement`` and ``model``).
+     - The model's top-plate capacitance of each half is fitted to top-plate steps of a transistor
+       run at its corner: the model bench steps the held ramp record to codes 0 and 1023, and
+       adc_dc fits the residues before every comparator clock of its own searches. The weights
+       come from the extracted finger capacitances.
+     - ``adc_dc`` row model_agreement at every corner.
 
 Findings on the first landing
 -----------------------------
@@ -270,3 +274,19 @@ above.
      - breaks vref_droop
      - The control's dac and dacn ports are buf_4.
      - ``adc_dc`` row vref_droop at every corner on the extracted array.
+   * - R8
+     - The comparator, cdac and cdac_array decks set ``vdd=1.8`` below the corner's header, and
+       ngspice keeps the last definition, so those decks ran at 1.8 V at every corner.
+     - hides a supply-dependent miss of comparator_residue, comparator_noise and full_scale
+     - The decks take vdd and vref from the header alone.
+     - ``comparator`` and ``cdac`` benches at ss_cold and ff_hot (``doc/failures.md``, Block decks
+       at 1.8 V at every corner).
+   * - R9
+     - In the model, a decision that resolves 200 ns late raises ready just before the next
+       sampling edge. Ready gated by conv then gives the register a clock edge when conv
+       rises, and the new conversion takes the stale decision as its MSB.
+     - minor. The circuit cannot produce the case, because the rising sample drops clkreq and
+       the clock gate resets the StrongARM.
+     - None. The case stays in the control's bench as a listed miss.
+     - ``tests/logic/tb_adc_model.sv``, case "conversion after a ready late across the next
+       sampling edge" (``tests/logic/listed_misses.txt``, ``doc/logic_bench.md``).
