@@ -2,10 +2,22 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR := /tmp
+SYSTEM_PYTHON := $(shell command -v python3)
+# The project's Python packages live in build/venv, which 'make setup' makes; benches run by
+# the sign-off command find them on PATH.
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all netlists layout plots datasheet-plots cdac-table test pytest signoff convert memory weights-estimate sizing crossings mismatch clean
+.PHONY: setup all netlists layout plots datasheet-plots cdac-table test pytest signoff convert memory weights-estimate sizing crossings mismatch clean
 
 all: netlists layout cosim synth delays
+
+# PYTHON PACKAGES
+setup: build/venv/.installed
+
+build/venv/.installed: requirements.txt
+	$(SYSTEM_PYTHON) -m venv build/venv
+	build/venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # GENERATED NETLISTS
 netlists: design/boule_cdac.spice design/boule_cdac_estimate.spice design/boule_adc.spice build/models/well_junctions.spice

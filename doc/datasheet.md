@@ -1,0 +1,84 @@
+# Boule datasheet
+
+Boule is a 10-bit, 2 MS/s fully differential SAR ADC in SKY130 at 1.8 V for the column or channel readout of a sensor chip that sits beside busy logic. Each input is sampled on the top plate of a capacitor DAC through a transmission gate whose wells follow the input while it tracks. A StrongARM comparator resolves the top plates in an asynchronous loop that its own ready signal clocks, and inverter drivers switch the bottom plates between vssa and a 1.5 V VREF. Each DAC unit is a pair of collinear metal fingers driven in opposite phase, so its weight is the difference of the finger lengths and the end fringe cancels. Five binary bits are set by length difference and five unary bits by 31 equal units, with a dummy unit at each end of the array.
+
+![Drawn CDAC core](plots/boule_cdac_layout.png)
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vinp, vinn | input | Differential input, common mode 0.75 V |
+| vref | supply | 1.5 V reference, returned on vssa |
+| vdda, vssa | supply | Sample switches, comparator, substrate |
+| vddd, vssd | supply | SAR control and its port cells |
+| sample | input | High tracks, the falling edge samples and starts a conversion |
+| rst_n | input | Asynchronous reset, active low |
+| test | input | Skip the search and apply force_code |
+| force_code[9:0] | input | Code applied after sampling in test mode |
+| data[9:0] | output | Result, loaded at eoc and held until the next eoc |
+| eoc | output | Rises when data is valid, falls when sample rises |
+| decision | output | Raw comparator decision, valid at eoc in test mode |
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdda, vddd, including ripple | 1.62 | 1.8 | 1.98 | V |
+| VREF, through the package (5 ohm, 2 nH, 1 pF) | | 1.5 | | V |
+| Temperature | -20 | 27 | 85 | C |
+| Input common mode | | 0.75 | | V |
+| Sample rate | | 2 | | MS/s |
+| Tracking time (sample high) | 200 | | | ns |
+| Input source, each side | | 500 ohm, 0.5 pF | | |
+
+The supplies may differ from each other within their range. Every figure below was simulated with the source impedances of this table on the inputs, on VREF and on the logic pins (50 ohm, 100 ps edges).
+
+## Timing
+
+```
+sample   ‾‾‾‾‾‾‾‾‾\_____________________________________________/‾‾‾‾‾‾‾‾
+                  | sampling edge
+dac      ==512====X=512=X=768=X=640=X ... X=code=====================X=512==
+comparator clock  _____/‾\____/‾\____/‾\__ ... __/‾\___________________
+ready    ___________/‾\____/‾\____/‾\__ ... ___/‾\___________________
+eoc      _____________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+data     ==previous code==============================X==new code=========
+                  |<------------ conversion time ---->|
+```
+
+While sample is high the P half of the DAC holds code 512 and the N half its complement, and the top plates track the inputs. The falling edge of sample opens the switches and starts the search. The comparator clock rises a loop delay after ready is low, the comparator resolves, and ready rises once the SR latch holds the decision. Ready clocks the control's register, which stores the decision and sets the next trial bit, and the comparator clock falls on ready so the comparator resets while the DAC settles. The loop delay is a replica of the control's path from ready to a finger driver, on the logic supply, so it tracks the control when the supplies differ or ripple. After the tenth decision data loads and eoc rises. A rising sample ends a conversion that is still running, and the first conversion after reset must be discarded.
+
+In test mode the control applies force_code after the sampling edge, takes one decision and presents it on decision with eoc. A tester finds each bit weight by a short search of the input through this pin.
+
+## Results
+
+Each figure names its view and the run that made it. "transistors, extracted CDAC" means the switch, comparator and VREF decap as schematics with junction areas, the CDAC core as its Magic extraction (capacitance only, nominal metal) and the control co-simulated in Icarus through its kit port cells. "model" means the real-number model in Icarus with the extracted weights and the block runs of the same corner. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
+
+RESULTS_TABLE
+
+![Model spectrum at each corner](plots/model_spectrum.png)
+
+![DNL and INL of the model](plots/model_dnl_inl.png)
+
+![Sampled transfer](plots/sampled_transfer.png)
+
+![One conversion at tt](plots/conversion_tt.png)
+
+## Power
+
+POWER_TEXT
+
+## Offset
+
+OFFSET_TEXT
+
+## Stability and start-up
+
+No block contains a feedback amplifier, a bias network or a self-biased circuit. The comparator is a clocked latch, the drivers and the control are static logic, and VREF is taken from the package through on-chip decoupling. No stability or start-up row therefore applies. The ringing of VREF behind its bond wire is covered by the droop row.
+
+## Model
+
+`model/boule_adc_model.sv` is a real-number model of the converter that instances the SAR control itself. At the sampling edge each top plate takes its held voltage plus a kT/C draw from a fixed seed, and from then on it keeps its charge, so its voltage is that charge plus VREF times the weights of the bottom plates at VREF, over its whole top-plate capacitance. The comparator decides on the difference of the top plates plus its offset and a Gaussian draw of its noise. The noise is the comparator's .noise estimate at the evaluation operating point, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+
+At each corner the model bench takes the weights of both halves from the extracted finger capacitances, the top-plate capacitance of each half from code steps of a transistor run, the comparator's offset and noise from a run of the comparator deck at that corner, and the held samples of the sampling network from two transistor records. The near-Nyquist record gives SNDR. The slow ramp gives the static transfer, through which the model converts a ramp of 128 hits per code for DNL and INL. In adc_dc the model converts the held top plates of the sixteen transistor conversions, noiseless as the transient is, and its codes are compared with the transistors'.
