@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
 .PHONY: setup all netlists layout plots datasheet-plots cdac-table test pytest signoff convert memory weights-estimate sizing crossings mismatch clean
 
-all: netlists layout cosim synth delays
+all: netlists layout cosim synth delays flow
 
 # PYTHON PACKAGES
 setup: build/venv/.installed
@@ -54,6 +54,7 @@ cdac-table: netlists layout
 	$(PYTHON) layout/extraction_table.py
 
 include rtl/rtl.mk
+include flow/flow.mk
 
 # CHECKS
 test: all pytest signoff

@@ -117,3 +117,11 @@ With the drawn CDAC, the VREF droop at the decisions rose from 0.09 to 0.27 LSB 
 ## Block decks at 1.8 V at every corner
 
 The comparator, cdac and cdac_array decks each set `.param vdd=1.8 vref=1.5` below the header that the sign-off command writes for the corner. ngspice keeps the last definition, so those decks ran at 1.8 V at ss_cold and ff_hot and at every crossing, while the whole-converter benches, which write their own decks, ran at the corner's supply. The line is gone from the three decks, and the header's values now hold. Rerun at ss_cold (signoff sim), the comparator still decided a 0.05 LSB residue right with one ready, at 170 uV of noise, and the full scale read 1.915 V.
+
+## Ready to the dac ports over the replica's allowance
+
+The routed control takes 3.14 ns from ready rising to dac_n at ss_n40C_1v60 against the replica's 0.685 ns, and 0.96 ns against 0.277 ns at ff_n40C_1v95 (flow bench). The replica's measured part, from arm to drive, has no gate of its own, no clock tree, one flop on its clock and a buf_2 into one driver gate. The control has the conv gate, a two-level tree on 22 registers and port buffers into 120 fF on each dac line, and its tree and one clock-to-output delay take 1.7 ns at ss_n40C_1v60 before any logic. The stock flow cannot close this, and the bound stays the replica's delay, so the flow_setup_slack row is open. At the same corner the decision reaches the code register 0.46 ns late, since it crosses within 12 ps of ready at the comparator. The figures are in Control flow (Routed delay against the allowance).
+
+## clkreq untimed through the conv loop
+
+eoc closes the conv gate at the last step, so the gate, the eoc register and conv's nor gate form a loop in the timing graph. The timer cut it at conv's arc from eoc, so the path from ready through eoc to clkreq had no bound, and set_disable_timing on the gate's enable arc did not move the cut. The flow bench now disconnects the gate's enable in its own openroad session, where the constraints already disable that arc, and the path is timed: 2.31 ns at ss_n40C_1v60 against the 0.685 ns allowance.
