@@ -2,9 +2,10 @@
 """flow: routing checks and timing of the control's ORFS run, which 'make flow' leaves in build/flow.
 
 Each Liberty file is loaded alone in its own openroad session on the final database with the
-flow's parasitics (flow/timing.tcl). Slow and fast give the slacks and the electrical counts;
-the files nearest the co-simulation corners give the routed delays that the bridge delays of
-rtl/cosim_delays.py are compared with.
+flow's parasitics and that file's loop times (flow/timing.tcl). The slow files at -40 C and
+100 C, the fast one at -40 C and the files nearest the co-simulation corners give the slacks,
+the pulse checks and the electrical counts; the files nearest the co-simulation corners also
+give the routed delays that the bridge delays of flow/bridge_delays.py must cover.
 """
 
 import json
@@ -19,10 +20,12 @@ ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "build" / "flow"
 RUN = "sky130hd/boule_sar_ctrl/base"
 SLOW, FAST = "ss_n40C_1v60", "ff_n40C_1v95"
+SLOW_HOT = "ss_100C_1v60"
 # Co-simulation corner and the Liberty file nearest it
 NEAREST = {"tt": "tt_025C_1v80", "ss_cold": "ss_n40C_1v60", "ff_hot": "ff_100C_1v95"}
 SOURCES = ["rtl/boule_sar_ctrl.sv", "design/boule_comparator.spice", "flow/config.mk", "flow/pins.tcl",
            "flow/boule_sar_ctrl.sdc", "flow/allowance.py", "flow/run.sh"]
+DELAY_SOURCES = ["flow/bridge_delays.py", "flow/timing.tcl"]
 
 
 class BenchError(Exception):
@@ -62,7 +65,7 @@ def timing(corner, folder):
     figures = {}
     for name, value in re.findall(r"^(\w+(?: \S+ \w+)?) = ([-+0-9.eE]+)$", done.stdout, re.MULTILINE):
         figures[name] = float(value)
-    expected = ["loop_cuts", "check_setup_lines", "setup_slack", "hold_slack", "slew_violations", "cap_violations",
+    expected = ["loop_cuts", "check_setup_lines", "setup_slack", "clock_latency", "hold_slack", "slew_violations", "cap_violations",
                 "pulse_slack", "last_pulse", "last_pulse_required", "antenna_nets"]
     missing = [name for name in expected if name not in figures]
     if missing:
@@ -90,7 +93,13 @@ def main():
     loop = json.loads(need(FLOW / "allowance.json").read_text())
     allowance = {corner: values["allowance"] for corner, values in loop["liberty_ns"].items()}
 
-    corners = [SLOW, FAST] + [name for name in NEAREST.values() if name not in (SLOW, FAST)]
+    for corner in NEAREST:
+        delays = need(ROOT / "build" / "cosim" / f"delays_{corner}.spice")
+        stale = [source for source in DELAY_SOURCES if (ROOT / source).stat().st_mtime > delays.stat().st_mtime]
+        if delays.stat().st_mtime < odb.stat().st_mtime or stale:
+            raise BenchError(f"{delays.relative_to(ROOT)} is older than the flow's database or {stale}; run 'make delays'")
+
+    corners = [SLOW, SLOW_HOT, FAST] + [name for name in NEAREST.values() if name not in (SLOW, FAST)]
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = dict(pool.map(lambda corner: timing(corner, folder / corner), corners))
 
@@ -103,7 +112,7 @@ def main():
                 worst[group] = max(worst.get(group, 0), value)
         print(f"ready to the ports at {corner}: dac {worst['dac']:.3f} ns, dac_n {worst['dac_n']:.3f} ns, "
               f"clkreq {worst['clkreq']:.3f} ns, allowance {allowance[corner]:.3f} ns")
-    for corner in (SLOW, FAST):
+    for corner in corners:
         figures = runs[corner]
         print(f"pulses at {corner}: register pulse-width slack {figures['pulse_slack']:.3f} ns; last step "
               f"{figures['last_pulse']:.3f} ns against {figures['last_pulse_required']:.3f} ns")
@@ -124,11 +133,17 @@ def main():
     low = min(cover)
 
     drc = routing_violations()
-    electrical = sum(runs[corner][name] for corner in (SLOW, FAST) for name in ("slew_violations", "cap_violations"))
+    electrical = sum(runs[corner][name] for corner in corners for name in ("slew_violations", "cap_violations"))
+    short = sum(1 for corner in corners if runs[corner]["pulse_slack"] < 0
+                or runs[corner]["last_pulse"] < runs[corner]["last_pulse_required"])
+    for corner in corners:
+        print(f"slacks at {corner}: setup {runs[corner]['setup_slack']:.3f} ns, hold {runs[corner]['hold_slack']:.3f} ns, "
+              f"clock latency {runs[corner]['clock_latency']:.3f} ns")
+    print(f"corners where a register's pulse or the last step's pulse is short: {short}")
     print(f"routing violations {drc}, antenna nets {runs[SLOW]['antenna_nets']:.0f}, slew and capacitance {electrical:.0f}")
     print(f"violations = {drc + runs[SLOW]['antenna_nets'] + electrical:.0f}")
-    print(f"setup_slack_ns = {min(runs[SLOW]['setup_slack'], runs[FAST]['setup_slack']):.4f}")
-    print(f"hold_slack_ns = {min(runs[SLOW]['hold_slack'], runs[FAST]['hold_slack']):.4f}")
+    print(f"setup_slack_ns = {min(runs[corner]['setup_slack'] for corner in corners):.4f}")
+    print(f"hold_slack_ns = {min(runs[corner]['hold_slack'] for corner in corners):.4f}")
     print(f"allowance_slow_ns = {allowance[SLOW]:.4f}")
     print(f"allowance_fast_ns = {allowance[FAST]:.4f}")
     print(f"bridge_cover_ns = {low[0]:.4f}")

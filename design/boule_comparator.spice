@@ -72,20 +72,40 @@ xan3 differ neither vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * ready out
 xrp1 differb differ vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrn1 differb differ vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrp2 ready differb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xrn2 ready differb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrp2 readyint differb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xrn2 readyint differb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Ready leaves through two delay cells, so the decision leads it at the control's registers,
+* and each ready pulse is longer by as much; the loop below starts from the delayed ready.
+* With dlygate4sd3_1 alone the lead was 303 ps at ss, 1.60 V, -40 C, and the decision reached
+* the routed control's code register 11 ps late; dlygate4sd1_1 raises the lead to 488 ps
+* there and the shortest ready period from 7.32 to 7.74 ns (flow/allowance.py).
+xreadydelay readyint vssd vssd vddd vddd readymid sky130_fd_sc_hd__dlygate4sd3_1
+xreadydelay2 readymid vssd vssd vddd vddd ready sky130_fd_sc_hd__dlygate4sd1_1
 
 * LOOP CLOCK STAGE
-* Replica of the control's path from ready to a finger: gate, register, force
-* mux, port cell, then a finger driver on VREF.
+* Replica of the routed control's path from ready to a finger, cell for cell: the conv gate,
+* a two-level clkbuf_16 tree with the clock pins of the other registers as load, a register,
+* the force mux and a buf_16 port cell into a dac line, then a finger driver on VREF. A delay
+* cell adds margin over the routed path. flow/allowance.py times this chain, from arm to
+* drive, in the same Liberty view as the routed control and bounds the control by it.
 xarm ready clkreq vssd vssd vddd vddd arm sky130_fd_sc_hd__and2b_1
-xlate arm vssd vssd vddd vddd armlate sky130_fd_sc_hd__buf_1
-xreg armlate vddd arm vssd vssd vddd vddd started sky130_fd_sc_hd__dfrtp_1
+* conv gate, its other input held high
+xgatecopy arm vddd vssd vssd vddd vddd step sky130_fd_sc_hd__and2_1
+* Margin. The replica's register output rises, so its mux output falls, the mux's fast edge,
+* while the control's slowest path is a mux output rising into the port cell: about 0.4 ns
+* more at ss_n40C_1v60. The two delay cells cover that and leave a tenth or more over the
+* routed path at every Liberty corner (flow bench).
+xmargin step vssd vssd vddd vddd stepmid sky130_fd_sc_hd__dlygate4sd3_1
+xmargin2 stepmid vssd vssd vddd vddd steplate sky130_fd_sc_hd__dlygate4sd3_1
+xtreeroot steplate vssd vssd vddd vddd treeroot sky130_fd_sc_hd__clkbuf_16
+xtreeleaf treeroot vssd vssd vddd vddd treeleaf sky130_fd_sc_hd__clkbuf_16
+* clock pins of the other 21 registers and the tree's wiring, about 43 fF
+xtreeload treeleaf vssd sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xreg treeleaf vddd arm vssd vssd vddd vddd started sky130_fd_sc_hd__dfrtp_1
 xmux started vssd vssd vssd vssd vddd vddd pick sky130_fd_sc_hd__mux2i_1
-* The control's dac ports are buf_4 into about 120 fF of gates and bus wiring, while this
-* buf_2 drives one driver gate; the adc_dc inputs near the quarter-scale thresholds check the
-* margin that is left.
-xport pick vssd vssd vddd vddd drive sky130_fd_sc_hd__buf_2
+xport pick vssd vssd vddd vddd drive sky130_fd_sc_hd__buf_16
+* 31 more driver gates and the bus wiring of the longest dac line, about 117 fF
+xportload drive vssd sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 
 * replica driver, rising edge as the slower one of the CDAC's driver
 xfp finger drive vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

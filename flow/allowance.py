@@ -1,22 +1,28 @@
 #!/usr/bin/env python3
 """Loop times of the comparator that bound the routed control, and the co-simulated port cells.
 
-The comparator's loop clock stage copies the control's path from ready to a finger. Its
-digital part, from arm rising to the buf_2 output drive falling, is the allowance: the
-time that the routed control may take from ready rising to a dac port or clkreq. A run of
-the whole comparator, free-running on a large input that flips sign, gives the other
-times of the constraints: the shortest ready period and pulse, the decision's lead over
-ready, and the start time from clkreq rising to the first ready rise.
+The comparator's loop clock stage copies the routed control's path from ready to a finger,
+cell for cell, with a delay cell of margin. Its digital part, from arm rising to the port
+cell's output drive falling, is the allowance: the time that the routed control may take
+from ready rising to a dac port or clkreq. It is timed in openroad with the same Liberty
+file, the same 5% derate (early, since it is a bound) and the same rules as the routed
+control, so the two figures come from one view. The chain is read from the comparator
+file's LOOP CLOCK STAGE section, so the timed chain is the one in the circuit; its MIM loads
+and the transistor gates on its nets become net loads.
 
-Each is measured with the kit cells as transistors at the process, supply and temperature
-of each Liberty file that the flow and the flow bench time. The port cells of the
-co-simulated control (buf_1 on ready, buf_4 on a dac line, buf_2 on clkreq) are
-measured at the co-simulation corners, for the comparison of the bridge delays with the routed timing.
+A run of the whole comparator in ngspice, free-running on a large input that flips sign,
+gives the other times of the constraints: the shortest ready period and pulse, the
+decision's lead over ready, and the start time from clkreq rising to the first ready rise.
+It runs with the kit cells as transistors at the process, supply and temperature of each
+Liberty file. The port cells of the co-simulated control (buf_1 on ready, buf_4 on a dac
+line, buf_2 on clkreq) are measured in ngspice at the co-simulation corners, for the
+comparison of the bridge delays with the routed timing.
 
 Writes build/flow/allowance.tcl for the constraints and build/flow/allowance.json.
 """
 
 import json
+import re
 import os
 import subprocess
 import sys
@@ -35,6 +41,7 @@ VREF = 1.5
 # Liberty files that the flow and the flow bench time: process section, volts, degrees
 LIBERTY = {
     "ss_n40C_1v60": ("ss", 1.60, -40),
+    "ss_100C_1v60": ("ss", 1.60, 100),
     "ff_n40C_1v95": ("ff", 1.95, -40),
     "tt_025C_1v80": ("tt", 1.80, 25),
     "ff_100C_1v95": ("ff", 1.95, 100),
@@ -76,40 +83,120 @@ def header(title, section, volts, degrees):
     ]
 
 
-def replica_deck(section, volts, degrees):
-    half = volts / 2
-    return header("Loop clock replica, arm rise to drive", section, volts, degrees) + [
-        "* Ready comes from the comparator's output stage and falls at 3 ns, so arm rises.",
-        f"vdiffer differb 0 pwl(0 0 3n 0 3.1n {volts})",
-        fet("xrp2", "ready", "differb", "vdda", "vdda", 1.68),
-        fet("xrn2", "ready", "differb", "vssa", "vssa", 0.84),
-        f"vclkreq clkreq 0 {volts}",
-        "",
-        "* REPLICA PATH",
-        f"xarm ready clkreq {CELL} arm sky130_fd_sc_hd__and2b_1",
-        f"xlate arm {CELL} armlate sky130_fd_sc_hd__buf_1",
-        f"xreg armlate vddd arm {CELL} started sky130_fd_sc_hd__dfrtp_1",
-        f"xmux started vssd vssd {CELL} pick sky130_fd_sc_hd__mux2i_1",
-        f"xport pick {CELL} drive sky130_fd_sc_hd__buf_2",
-        "",
-        "* LOADS: finger driver and its level check, then the clock gate's arm and started devices",
-        fet("xfp", "finger", "drive", "vref", "vref", 0.42),
-        fet("xfn", "finger", "drive", "vssa", "vssa", 0.42),
-        "cfinger finger vssa 6f",
-        fet("xcp1", "low", "finger", "vdda", "vdda", 0.42),
-        fet("xcn1", "low", "finger", "vssa", "vssa", 0.42),
-        "vsettled settled 0 0",
-        fet("xgp1", "clkb", "arm", "vdda", "vdda", 0.42),
-        fet("xgp2", "clkb", "started", "vdda", "vdda", 0.42),
-        fet("xgp3", "clkb", "settled", "vdda", "vdda", 0.42),
-        fet("xgn1", "clkb", "arm", "g1", "vssa", 1.26),
-        fet("xgn2", "g1", "started", "g2", "vssa", 1.26),
-        fet("xgn3", "g2", "settled", "vssa", "vssa", 1.26),
-        "",
-        ".tran 2p 8n",
-        f".meas tran allowance trig v(arm) val={half} rise=1 targ v(drive) val={half} fall=1",
-        ".end",
-    ]
+# Kit figures for the replica's net loads: MIM capacitance per area at the nominal corner
+# (sw_cap_mim_ca, with sw_cap_mim_dw added to each side) and the gate capacitance per area of
+# the 1.8 V devices (a 4.15 nm oxide). The gate loads are about 1 fF per net against tens of
+# femtofarads of MIM.
+MIM_PER_UM2 = 2.0e-15
+MIM_GROWTH_UM = 0.15
+GATE_PER_UM2 = 8.3e-15
+DERATE_EARLY = 0.95
+OPENROAD_LIB = KIT / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
+
+
+def cell_pins():
+    """Pin order of each kit cell, from the kit's cell netlists."""
+    pins = {}
+    for line in CELLS.read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            name, *order = line.split()[1:]
+            pins[name] = order
+    return pins
+
+
+def parameter(fields, name):
+    for field in fields:
+        key, _, value = field.partition("=")
+        if key.lower() == name:
+            return float(value)
+    raise ValueError(f"no {name} in {' '.join(fields)}")
+
+
+def replica_chain():
+    """Cells, net loads in farads and free inputs of the comparator's loop clock stage."""
+    text = COMPARATOR.read_text()
+    body = text[text.index(".subckt boule_comparator "):]
+    body = body[:body.index(".ends")]
+    stage = body[body.index("* LOOP CLOCK STAGE"):body.index("* CLOCK GATE")]
+    order = cell_pins()
+    cells, loads = [], {}
+    for line in stage.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        if fields[-1].startswith("sky130_fd_sc_hd__"):
+            pins = order[fields[-1]]
+            nets = fields[1:-1]
+            if len(nets) != len(pins):
+                raise ValueError(f"{fields[0]} has {len(nets)} nets for the {len(pins)} pins of {fields[-1]}")
+            cells.append((fields[0], fields[-1], {pin: net for pin, net in zip(pins, nets) if pin not in SUPPLY_PINS}))
+        elif fields[3].startswith("sky130_fd_pr__cap_mim"):
+            width, length = parameter(fields, "w"), parameter(fields, "l")
+            loads[fields[1]] = loads.get(fields[1], 0) + MIM_PER_UM2 * (width + MIM_GROWTH_UM) * (length + MIM_GROWTH_UM)
+    nets = {net for _, _, pins in cells for net in pins.values()}
+    loads = {net: value for net, value in loads.items() if net in nets}
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0].lower().startswith("x") and "fet" in fields[5] and fields[2] in nets:
+            loads[fields[2]] = loads.get(fields[2], 0) + GATE_PER_UM2 * parameter(fields, "w") * parameter(fields, "l")
+    driven = {pins[pin] for _, cell, pins in cells for pin in pins if pin in ("X", "Y", "Q")}
+    inputs = sorted(nets - driven)
+    if set(inputs) != {"ready", "clkreq", "vddd", "vssd"} or "drive" not in driven or "arm" not in driven:
+        raise ValueError(f"the loop clock stage has free inputs {inputs}; it should start at ready and clkreq and end at drive")
+    return cells, loads, inputs
+
+
+def replica_timing(chains):
+    """Allowance per Liberty file: the replica's early arrival from arm rising to drive falling."""
+    cells, loads, inputs = chains
+    wires = sorted({net for _, _, pins in cells for net in pins.values()} - set(inputs) - {"drive"})
+    verilog = [f"module replica({', '.join(inputs)}, drive);",
+               f"  input {', '.join(inputs)};", "  output drive;"]
+    verilog += [f"  wire {net};" for net in wires]
+    for name, cell, pins in cells:
+        verilog.append(f"  {cell} {name} ({', '.join(f'.{pin}({net})' for pin, net in pins.items())});")
+    verilog.append("endmodule")
+    scripts = {}
+    for corner in LIBERTY:
+        tcl = [
+            f"read_liberty {OPENROAD_LIB / f'sky130_fd_sc_hd__{corner}.lib'}",
+            "read_verilog replica.v",
+            "link_design replica",
+            "# Ready falls out of the comparator's delay cell, so arm rises.",
+            "set_driving_cell -lib_cell sky130_fd_sc_hd__dlygate4sd1_1 -pin X [get_ports ready]",
+            "set_case_analysis 1 [get_ports clkreq]",
+            "set_case_analysis 1 [get_ports vddd]",
+            "set_case_analysis 0 [get_ports vssd]",
+            "create_clock -name ready -period 20 -waveform {10 20} [get_ports ready]",
+            "set_propagated_clock [all_clocks]",
+            "set_output_delay 0 -clock ready [get_ports drive]",
+        ]
+        tcl += [f"set_load {value * 1e12:.5f} [get_{'ports' if net == 'drive' else 'nets'} {net}]"
+                for net, value in sorted(loads.items())]
+        tcl += [
+            f"set_timing_derate -early {DERATE_EARLY}",
+            "report_checks -path_delay min -fall_to [get_ports drive] -format full_clock_expanded -fields {slew cap} -digits 4",
+        ]
+        scripts[corner] = tcl
+    found, logs = {}, []
+    with tempfile.TemporaryDirectory(prefix="allowance_replica_") as folder:
+        Path(folder, "replica.v").write_text("\n".join(verilog) + "\n")
+        for corner, tcl in scripts.items():
+            Path(folder, f"{corner}.tcl").write_text("\n".join(tcl) + "\n")
+            done = subprocess.run(["sta", "-no_splash", "-threads", "1", "-exit", f"{corner}.tcl"],
+                                  cwd=folder, capture_output=True, text=True, timeout=600)
+            log = done.stdout + done.stderr
+            logs.append(log)
+            # The clock network carries arm, so its arrival is a line of the clock-expanded path.
+            start = re.findall(r"^\s+(?:[-0-9.]+\s+){3}([-0-9.]+) \^ xarm/X ", done.stdout, re.MULTILINE)
+            end = re.findall(r"^\s+([-0-9.]+)\s+data arrival time", done.stdout, re.MULTILINE)
+            if done.returncode != 0 or "Error" in log or len(start) != 1 or not end:
+                raise RuntimeError(f"sta failed to time the replica at {corner}:\n{log[-2000:]}")
+            found[corner] = float(end[0]) - float(start[0])
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / "replica_sta.log").write_text("\n".join(logs))
+    return found
 
 
 def loop_deck(section, volts, degrees):
@@ -200,7 +287,7 @@ def loop_times(table, volts):
 
 def simulate(job):
     kind, corner, section, volts, degrees = job
-    deck = {"replica": replica_deck, "loop": loop_deck, "ports": ports_deck}[kind]
+    deck = {"loop": loop_deck, "ports": ports_deck}[kind]
     with tempfile.TemporaryDirectory(prefix=f"allowance_{kind}_{corner}_") as folder:
         Path(folder, ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
         Path(folder, "deck.cir").write_text("\n".join(deck(section, volts, degrees)) + "\n")
@@ -217,10 +304,10 @@ def simulate(job):
             values = {}
             for line in log.splitlines():
                 name, _, rest = line.partition("=")
-                if name.strip() in ("allowance", "in_rise", "in_fall", "out_rise", "out_fall",
+                if name.strip() in ("in_rise", "in_fall", "out_rise", "out_fall",
                                     "request_rise", "request_fall"):
                     values[name.strip()] = float(rest.split()[0])
-            if len(values) != (1 if kind == "replica" else 6):
+            if len(values) != 6:
                 raise RuntimeError(f"a measure failed on the {kind} deck at {corner}:\n{log[-2000:]}")
     for name, value in values.items():
         # The decision and ready cross within picoseconds of each other, so a lead may be negative.
@@ -230,9 +317,10 @@ def simulate(job):
 
 
 def main():
-    jobs = [(kind, corner, *pvt) for corner, pvt in LIBERTY.items() for kind in ("loop", "replica")]
+    jobs = [("loop", corner, *pvt) for corner, pvt in LIBERTY.items()]
     jobs += [("ports", corner, *pvt) for corner, pvt in COSIM.items()]
     try:
+        allowance = replica_timing(replica_chain())
         with ThreadPoolExecutor(max_workers=2) as pool:
             results = list(pool.map(simulate, jobs))
     except (RuntimeError, OSError, ValueError, subprocess.TimeoutExpired) as error:
@@ -242,6 +330,10 @@ def main():
     for kind, corner, values in results:
         (figures["port_cells_ns"].setdefault(corner, {}) if kind == "ports"
          else figures["liberty_ns"][corner]).update(values)
+    for corner, value in allowance.items():
+        if not 0.1 < value < 20:
+            raise SystemExit(f"allowance: the replica's {value} ns at {corner} is out of range")
+        figures["liberty_ns"][corner]["allowance"] = round(value, 4)
 
     OUT.mkdir(parents=True, exist_ok=True)
     tcl = ["# Loop times per Liberty file in ns, written by flow/allowance.py."]

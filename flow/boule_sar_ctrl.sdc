@@ -1,7 +1,8 @@
 # Constraints of the asynchronous SAR control (rtl/boule_sar_ctrl.sv).
 #
-# Every time is a figure of flow/allowance.py, measured with the kit cells as transistors
-# at the process, supply and temperature of one Liberty file, and read from
+# Every time is a figure of flow/allowance.py: the allowance is the comparator's replica
+# timed with one Liberty file, and the loop times are ngspice runs of the comparator with the
+# kit cells as transistors at that file's process, supply and temperature, read from
 # build/flow/allowance.tcl. The flow bench loads one corner at a time and sets
 # boule_corner to its Liberty file; the flow, which loads slow and fast together,
 # takes the slow corner's figures.
@@ -76,11 +77,12 @@ set hold_ports [get_ports {sample rst_n}]
 set static_ports [get_ports {test force_code[*]}]
 
 # PORTS
-# Ready and the decision come from the comparator's output stages (a pfet of 1.68 um or
-# 0.84 um over an nfet of half its width), which inv_1 stands for. The other inputs come from
-# the chip's logic. Each dac line carries about 120 fF of driver gates and bus wiring in the
-# drawn array; clkreq drives the comparator's and2b_1.
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports {ready comp}]
+# Ready leaves the comparator through a dlygate4sd1_1. The decision comes from an output
+# stage of a 0.84 um pfet over a 0.42 um nfet, which inv_1 stands for. The other inputs come
+# from the chip's logic. Each dac line carries about 120 fF of driver gates and bus wiring in
+# the drawn array; clkreq drives the comparator's and2b_1.
+set_driving_cell -lib_cell sky130_fd_sc_hd__dlygate4sd1_1 -pin X [get_ports ready]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports comp]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {sample rst_n test force_code[*]}]
 set_load 0.120 [get_ports {dac[*] dac_n[*]}]
 set_load 0.005 [get_ports clkreq]
@@ -96,8 +98,10 @@ set_input_delay -clock ready 0 [concat $hold_ports $static_ports]
 set_output_delay -clock ready 0 [concat $trial_ports $result_ports]
 
 # READY TO THE PORTS
-# The comparator's loop clock waits for its replica of this path (and2b_1, buf_1, dfrtp_1,
-# mux2i_1 and buf_2), so each step must reach the dac and clkreq within the replica's delay.
+# The comparator's loop clock waits for its replica of this path (the conv gate, a two-level
+# clkbuf_16 tree, a register, the force mux and a buf_16 into a dac line's load, with two delay
+# cells of margin), so each step must reach the dac and clkreq within the replica's delay,
+# timed in the same Liberty file with the early derate.
 # The results must settle within one ready period.
 set_max_delay $allowance -from [all_registers -clock_pins] -to $trial_ports
 set_max_delay $period -from [all_registers -clock_pins] -to $result_ports

@@ -10,8 +10,9 @@ export SDC_FILE = $(BOULE_ROOT)/flow/boule_sar_ctrl.sdc
 
 # CORNERS
 # Slow and fast Liberty at the ends of the specification's range (1.62 to 1.98 V, -20 to 85 C).
-# At 1.60 V the cold slow corner is the slower one for these cells (the replica's allowance is
-# 685 ps at -40 C against 637 ps at 100 C); at 1.95 V the cold fast corner is the faster one.
+# The slow files at -40 C and 100 C differ little for these cells (the replica's allowance is
+# 3.92 ns against 3.96 ns); the flow repairs against the cold one and the flow bench times
+# both. At 1.95 V the cold fast corner is the faster one (1.37 ns against 1.43 ns).
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib

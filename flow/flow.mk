@@ -11,3 +11,9 @@ flow: $(FLOW_ODB)
 
 $(FLOW_ODB): $(FLOW_SOURCES)
 	PYTHON=$(PYTHON) flow/run.sh
+
+# BRIDGE DELAYS of the co-simulated control at the sign-off corners, from the routed timing
+BRIDGE_DELAYS := $(CTRL_CORNERS:%=build/cosim/delays_%.spice)
+
+$(BRIDGE_DELAYS) &: $(FLOW_ODB) flow/bridge_delays.py flow/timing.tcl
+	$(PYTHON) flow/bridge_delays.py

@@ -41,6 +41,15 @@ figure check_setup_lines [llength [split [string trim [read $handle]] "\n"]]
 close $handle
 
 figure setup_slack [worst_slack -max]
+# Latest clock arrival at a register, from the ready port through the conv gate and the tree
+set latency {}
+foreach pin [all_registers -clock_pins] {
+  lappend latency [get_property $pin arrival_max_rise]
+}
+if {[llength $latency] == 0} {
+  error "no register clock pins"
+}
+figure clock_latency [tcl::mathfunc::max {*}$latency]
 figure hold_slack [worst_slack -min]
 figure slew_violations [sta::max_slew_violation_count]
 figure cap_violations [sta::max_capacitance_violation_count]

@@ -13,6 +13,8 @@ build/cosim/boule_sar_ctrl.vvp: $(CTRL_SOURCE)
 
 delays: $(CTRL_CORNERS:%=build/cosim/delays_%.spice)
 
+# The sign-off corners take theirs from the routed control (flow/flow.mk); the crossings outside
+# CI, which have no Liberty file of their own, take the estimate of rtl/cosim_delays.py.
 build/cosim/delays_%.spice: rtl/cosim_delays.py
 	$(PYTHON) rtl/cosim_delays.py $*
 
