@@ -84,28 +84,33 @@ xreadydelay2 readymid vssd vssd vddd vddd ready sky130_fd_sc_hd__dlygate4sd1_1
 
 * LOOP CLOCK STAGE
 * Replica of the routed control's path from ready to a finger, cell for cell: the conv gate,
-* a two-level clkbuf_16 tree with the clock pins of the other registers as load, a register,
-* the force mux and a buf_16 port cell into a dac line, then a finger driver on VREF. A delay
-* cell adds margin over the routed path. flow/allowance.py times this chain, from arm to
-* drive, in the same Liberty view as the routed control and bounds the control by it.
+* a two-level clock tree, a register, the force mux and a port cell into a dac line, then a
+* finger driver on VREF. The tree and the port cell are a quarter and a third of the routed
+* control's clkbuf_16 and buf_12, each into that share of its routed load, so they keep its
+* delays at a quarter of its switched charge; the mux is the control's own mux2i_1 into the
+* routed port cell's input load. Two delay cells add margin. flow/allowance.py times this
+* chain, from arm to drive, in the same Liberty view as the routed control and bounds the
+* control by it.
 xarm ready clkreq vssd vssd vddd vddd arm sky130_fd_sc_hd__and2b_1
 * conv gate, its other input held high
 xgatecopy arm vddd vssd vssd vddd vddd step sky130_fd_sc_hd__and2_1
 * Margin. The replica's register output rises, so its mux output falls, the mux's fast edge,
-* while the control's slowest path is a mux output rising into the port cell: about 0.4 ns
-* more at ss_n40C_1v60. The two delay cells cover that and leave a tenth or more over the
-* routed path at every Liberty corner (flow bench).
+* while the control's slowest path is a register output falling into ten gates and the mux
+* output rising into the port cell. The two delay cells cover that and leave 10% over the
+* routed path at ss_n40C_1v60 and 16% or more at the other Liberty files (flow bench).
 xmargin step vssd vssd vddd vddd stepmid sky130_fd_sc_hd__dlygate4sd3_1
 xmargin2 stepmid vssd vssd vddd vddd steplate sky130_fd_sc_hd__dlygate4sd3_1
-xtreeroot steplate vssd vssd vddd vddd treeroot sky130_fd_sc_hd__clkbuf_16
-xtreeleaf treeroot vssd vssd vddd vddd treeleaf sky130_fd_sc_hd__clkbuf_16
-* clock pins of the other 21 registers and the tree's wiring, about 43 fF
-xtreeload treeleaf vssd sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xtreeroot steplate vssd vssd vddd vddd treeroot sky130_fd_sc_hd__clkbuf_4
+xtreeleaf treeroot vssd vssd vddd vddd treeleaf sky130_fd_sc_hd__clkbuf_4
+* a quarter of the routed leaf's 33 fF of clock pins and wiring, with the register's pin
+xtreeload treeleaf vssd sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xreg treeleaf vddd arm vssd vssd vddd vddd started sky130_fd_sc_hd__dfrtp_1
 xmux started vssd vssd vssd vssd vddd vddd pick sky130_fd_sc_hd__mux2i_1
-xport pick vssd vssd vddd vddd drive sky130_fd_sc_hd__buf_16
-* 31 more driver gates and the bus wiring of the longest dac line, about 117 fF
-xportload drive vssd sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+* the routed mux output carries 11 fF: a buf_12 input and its wire
+xpickload pick vssd sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+xport pick vssd vssd vddd vddd drive sky130_fd_sc_hd__buf_4
+* a third of the routed dac line's 122 fF of driver gates and bus wiring
+xportload drive vssd sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
 
 * replica driver, rising edge as the slower one of the CDAC's driver
 xfp finger drive vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -61,9 +61,9 @@ Findings of the first review
      - The loop delay sat on vdda and the register on vddd. At ss, -20 C, vdda 1.98 V and
        vddd 1.62 V the delay is fastest while the register is slowest.
      - breaks converts and conversion_time
-     - The clock stage is a replica of the gating gate, register, force mux, port cell and a
-       VREF driver with a finger load. Bridge delays are taken per corner from ngspice runs of
-       the kit cells.
+     - The clock stage is a replica of the gating gate, clock tree, register, force mux, port
+       cell and a VREF driver with a finger load, all on vddd but the driver. Bridge delays are
+       taken per corner from the routed control's timing (finding S3).
      - ``adc_dc`` at every corner. The split-supply crossings of the comparator bench are
        recorded in ``doc/crossings.md``. The whole converter at split supplies has not been
        run yet (pending row ``crossings``).
@@ -126,11 +126,14 @@ Cases on the test inputs and loop timing
      - Nothing ties the routed control's ready-to-DAC delay to the replica. Extra gates, clock
        tree and wires at the slow corner let the comparator fire before the DAC settles.
      - risk to converts
-     - The replica carries the gating gate and the force mux as well as the register. The flow
-       must constrain the routed ready-to-dac and ready-to-conv delays to the replica's
-       allowance at each corner, and the co-simulation delays must come from that routed
-       timing.
-     - The flow is not built yet (pending rows ``boule:spec:flow_setup_slack`` and ``flow``).
+     - The replica copies the routed path cell for cell (conv gate, two-level clkbuf_16 tree
+       with its load, register, force mux, buf_16 port cell into a dac line's load) with two
+       delay cells of margin. The flow bounds ready to every dac, dac_n and clkreq port by the
+       replica timed in the same Liberty file, and ``flow/bridge_delays.py`` takes the
+       co-simulation delays from the routed timing.
+     - ``flow`` bench, row flow_setup_slack (0.16 ns, worst of five Liberty files; at least
+       0.27 ns left under the allowance on every trial port), bridge_cover_ns at least 0; then
+       ``adc_dc`` at every corner on those bridge delays (rows converts, conversion_time).
 
 Findings of the second review
 -----------------------------

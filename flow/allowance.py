@@ -55,6 +55,9 @@ COSIM = {
 DAC_LOAD = 120e-15   # driver gates and bus wiring of one dac line in the drawn array
 RESIDUE = 0.4        # differential input of the loop run, volts each way
 FLIP = 7e-9          # time between sign flips of that input
+# Flips in the loop run. With six, the decision changed fewer than twice after power-up at
+# ss_n40C_1v60, where the ready period of 7.7 ns nearly matches the flips.
+RUN_FLIPS = 10
 
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -212,7 +215,7 @@ def loop_deck(section, volts, degrees):
         f"xreadyload ready {CELL} readyin sky130_fd_sc_hd__buf_1",
         f"xdecisionload decision {CELL} decisionin sky130_fd_sc_hd__buf_1",
         ".control",
-        f"tran 5p {6 * FLIP}",
+        f"tran 5p {RUN_FLIPS * FLIP}",
         "wrdata loop.txt v(ready) v(decision) v(clkreq) v(xcomp.arm)",
         ".endc",
         ".end",
@@ -321,7 +324,7 @@ def main():
     jobs += [("ports", corner, *pvt) for corner, pvt in COSIM.items()]
     try:
         allowance = replica_timing(replica_chain())
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with ThreadPoolExecutor(max_workers=5) as pool:
             results = list(pool.map(simulate, jobs))
     except (RuntimeError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         sys.exit(f"allowance: {error}")

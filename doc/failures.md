@@ -122,6 +122,20 @@ The comparator, cdac and cdac_array decks each set `.param vdd=1.8 vref=1.5` bel
 
 The routed control takes 3.14 ns from ready rising to dac_n at ss_n40C_1v60 against the replica's 0.685 ns, and 0.96 ns against 0.277 ns at ff_n40C_1v95 (flow bench). The replica's measured part, from arm to drive, has no gate of its own, no clock tree, one flop on its clock and a buf_2 into one driver gate. The control has the conv gate, a two-level tree on 22 registers and port buffers into 120 fF on each dac line, and its tree and one clock-to-output delay take 1.7 ns at ss_n40C_1v60 before any logic. The stock flow cannot close this, and the bound stays the replica's delay, so the flow_setup_slack row is open. At the same corner the decision reaches the code register 0.46 ns late, since it crosses within 12 ps of ready at the comparator. The figures are in Control flow (Routed delay against the allowance).
 
+Fix: the replica was too short, not the control too slow. The loop clock stage now copies the routed path cell for cell: the conv gate (and2_1), a two-level clkbuf_16 tree loaded by a MIM standing for the other 21 clock pins and the tree's wiring, dfrtp_1, mux2i_1 and a buf_16 port cell into a MIM standing for the longest dac line, with two dlygate4sd3_1 of margin, since the replica's register output rises into the mux's fast edge while the control's slowest path is a mux output rising into the port cell. flow/allowance.py now times the replica itself in sta with the same Liberty file and the early derate, reading its cells from the comparator file, so the bound and the routed path come from one view. The allowance is 3.92 ns at ss_n40C_1v60 against 3.49 ns of routed delay to dac_n (flow bench), and each step of the loop is about 3 ns longer at that corner.
+
+## Decision late at the code register
+
+With the replica lengthened, the only failing path left was the decision port to the code register at ss_n40C_1v60: comp passes an input buffer and a mux2_4 (0.63 ns) before the register, while ready reaches its clock through the conv gate and the tree (1.10 ns), and the decision led ready by 0.30 ns at the comparator. The attempts, from the flow bench on the routed database:
+
+| Attempt | Change | Setup slack at ss_n40C_1v60 |
+|---|---|---|
+| 1 | stock flow, ready through one dlygate4sd3_1 in the comparator | -0.009 ns |
+| 2 | as 1, SETUP_SLACK_MARGIN = 0.1 ns so that the repair aims past zero | -0.011 ns; the repair resized the mux and stopped with "Unable to repair all setup violations" |
+| 3 | as 1, a dlygate4sd1_1 after the dlygate4sd3_1 on ready (the design now) | +0.162 ns |
+
+The second cell raises the decision's lead at ss, 1.60 V, -40 C from 303 to 488 ps (ngspice of the whole comparator) and the shortest ready period from 7.32 to 7.74 ns. The margin of attempt 2 is not kept.
+
 ## clkreq untimed through the conv loop
 
 eoc closes the conv gate at the last step, so the gate, the eoc register and conv's nor gate form a loop in the timing graph. The timer cut it at conv's arc from eoc, so the path from ready through eoc to clkreq had no bound, and set_disable_timing on the gate's enable arc did not move the cut. The flow bench now disconnects the gate's enable in its own openroad session, where the constraints already disable that arc, and the path is timed: 2.31 ns at ss_n40C_1v60 against the 0.685 ns allowance.
