@@ -122,7 +122,9 @@ The comparator, cdac and cdac_array decks each set `.param vdd=1.8 vref=1.5` bel
 
 The routed control takes 3.14 ns from ready rising to dac_n at ss_n40C_1v60 against the replica's 0.685 ns, and 0.96 ns against 0.277 ns at ff_n40C_1v95 (flow bench). The replica's measured part, from arm to drive, has no gate of its own, no clock tree, one flop on its clock and a buf_2 into one driver gate. The control has the conv gate, a two-level tree on 22 registers and port buffers into 120 fF on each dac line, and its tree and one clock-to-output delay take 1.7 ns at ss_n40C_1v60 before any logic. The stock flow cannot close this, and the bound stays the replica's delay, so the flow_setup_slack row is open. At the same corner the decision reaches the code register 0.46 ns late, since it crosses within 12 ps of ready at the comparator. The figures are in Control flow (Routed delay against the allowance).
 
-Fix: the replica was too short, not the control too slow. The loop clock stage now copies the routed path cell for cell: the conv gate (and2_1), a two-level clkbuf_16 tree loaded by a MIM standing for the other 21 clock pins and the tree's wiring, dfrtp_1, mux2i_1 and a buf_16 port cell into a MIM standing for the longest dac line, with two dlygate4sd3_1 of margin, since the replica's register output rises into the mux's fast edge while the control's slowest path is a mux output rising into the port cell. flow/allowance.py now times the replica itself in sta with the same Liberty file and the early derate, reading its cells from the comparator file, so the bound and the routed path come from one view. The allowance is 3.92 ns at ss_n40C_1v60 against 3.49 ns of routed delay to dac_n (flow bench), and each step of the loop is about 3 ns longer at that corner.
+Fix: the replica was too short, not the control too slow. The loop clock stage now copies the routed path cell for cell: the conv gate (and2_1), a two-level clock tree, dfrtp_1, mux2i_1 and a port cell into a MIM standing for a dac line, with two dlygate4sd3_1 of margin, since the replica's register output rises into the mux's fast edge while the control's slowest path is a register output falling into ten gates and a mux output rising into the port cell. flow/allowance.py now times the replica itself in sta with the same Liberty file and the early derate, reading its cells from the comparator file, so the bound and the routed path come from one view. Each step of the loop is about 2 ns longer at ss_n40C_1v60.
+
+The first copy used the routed cells at full size, two clkbuf_16 into 43 fF and a buf_16 into 117 fF. That replica switched about 160 fF on vddd every step, some 20 uW at 2 MS/s, and the whole-converter runs slowed: adc_dc at ss_cold took 1,437 s of ngspice analysis against 588 s before (signoff sim). In a 1.2 us cut of the same deck, the full-size cells took 190 s, the old short replica 117 s, a quarter-size tree and port cell 166 s, the replica without its margin cells 182 s, and without the delay cells on ready 180 s; trtol of 20 or 50, itl4 of 4 or 40 and the gear method left the time points unchanged or made the run slower. The tree and port cell are now clkbuf_4 and buf_4, a quarter and a third of the routed clkbuf_16 and buf_12, each into that share of the routed load, and the mux output carries the routed port cell's 11 fF. The allowance is 3.77 ns at ss_n40C_1v60 against 3.42 ns of routed delay to dac_n, 10% over, and 16% or more over at the other Liberty files (flow bench).
 
 ## Decision late at the code register
 
@@ -134,7 +136,7 @@ With the replica lengthened, the only failing path left was the decision port to
 | 2 | as 1, SETUP_SLACK_MARGIN = 0.1 ns so that the repair aims past zero | -0.011 ns; the repair resized the mux and stopped with "Unable to repair all setup violations" |
 | 3 | as 1, a dlygate4sd1_1 after the dlygate4sd3_1 on ready (the design now) | +0.162 ns |
 
-The second cell raises the decision's lead at ss, 1.60 V, -40 C from 303 to 488 ps (ngspice of the whole comparator) and the shortest ready period from 7.32 to 7.74 ns. The margin of attempt 2 is not kept.
+The second cell raises the decision's lead at ss, 1.60 V, -40 C from 303 to 488 ps (ngspice of the whole comparator) and the shortest ready period from 7.32 to 7.74 ns. The margin of attempt 2 is not kept. After the replica was scaled down (above), the flow placed the control anew and the worst setup slack is 0.070 ns, still on this path.
 
 ## clkreq untimed through the conv loop
 
