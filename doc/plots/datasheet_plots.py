@@ -103,7 +103,7 @@ def conversion(runs):
     recorded = waves(runs / "adc_dc" / "tt" / "waves.txt")
     time = recorded["time"]
     start = CONVERSION * PERIOD + 200e-9 - 5e-9
-    inside = (time >= start) & (time <= start + 80e-9)
+    inside = (time >= start) & (time <= start + 100e-9)
     figure, (plates, ready) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True, gridspec_kw={"height_ratios": [2, 1]})
     nanoseconds = (time[inside] - start) * 1e9
     plates.plot(nanoseconds, recorded["v(xadc.topp)"][inside], label="topp")
