@@ -126,13 +126,13 @@ Cases on the test inputs and loop timing
      - Nothing ties the routed control's ready-to-DAC delay to the replica. Extra gates, clock
        tree and wires at the slow corner let the comparator fire before the DAC settles.
      - risk to converts
-     - The replica copies the routed path cell for cell (conv gate, two-level clkbuf_16 tree
-       with its load, register, force mux, buf_16 port cell into a dac line's load) with two
-       delay cells of margin. The flow bounds ready to every dac, dac_n and clkreq port by the
+     - The replica copies the routed path cell for cell (conv gate, two-level clock tree, register,
+       force mux, port cell into a share of a dac line's load, the tree and port cell scaled
+       down with their loads) with two delay cells of margin. The flow bounds ready to every dac, dac_n and clkreq port by the
        replica timed in the same Liberty file, and ``flow/bridge_delays.py`` takes the
        co-simulation delays from the routed timing.
-     - ``flow`` bench, row flow_setup_slack (0.16 ns, worst of five Liberty files; at least
-       0.27 ns left under the allowance on every trial port), bridge_cover_ns at least 0; then
+     - ``flow`` bench, row flow_setup_slack (0.070 ns, worst of five Liberty files; at least
+       0.196 ns left under the allowance on every trial port), bridge_cover_ns at least 0; then
        ``adc_dc`` at every corner on those bridge delays (rows converts, conversion_time).
 
 Findings of the second review

@@ -15,32 +15,41 @@ Boule is a 10-bit, 2 MS/s fully differential SAR ADC in SKY130 at 1.8 V, meant f
 
 ## Results
 
-Every figure in this table comes from the `signoff run signoff/boule.toml` of one run of `.ci/run` on a clean clone (the sampling rows from the final run, after the model bench took the drawn array's full scale; the others from the run before it, with the same circuits and benches), read from the bench logs that it leaves. The CDAC is the drawn core, extracted by Magic with nominal metal. The switch, comparator and VREF decap are schematics with junction areas. The control is co-simulated in Icarus through its kit port cells, except in the power bench, which simulates its synthesized kit-cell netlist. "tt" is tt, 1.8 V, 27 C; "ss_cold" is ss, 1.62 V, -20 C with high resistance and capacitance; "ff_hot" is ff, 1.98 V, 85 C with low resistance and capacitance.
+Every figure in this table comes from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone (@CIRUN@), read from the bench logs that it leaves. The CDAC is the drawn core, extracted by Magic with nominal metal. The switch, comparator and VREF decap are schematics with junction areas. The control is co-simulated in Icarus through its kit port cells, with the delays of the routed control, except in the power bench, which simulates its synthesized kit-cell netlist. The model is `model/boule_adc_model.sv` in Icarus with the extracted weights and the block runs of the same corner. "tt" is tt, 1.8 V, 27 C; "ss_cold" is ss, 1.62 V, -20 C with high resistance and capacitance; "ff_hot" is ff, 1.98 V, 85 C with low resistance and capacitance.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
 | Code error of sixteen DC inputs after endpoint fit | adc_dc | at most 2 LSB | 0.54 LSB | 0.56 LSB | 0.52 LSB | transistors, extracted CDAC |
-| Conversion time from the sampling edge | adc_dc | at most 300 ns (stretch 200 ns) | 49.4 ns | 76.2 ns | 36.8 ns | transistors, extracted CDAC |
-| VREF droop at the decisions | adc_dc | at most 0.25 LSB | 0.106 LSB | 0.027 LSB | 0.171 LSB | transistors, extracted CDAC |
+| Conversion time from the sampling edge | adc_dc | at most 300 ns (stretch 200 ns) | 71.5 ns | 100.8 ns | 52.8 ns | transistors, extracted CDAC |
+| VREF droop at the decisions | adc_dc | at most 0.25 LSB | 0.016 LSB | 0.010 LSB | 0.032 LSB | transistors, extracted CDAC |
+| Model against transistor codes, sixteen DC inputs | adc_dc | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and transistors |
 | Converter offset, untrimmed | adc_dc | reported | 0 LSB | 0 LSB | 0 LSB | transistors, extracted CDAC |
 | Mid-scale code under 50 mV, 1.37 MHz supply ripple, at 1.68 V and 1.92 V | adc_ripple | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | transistors, extracted CDAC |
 | Differential full scale | cdac | at least 1.8 V | 1.913 V | 1.915 V | 1.910 V | transistors, extracted CDAC |
 | Sampled capacitance per side, metered between switch and top plate | cdac | at least 200 fF | 241.7 fF | 242.2 fF | 241.4 fF | transistors, extracted CDAC |
-| Full scale of the drawn core alone (`signoff/boule_cdac.toml`) | cdac_array | at least 1.8 V | 1.913 V | 1.915 V | 1.910 V | extracted layout |
 | Test-pin weights against the extracted weights | weights | at most 0.25 LSB | 0.046 LSB | | | transistors, extracted CDAC |
-| Power with VREF at 2 MS/s | adc_power | at most 100 uW | 47.2 uW | | | transistors, gate-level control |
-| Sampling network SNDR, held samples, -0.5 dBFS at 31/64 of fs | model | at least 62 dB (project row) | 65.4 dB | 54.5 dB, missed | 69.0 dB | transistors, extracted CDAC |
-| Sampling static transfer after endpoint fit | model | at most 0.5 LSB (project row) | 0.51 LSB, missed | 1.20 LSB, missed | 0.26 LSB | transistors, extracted CDAC |
-| Comparator offset sigma, 30 fixed-seed samples | comparator | reported | 6.85 mV | | | transistors |
-| Comparator decision on a 0.05 LSB residue, one ready | comparator | right (project row) | right | right | right | transistors |
+| Power with VREF at 2 MS/s | adc_power | at most 100 uW | 66.7 uW | | | transistors, gate-level control |
+| SNDR, -0.5 dBFS at 31/64 of fs | model | at least 56 dB (stretch 59 dB) | @SNDR_TT@ | @SNDR_SS@, missed | 59.9 dB | model |
+| Largest DNL | model | at most 0.5 LSB | @DNL_TT@ | @DNL_SS@ | 0.14 LSB | model |
+| Missing codes | model | none | 0 | 0 | 0 | model |
+| Sampling network SNDR, held samples | model | at least 62 dB (project row) | @SSNDR_TT@ | @SSNDR_SS@, missed | 69.1 dB | transistors, extracted CDAC |
+| Sampling network static transfer after endpoint fit | model | at most 0.5 LSB (project row) | @SINL_TT@ | @SINL_SS@, missed | 0.26 LSB | transistors, extracted CDAC |
 | Comparator input noise (.noise estimate) | comparator | at most 300 uV (project row) | 213 uV | 170 uV | 261 uV | transistors |
-| Outputs unknown after reset | logic | 0 | 0 | | | Icarus |
+| Comparator decision on a 0.05 LSB residue, one ready | comparator | right (project row) | right | right | right | transistors |
+| Comparator offset sigma, 30 fixed-seed samples | comparator | reported | 6.84 mV | | | transistors |
+| Outputs unknown after reset | logic | none | 0 | | | Icarus |
+| Failures of the control's bench around the model | logic | none | @LOGIC@ | | | Icarus, model |
+| Routing, antenna, slew and capacitance violations | flow | none | 0 | | | routed control, five Liberty files |
+| Worst setup slack, 5% derate | flow | at least 0 ns | 0.070 ns | | | routed control, five Liberty files |
+| Worst hold slack, 5% derate | flow | at least 0 ns | 0.295 ns | | | routed control, five Liberty files |
 
-`signoff run signoff/boule.toml` ended SIGNOFF OPEN in that run, with every failing row on the pending list and the planted CDAC fault caught. `signoff run signoff/boule_cdac.toml` ended SIGNOFF PASS: zero DRC errors in KLayout and Magic, LVS matched with 304 devices and every finger as a net, the cdac_array row met at every corner, and the planted layout fault caught by LVS. The rows on DNL, missing codes, SNDR and model agreement need the real-number model, and the flow rows need the control's OpenROAD flow. Both are still to be built, so those rows stay open, as do the two sampling rows after three recorded attempts. `signoff/pending` lists every open row with its reason.
+`signoff run signoff/boule.toml` ended @VERDICT@ in that run, with every failing row on the pending list and the three planted faults of this configuration caught (the CDAC halves alike, a unary length typed wrong in the geometry table, and the control's hold without reset). `signoff run signoff/boule_cdac.toml` ended @CDAC_VERDICT@: zero DRC errors in KLayout and Magic, LVS matched with 304 devices and every finger as a net, the full scale of the drawn core alone at 1.913, 1.915 and 1.910 V, and the planted layout fault caught by LVS. The open rows are SNDR at ss_cold, held there by the sampling network, and the two sampling rows after three recorded attempts. `signoff/pending` lists them with their best figures.
 
-The power splits into 14.5 uW from vdda, 26.8 uW from vddd and 5.9 uW from VREF. The test-pin weights of bits 0 to 5 came out at 1.001, 2.045, 3.999, 7.997, 15.994 and 32.004 LSB against 0.999, 1.999, 3.998, 7.996, 15.991 and 32.000 LSB from the extracted finger capacitances, with a search resolution of 0.047 LSB. The known-answer run on the estimate netlist (`make weights-estimate`, `signoff sim` at tt) gave 0.046 LSB against the estimate's exact weights.
+The power splits into 16.5 uW from vdda, 43.9 uW from vddd and 6.2 uW from VREF. The logic supply carries the control with its port cells and the comparator's loop clock stage, whose copy of the routed path switches its tree, register and port cell at every decision. The test-pin weights of bits 0 to 5 came out within 0.046 LSB of the extracted finger capacitances, at a search resolution of 0.047 LSB. The known-answer run on the estimate netlist (`make weights-estimate`, `signoff sim` at tt, run before the loop clock stage changed) gave 0.046 LSB against the estimate's exact weights.
 
-The converter offset reads 0 LSB at all three corners without mismatch, at the 0.5 LSB resolution of the endpoint fit. Over five fixed-seed mismatch samples of the whole converter at tt (`make mismatch`) it spans -7.0 to 3.0 LSB, with a standard deviation of 3.7 LSB, and the code error after endpoint fit stays at 0.50 to 0.91 LSB. The table is in `doc/mismatch.md`.
+The converter offset reads 0 LSB at all three corners without mismatch, at the 0.5 LSB resolution of the endpoint fit. Over five fixed-seed mismatch samples of the whole converter at tt (`make mismatch`, run before the loop clock stage changed) it spans -7.0 to 3.0 LSB, with a standard deviation of 3.7 LSB, and the code error after endpoint fit stays at 0.50 to 0.91 LSB. The table is in `doc/mismatch.md`.
+
+The conversion is 16 to 25 ns longer than with the first loop clock stage, whose replica left out the control's clock tree and port load. Each step now waits for a copy of the routed control's path from ready to a dac line, with 10% of margin at the slow Liberty corner (`doc/flow.md`).
 
 ## Drawn CDAC
 

@@ -53,32 +53,36 @@ In test mode the control applies force_code after the sampling edge, takes one d
 
 ## Results
 
-Each figure names its view and the run that made it. "transistors, extracted CDAC" means the switch, comparator and VREF decap as schematics with junction areas, the CDAC core as its Magic extraction (capacitance only, nominal metal) and the control co-simulated in Icarus through its kit port cells. "model" means the real-number model in Icarus with the extracted weights and the block runs of the same corner. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
+Each figure names its view. All come from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone (@CIRUN@), except where a row says otherwise. "transistors, extracted CDAC" means the switch, comparator and VREF decap as schematics with junction areas, the CDAC core as its Magic extraction (capacitance only, nominal metal) and the control co-simulated in Icarus through its kit port cells, with the delays of the routed control. "model" means the real-number model in Icarus with the extracted weights and the block runs of the same corner. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
 
 | Quantity | Bench | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
 | Code error of sixteen DC inputs after endpoint fit | adc_dc | at most 2 LSB | 0.54 LSB | 0.56 LSB | 0.52 LSB | transistors, extracted CDAC |
-| Conversion time from the sampling edge | adc_dc | at most 300 ns | 49.4 ns | 76.2 ns | 36.8 ns | transistors, extracted CDAC |
-| VREF droop at the decisions | adc_dc | at most 0.25 LSB | 0.106 LSB | 0.027 LSB | 0.171 LSB | transistors, extracted CDAC |
+| Conversion time from the sampling edge | adc_dc | at most 300 ns | 71.5 ns | 100.8 ns | 52.8 ns | transistors, extracted CDAC |
+| VREF droop at the decisions | adc_dc | at most 0.25 LSB | 0.016 LSB | 0.010 LSB | 0.032 LSB | transistors, extracted CDAC |
 | Model against transistor codes, sixteen DC inputs | adc_dc | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and transistors |
 | Mid-scale code under 50 mV, 1.37 MHz ripple at 1.68 V and 1.92 V | adc_ripple | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | transistors, extracted CDAC |
 | Differential full scale | cdac | at least 1.8 V | 1.913 V | 1.915 V | 1.910 V | transistors, extracted CDAC |
 | Sampled capacitance per side | cdac | at least 200 fF | 241.7 fF | 242.2 fF | 241.4 fF | transistors, extracted CDAC |
 | Test-pin weights against the extracted weights | weights | at most 0.25 LSB | 0.046 LSB | | | transistors, extracted CDAC |
-| Power with VREF at 2 MS/s | adc_power | at most 100 uW | 47.2 uW | | | transistors, gate-level control |
-| SNDR, -0.5 dBFS at 31/64 of fs | model | at least 56 dB (stretch 59 dB) | 58.6 dB | 53.9 dB, missed | 59.9 dB | model |
-| ENOB | model | | 9.44 | 8.66 | 9.65 | model |
-| Largest DNL | model | at most 0.5 LSB | 0.12 LSB | 0.12 LSB | 0.14 LSB | model |
+| Power with VREF at 2 MS/s | adc_power | at most 100 uW | 66.7 uW | | | transistors, gate-level control |
+| SNDR, -0.5 dBFS at 31/64 of fs | model | at least 56 dB (stretch 59 dB) | @SNDR_TT@ | @SNDR_SS@, missed | 59.9 dB | model |
+| ENOB | model | | @ENOB_TT@ | @ENOB_SS@ | 9.65 | model |
+| Largest DNL | model | at most 0.5 LSB | @DNL_TT@ | @DNL_SS@ | 0.14 LSB | model |
 | Missing codes | model | none | 0 | 0 | 0 | model |
-| Largest INL | model | | 0.61 LSB | 1.22 LSB | 0.32 LSB | model |
-| Sampling network SNDR, held samples | model | at least 62 dB (project row) | 65.2 dB | 54.5 dB, missed | 69.1 dB | transistors, extracted CDAC |
-| Sampling network static transfer after endpoint fit | model | at most 0.5 LSB (project row) | 0.54 LSB, missed | 1.20 LSB, missed | 0.26 LSB | transistors, extracted CDAC |
+| Largest INL | model | | @INL_TT@ | @INL_SS@ | 0.32 LSB | model |
+| Sampling network SNDR, held samples | model | at least 62 dB (project row) | @SSNDR_TT@ | @SSNDR_SS@, missed | 69.1 dB | transistors, extracted CDAC |
+| Sampling network static transfer after endpoint fit | model | at most 0.5 LSB (project row) | @SINL_TT@ | @SINL_SS@, missed | 0.26 LSB | transistors, extracted CDAC |
 | Comparator input noise (.noise estimate) | comparator | at most 300 uV (project row) | 213 uV | 170 uV | 261 uV | transistors |
 | Comparator decision on a 0.05 LSB residue, one ready | comparator | right (project row) | right | right | right | transistors |
-| Comparator offset sigma, 30 fixed-seed samples | comparator | reported | 6.85 mV | | | transistors |
+| Comparator offset sigma, 30 fixed-seed samples | comparator | reported | 6.84 mV | | | transistors |
 | Outputs unknown after reset | logic | none | 0 | | | Icarus |
-| Failures of the control's bench around the model | logic | none | 0 (1 listed miss) | | | Icarus, model |
-FLOW_ROWS
+| Failures of the control's bench around the model | logic | none | @LOGIC@ | | | Icarus, model |
+| Routing, antenna, slew and capacitance violations | flow | none | 0 | | | routed control, five Liberty files |
+| Worst setup slack, 5% derate | flow | at least 0 ns | 0.070 ns | | | routed control, five Liberty files |
+| Worst hold slack, 5% derate | flow | at least 0 ns | 0.295 ns | | | routed control, five Liberty files |
+
+The flow rows come from the routed control timed in openroad with one Liberty file at a time (ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, tt_025C_1v80, ff_100C_1v95) and the routed parasitics; they hold no corner of their own, so they stand in the tt column. At ss_n40C_1v60 the routed control reaches its slowest dac port 3.42 ns after ready rises, against the 3.77 ns that the comparator's loop clock stage waits (`doc/flow.md`).
 
 ![Model spectrum at each corner](plots/model_spectrum.png)
 
@@ -88,13 +92,15 @@ FLOW_ROWS
 
 ![One conversion at tt](plots/conversion_tt.png)
 
+The plots are drawn by `doc/plots/datasheet_plots.py` (`make datasheet-plots`) from the run folders of the same CI run.
+
 ## Power
 
-POWER_TEXT
+At tt, 27 C and 2 MS/s the converter takes 66.7 uW: 16.5 uW from vdda, 43.9 uW from vddd and 6.2 uW from VREF (adc_power, transistors with the synthesized gate-level control, averaged over two sampling periods after a discarded conversion). The vdda share is the sample switches' clock and well drivers, the comparator and its clock driver. The vddd share is the control with its port cells and the comparator's loop clock stage, which switches its copy of the control's clock tree, register and port cell at every decision. VREF charges the bottom plates that switch.
 
 ## Offset
 
-OFFSET_TEXT
+The converter offset, untrimmed and without mismatch, is 0 LSB at tt, ss_cold and ff_hot at the 0.5 LSB resolution of the endpoint fit (adc_dc, final CI run). Over five fixed-seed mismatch samples of the whole converter at tt it spans -7.0 to 3.0 LSB, with a standard deviation of 3.7 LSB (`make mismatch`, transistors with the extracted CDAC, run before the loop clock stage was last changed; the offset comes from the comparator's and the switches' mismatch, not from the loop's timing). The comparator alone, tracking through the sample switches, has an offset sigma of 6.84 mV over 30 fixed-seed samples at tt (comparator bench, final CI run). The offset is removed by the endpoint fit, but it takes range from the input.
 
 ## Stability and start-up
 

@@ -141,3 +141,7 @@ The second cell raises the decision's lead at ss, 1.60 V, -40 C from 303 to 488 
 ## clkreq untimed through the conv loop
 
 eoc closes the conv gate at the last step, so the gate, the eoc register and conv's nor gate form a loop in the timing graph. The timer cut it at conv's arc from eoc, so the path from ready through eoc to clkreq had no bound, and set_disable_timing on the gate's enable arc did not move the cut. The flow bench now disconnects the gate's enable in its own openroad session, where the constraints already disable that arc, and the path is timed: 2.31 ns at ss_n40C_1v60 against the 0.685 ns allowance.
+
+## CI time with the copied replica
+
+With the loop clock stage copying the routed control, every whole-converter run and every comparator run simulates about twice the edges per decision, and the conversions are 16 to 25 ns longer. The first CI run after the change spent about 33 minutes on each adc_dc corner, against 9 to 10 minutes before, and the model bench, which the change does not touch, ran out of its 15-minute time-out at tt and ss_cold because 25 ngspice runs shared the eight cores. The time-outs of the whole-converter, model and weights benches are now 60 minutes. The scaled replica (above) took 13% off a run; solver settings did not help. CI now takes well over its 30-minute aim, and the figure is on the pending list with the CPU table in the README.

@@ -4,9 +4,9 @@
 
 ## Floorplan
 
-The die is 66.8 um square, with a 2 um core margin and 30% utilization at floorplan (22 rows). Synthesis gave 1,185 um2 of cells; after the resizer the design covers 1,978 um2, 53% of the core. There are 22 registers (21 dfrtp_1 and one dfstp_1), 3 clkbuf_16 in a two-level tree on step, 20 buf_12 on the dac and dac_n ports, and 26 clkdlybuf4s15_1 that the flow's port buffering put on the other inputs and outputs. The dac and dac_n pins sit on the bottom edge, facing the CDAC's driver column; ready, comp and clkreq on the left, facing the comparator; the rest on the top edge (`flow/pins.tcl`). Routing ends with no violation, and check_antennas finds no antenna violation.
+The die is 66.8 um square, with a 2 um core margin and 30% utilization at floorplan (22 rows). Synthesis gave 1,185 um2 of cells; after the resizer the design covers 1,998 um2, 54% of the core. There are 22 registers (21 dfrtp_1 and one dfstp_1), 3 clkbuf_16 in a two-level tree on step, 19 buf_12 and one bufbuf_16 on the dac and dac_n ports, and 26 clkdlybuf4s15_1 that the flow's port buffering put on the other inputs and outputs. The dac and dac_n pins sit on the bottom edge, facing the CDAC's driver column; ready, comp and clkreq on the left, facing the comparator; the rest on the top edge (`flow/pins.tcl`). Routing ends with no violation, and check_antennas finds no antenna violation.
 
-The flow chooses its own port buffers for the 120 fF of each dac line (buf_12), where the co-simulated view and the gate netlist use buf_4. The co-simulated view's bridge delays are taken from this routed timing (below), so its dac edges come no sooner than the routed ones.
+The flow chooses its own port buffers for the 120 fF of each dac line (buf_12 and one bufbuf_16), where the co-simulated view and the gate netlist use buf_4. The co-simulated view's bridge delays are taken from this routed timing (below), so its dac edges come no sooner than the routed ones.
 
 ## Corners
 
@@ -14,8 +14,8 @@ The specification's range is 1.62 to 1.98 V and -20 to 85 C. The flow loads CORN
 
 | Role | Liberty file | Why |
 |---|---|---|
-| slow | ss_n40C_1v60 | The two ss files at 1.60 V differ little for these cells (the replica's allowance is 3.92 ns at -40 C and 3.96 ns at 100 C), and the cold one has the shortest lead of the decision; the bench times both |
-| fast | ff_n40C_1v95 | At 1.95 V the cold ff file is the faster one (allowance 1.37 ns against 1.43 ns at 100 C); it stops 30 mV short of 1.98 V, which HOLD_SLACK_MARGIN = 0.05 ns covers |
+| slow | ss_n40C_1v60 | The two ss files at 1.60 V differ little for these cells (the replica's allowance is 3.77 ns at -40 C and 3.83 ns at 100 C), and the cold one has the shortest lead of the decision; the bench times both |
+| fast | ff_n40C_1v95 | At 1.95 V the cold ff file is the faster one (allowance 1.30 ns against 1.36 ns at 100 C); it stops 30 mV short of 1.98 V, which HOLD_SLACK_MARGIN = 0.05 ns covers |
 
 The constraints carry the 5% derate (set_timing_derate -early 0.95, -late 1.05). In the flow, with both corners loaded, the constraints take the slow corner's loop times; the bench loads each file alone with its own. The bench times ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, tt_025C_1v80 and ff_100C_1v95; tt_025C_1v80 and ff_100C_1v95 are the files nearest the co-simulation corners tt and ff_hot, and ss_n40C_1v60 stands for ss_cold.
 
@@ -25,13 +25,13 @@ The constraints carry the 5% derate (set_timing_derate -early 0.95, -late 1.05).
 
 | Liberty file | Allowance (arm rise to drive, sta) | Shortest ready period | Shortest ready pulse | Decision lead over ready | Start (clkreq rise to first ready rise) |
 |---|---|---|---|---|---|
-| ss_n40C_1v60 | 3,919 ps | 7,743 ps | 1,497 ps | 488 ps | 6,157 ps |
-| ss_100C_1v60 | 3,963 ps | 7,191 ps | 1,449 ps | 514 ps | 5,676 ps |
-| ff_n40C_1v95 | 1,366 ps | 4,215 ps | 771 ps | 337 ps | 3,416 ps |
-| tt_025C_1v80 | 2,040 ps | 5,652 ps | 1,087 ps | 489 ps | 4,526 ps |
-| ff_100C_1v95 | 1,430 ps | 4,314 ps | 812 ps | 366 ps | 3,475 ps |
+| ss_n40C_1v60 | 3,773 ps | 7,695 ps | 1,490 ps | 488 ps | 6,132 ps |
+| ss_100C_1v60 | 3,831 ps | 7,170 ps | 1,448 ps | 514 ps | 5,657 ps |
+| ff_n40C_1v95 | 1,295 ps | 4,203 ps | 771 ps | 336 ps | 3,403 ps |
+| tt_025C_1v80 | 1,949 ps | 5,637 ps | 1,085 ps | 489 ps | 4,512 ps |
+| ff_100C_1v95 | 1,356 ps | 4,298 ps | 812 ps | 366 ps | 3,459 ps |
 
-The replica copies the routed path: and2_1 for the conv gate, two dlygate4sd3_1 of margin, two clkbuf_16 with a MIM for the other clock pins and the tree's wiring, dfrtp_1, mux2i_1 and buf_16 into a MIM for a dac line. The MIM loads and the transistor gates on the replica's nets become net loads in sta. The decision's lead comes from the comparator's two delay cells on ready (dlygate4sd3_1 and dlygate4sd1_1).
+The replica copies the routed path: and2_1 for the conv gate, two dlygate4sd3_1 of margin, two clkbuf_4 into a quarter of the routed leaf's load, dfrtp_1, mux2i_1 into the routed port cell's input load, and buf_4 into a third of a dac line's load. The tree and the port cell are a quarter and a third of the routed clkbuf_16 and buf_12, so they keep the routed delays at a fraction of the switched charge. The MIM loads and the transistor gates on the replica's nets become net loads in sta. The decision's lead comes from the comparator's two delay cells on ready (dlygate4sd3_1 and dlygate4sd1_1).
 
 ## Constraints
 
@@ -52,33 +52,33 @@ Worst ready-to-port delays of the routed control, with the derate, from the last
 
 | Liberty file | dac | dac_n | clkreq | Allowance | Left |
 |---|---|---|---|---|---|
-| ss_n40C_1v60 | 3.395 ns | 3.494 ns | 2.483 ns | 3.919 ns | 0.425 ns |
-| ss_100C_1v60 | 3.189 ns | 3.139 ns | 2.312 ns | 3.963 ns | 0.774 ns |
-| ff_n40C_1v95 | 1.093 ns | 1.080 ns | 0.813 ns | 1.366 ns | 0.273 ns |
-| tt_025C_1v80 | 1.650 ns | 1.661 ns | 1.233 ns | 2.040 ns | 0.379 ns |
-| ff_100C_1v95 | 1.118 ns | 1.106 ns | 0.849 ns | 1.430 ns | 0.312 ns |
+| ss_n40C_1v60 | 3.405 ns | 3.417 ns | 2.445 ns | 3.773 ns | 0.356 ns |
+| ss_100C_1v60 | 3.189 ns | 3.147 ns | 2.289 ns | 3.831 ns | 0.642 ns |
+| ff_n40C_1v95 | 1.095 ns | 1.099 ns | 0.804 ns | 1.295 ns | 0.196 ns |
+| tt_025C_1v80 | 1.648 ns | 1.673 ns | 1.219 ns | 1.949 ns | 0.276 ns |
+| ff_100C_1v95 | 1.120 ns | 1.139 ns | 0.840 ns | 1.356 ns | 0.217 ns |
 
 The other checks, from openroad on the same database and constraints, one file at a time:
 
 | Check | ss_n40C_1v60 | ss_100C_1v60 | ff_n40C_1v95 | tt_025C_1v80 | ff_100C_1v95 |
 |---|---|---|---|---|---|
-| worst setup (the decision to the code register at ss_n40C_1v60) | 0.162 ns | 0.211 ns | 0.273 ns | 0.379 ns | 0.311 ns |
-| worst hold | 0.974 ns | 0.946 ns | 0.297 ns | 0.474 ns | 0.316 ns |
-| latest clock arrival at a register | 1.076 ns | 0.974 ns | 0.369 ns | 0.546 ns | 0.379 ns |
-| register pulse-width slack | 0.50 ns | 0.63 ns | 0.63 ns | 0.70 ns | 0.65 ns |
-| last step's pulse against the register's need | 1.339 / 1.020 ns | 1.275 / 0.860 ns | 0.438 / 0.140 ns | 0.671 / 0.370 ns | 0.465 / 0.150 ns |
+| worst setup (the decision to the code register at ss_n40C_1v60) | 0.070 ns | 0.168 ns | 0.196 ns | 0.275 ns | 0.217 ns |
+| worst hold | 0.966 ns | 0.951 ns | 0.295 ns | 0.470 ns | 0.314 ns |
+| latest clock arrival at a register | 1.025 ns | 0.938 ns | 0.355 ns | 0.524 ns | 0.366 ns |
+| register pulse-width slack | 0.52 ns | 0.64 ns | 0.63 ns | 0.71 ns | 0.65 ns |
+| last step's pulse against the register's need | 1.347 / 1.020 ns | 1.287 / 0.860 ns | 0.444 / 0.140 ns | 0.678 / 0.370 ns | 0.471 / 0.150 ns |
 
 The stock flow's own repair, with both files loaded and the slow corner's constraints, still ends with "Unable to repair all setup violations" on global-route parasitics; the bench, with each file and its own loop times on the routed parasitics, finds none. The Liberty files are slower than the kit's transistor models at the same process, supply and temperature: a dfrtp_1 alone, with a 0.1 ns clock edge and 5 fF on Q, falls 0.739 ns after its clock in ss_n40C_1v60 against 0.399 ns in ngspice at ss, 1.60 V, -40 C (one-off runs of sta and ngspice). The allowance and the routed delay are both sta figures, so that gap does not enter their comparison; the decision's lead is an ngspice figure and the control's decision path an sta one, so there the gap is margin.
 
 ## Bridge delays from the routed timing
 
-`flow/bridge_delays.py` (part of `make all`, after the flow) times the routed database at the Liberty file nearest each co-simulation corner and writes `build/cosim/delays_CORNER.spice`. ctrl_gate_delay is the latest clock arrival at a register less ready's buf_1 and the 10 ps input bridge, and ctrl_out_rise or ctrl_out_fall is the largest routed arrival at a dac, dac_n or clkreq port on that edge, less the clock arrival and the co-simulated port cell's delay on that edge (ngspice, at the co-simulation corner), rounded up to the picosecond. So the co-simulated control reaches every trial port no sooner than the routed one. The flow bench checks it: bridge_cover_ns, the least of bridge minus routed over every trial port and edge, is 0.0005 ns. For ss_cold the file is ss_n40C_1v60, 20 C colder and 20 mV lower than the corner, so the bridge there is slower than the control would be. `rtl/cosim_delays.py`, the earlier estimate from a transistor run of one register path, still serves the crossing corners outside CI, which have no Liberty file of their own.
+`flow/bridge_delays.py` (part of `make all`, after the flow) times the routed database at the Liberty file nearest each co-simulation corner and writes `build/cosim/delays_CORNER.spice`. ctrl_gate_delay is the latest clock arrival at a register less ready's buf_1 and the 10 ps input bridge, and ctrl_out_rise or ctrl_out_fall is the largest routed arrival at a dac, dac_n or clkreq port on that edge, less the clock arrival and the co-simulated port cell's delay on that edge (ngspice, at the co-simulation corner), rounded up to the picosecond. So the co-simulated control reaches every trial port no sooner than the routed one. The flow bench checks it: bridge_cover_ns, the least of bridge minus routed over every trial port and edge, is 0.0004 ns. For ss_cold the file is ss_n40C_1v60, 20 C colder and 20 mV lower than the corner, so the bridge there is slower than the control would be. `rtl/cosim_delays.py`, the earlier estimate from a transistor run of one register path, still serves the crossing corners outside CI, which have no Liberty file of their own.
 
 | Corner | Liberty file | Clock arrival | ctrl_gate_delay | ctrl_out_rise | ctrl_out_fall |
 |---|---|---|---|---|---|
-| tt | tt_025C_1v80 | 546 ps | 501 ps | 824 ps | 879 ps |
-| ss_cold | ss_n40C_1v60 | 1,076 ps | 1,015 ps | 1,941 ps | 1,966 ps |
-| ff_hot | ff_100C_1v95 | 379 ps | 343 ps | 482 ps | 553 ps |
+| tt | tt_025C_1v80 | 524 ps | 480 ps | 859 ps | 914 ps |
+| ss_cold | ss_n40C_1v60 | 1,025 ps | 964 ps | 1,903 ps | 2,067 ps |
+| ff_hot | ff_100C_1v95 | 366 ps | 329 ps | 527 ps | 568 ps |
 
 ## Last run
 
@@ -87,15 +87,15 @@ The stock flow's own repair, with both files loaded and the slow corner's constr
 | Figure | Value | Row |
 |---|---|---|
 | violations | 0 | flow_violations met (at most 0) |
-| setup_slack_ns | 0.1615 | flow_setup_slack met (at least 0) |
-| hold_slack_ns | 0.2971 | flow_hold_slack met (at least 0) |
-| allowance_slow_ns | 3.9186 | |
-| allowance_fast_ns | 1.3659 | |
-| bridge_cover_ns | 0.0005 | |
+| setup_slack_ns | 0.0698 | flow_setup_slack met (at least 0) |
+| hold_slack_ns | 0.2948 | flow_hold_slack met (at least 0) |
+| allowance_slow_ns | 3.7731 | |
+| allowance_fast_ns | 1.2952 | |
+| bridge_cover_ns | 0.0004 | |
 
 violations counts the detailed router's violations (the last iteration's count and the entries of its report, whichever is larger), check_antennas' net violations on the final database, and OpenSTA's max slew and max capacitance violations at every file timed. Setup and hold violations are not counted there; they are the slack figures, the worst over the five files, each loaded alone. The register pulse-width checks and the last step's pulse are printed per file, with the count of files where one is short (0).
 
-`make flow` took 5.5 minutes of wall time in the last run, on one core for ORFS and two for ngspice and sta; the loop times took 2.7 minutes of that. The bench took 5.5 s.
+`make flow` took 4.2 minutes of wall time in the last run outside CI, on one core for ORFS and up to five for ngspice; the loop times took 1.2 minutes of that. The bench took 5.5 s.
 
 ## Tool notes
 
