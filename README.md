@@ -15,7 +15,7 @@ Boule is a 10-bit, 2 MS/s fully differential SAR ADC in SKY130 at 1.8 V, meant f
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone (@CIRUN@), read from the bench logs that it leaves. The CDAC is the drawn core, extracted by Magic with nominal metal. The switch, comparator and VREF decap are schematics with junction areas. The control is co-simulated in Icarus through its kit port cells, with the delays of the routed control, except in the power bench, which simulates its synthesized kit-cell netlist. The model is `model/boule_adc_model.sv` in Icarus with the extracted weights and the block runs of the same corner. "tt" is tt, 1.8 V, 27 C; "ss_cold" is ss, 1.62 V, -20 C with high resistance and capacitance; "ff_hot" is ff, 1.98 V, 85 C with low resistance and capacitance.
+Every figure in this table comes from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone (commit 06d8c57, 25 December 2026), read from the bench logs that it leaves. The CDAC is the drawn core, extracted by Magic with nominal metal. The switch, comparator and VREF decap are schematics with junction areas. The control is co-simulated in Icarus through its kit port cells, with the delays of the routed control, except in the power bench, which simulates its synthesized kit-cell netlist. The model is `model/boule_adc_model.sv` in Icarus with the extracted weights and the block runs of the same corner. "tt" is tt, 1.8 V, 27 C; "ss_cold" is ss, 1.62 V, -20 C with high resistance and capacitance; "ff_hot" is ff, 1.98 V, 85 C with low resistance and capacitance.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
@@ -29,21 +29,23 @@ Every figure in this table comes from `signoff run signoff/boule.toml` in the fi
 | Sampled capacitance per side, metered between switch and top plate | cdac | at least 200 fF | 241.7 fF | 242.2 fF | 241.4 fF | transistors, extracted CDAC |
 | Test-pin weights against the extracted weights | weights | at most 0.25 LSB | 0.046 LSB | | | transistors, extracted CDAC |
 | Power with VREF at 2 MS/s | adc_power | at most 100 uW | 66.7 uW | | | transistors, gate-level control |
-| SNDR, -0.5 dBFS at 31/64 of fs | model | at least 56 dB (stretch 59 dB) | @SNDR_TT@ | @SNDR_SS@, missed | 59.9 dB | model |
-| Largest DNL | model | at most 0.5 LSB | @DNL_TT@ | @DNL_SS@ | 0.14 LSB | model |
+| SNDR, -0.5 dBFS at 31/64 of fs | model | at least 56 dB (stretch 59 dB) | 58.4 dB | 53.9 dB, missed | 59.9 dB | model |
+| Largest DNL | model | at most 0.5 LSB | 0.12 LSB | 0.10 LSB | 0.14 LSB | model |
 | Missing codes | model | none | 0 | 0 | 0 | model |
-| Sampling network SNDR, held samples | model | at least 62 dB (project row) | @SSNDR_TT@ | @SSNDR_SS@, missed | 69.1 dB | transistors, extracted CDAC |
-| Sampling network static transfer after endpoint fit | model | at most 0.5 LSB (project row) | @SINL_TT@ | @SINL_SS@, missed | 0.26 LSB | transistors, extracted CDAC |
+| Sampling network SNDR, held samples | model | at least 62 dB (project row) | 65.2 dB | 54.5 dB, missed | 69.1 dB | transistors, extracted CDAC |
+| Sampling network static transfer after endpoint fit | model | at most 0.5 LSB (project row) | 0.54 LSB, missed | 1.20 LSB, missed | 0.26 LSB | transistors, extracted CDAC |
 | Comparator input noise (.noise estimate) | comparator | at most 300 uV (project row) | 213 uV | 170 uV | 261 uV | transistors |
 | Comparator decision on a 0.05 LSB residue, one ready | comparator | right (project row) | right | right | right | transistors |
 | Comparator offset sigma, 30 fixed-seed samples | comparator | reported | 6.84 mV | | | transistors |
 | Outputs unknown after reset | logic | none | 0 | | | Icarus |
-| Failures of the control's bench around the model | logic | none | @LOGIC@ | | | Icarus, model |
+| Failures of the control's bench around the model | logic | none | 0, one listed miss | | | Icarus, model |
 | Routing, antenna, slew and capacitance violations | flow | none | 0 | | | routed control, five Liberty files |
 | Worst setup slack, 5% derate | flow | at least 0 ns | 0.070 ns | | | routed control, five Liberty files |
 | Worst hold slack, 5% derate | flow | at least 0 ns | 0.295 ns | | | routed control, five Liberty files |
 
-`signoff run signoff/boule.toml` ended @VERDICT@ in that run, with every failing row on the pending list and the three planted faults of this configuration caught (the CDAC halves alike, a unary length typed wrong in the geometry table, and the control's hold without reset). `signoff run signoff/boule_cdac.toml` ended @CDAC_VERDICT@: zero DRC errors in KLayout and Magic, LVS matched with 304 devices and every finger as a net, the full scale of the drawn core alone at 1.913, 1.915 and 1.910 V, and the planted layout fault caught by LVS. The open rows are SNDR at ss_cold, held there by the sampling network, and the two sampling rows after three recorded attempts. `signoff/pending` lists them with their best figures.
+`signoff run signoff/boule.toml` ended SIGNOFF OPEN in that run, with every failing row on the pending list and the three planted faults of this configuration caught (the CDAC halves alike, a unary length typed wrong in the geometry table, and the control's hold without reset). `signoff run signoff/boule_cdac.toml` ended SIGNOFF PASS: zero DRC errors in KLayout and Magic, LVS matched with 304 devices and every finger as a net, the full scale of the drawn core alone at 1.913, 1.915 and 1.910 V, and the planted layout fault caught by LVS. The open rows are SNDR at ss_cold, held there by the sampling network, and the two sampling rows after three recorded attempts. `signoff/pending` lists them with their best figures.
+
+The control's bench around the model ran 491 conversions, 56 test conversions and 4 special cases with no failure. Its one listed miss is a ready that arrives across the next sampling edge: the gated register clock then stores the stale decision as the next MSB. In the circuit a rising sample resets the comparator, so its ready cannot come that late, and the case stays in the bench as a printed miss (`doc/logic_bench.md`, Known miss).
 
 The power splits into 16.5 uW from vdda, 43.9 uW from vddd and 6.2 uW from VREF. The logic supply carries the control with its port cells and the comparator's loop clock stage, whose copy of the routed path switches its tree, register and port cell at every decision. The test-pin weights of bits 0 to 5 came out within 0.046 LSB of the extracted finger capacitances, at a search resolution of 0.047 LSB. The known-answer run on the estimate netlist (`make weights-estimate`, `signoff sim` at tt, run before the loop clock stage changed) gave 0.046 LSB against the estimate's exact weights.
 
@@ -138,24 +140,25 @@ On a clean machine `make setup all convert` builds everything and runs the main 
 
 ## CPU time
 
-The final `.ci/run` on a clean clone took 17.7 minutes on eight cores and 131 CPU minutes of user time (`/usr/bin/time -v`). The run before it took 1,230 s (20.5 minutes), and the table below comes from that one. The table below is printed by `sweeps/bench_times.py` from that run's folders: ngspice's own count of analysis time, summed over the runs of each bench and corner, and the wall time of the corner's run folder. The comparator deck prints no analysis time, and its runs take about a minute each.
+The final `.ci/run` on a clean clone (commit 06d8c57) took 28.7 minutes on eight cores and 185 CPU minutes of user time (`/usr/bin/time -v`); `signoff run signoff/boule.toml` spent 23.7 minutes on its benches and 3.3 minutes on its three planted faults. The table is printed by `sweeps/bench_times.py` from that run's folders: ngspice's own count of analysis time, summed over the runs of each bench and corner, and the wall time of the corner's run folder. The comparator deck prints no analysis time.
 
 | Bench | Corner | Runs | ngspice analysis (CPU min) | Wall (min) |
 |---|---|---|---|---|
-| adc_dc | tt, ss_cold, ff_hot | 1 each | 8.7, 9.8, 8.5 | 8.8, 9.9, 8.6 |
-| adc_ripple | tt at 1.68 V and 1.92 V | 1 each | 7.7, 10.0 | 7.8, 10.1 |
-| adc_ripple | ss_cold at 1.68 V and 1.92 V | 1 each | 11.7, 13.4 | 11.8, 13.5 |
-| adc_ripple | ff_hot at 1.68 V and 1.92 V | 1 each | 7.2, 11.5 | 7.3, 11.5 |
-| weights | tt | 45 test conversions, 9 side by side | 33.8 | 4.4 |
-| model | tt, ss_cold, ff_hot | sine and ramp side by side | 11.0, 9.9, 10.0 | 7.6, 6.9, 7.0 |
-| adc_power | tt | 3 conversions, gate-level control | 4.9 | 5.1 |
-| cdac | tt, ss_cold, ff_hot | code steps | 0.2 each | 0.2 each |
-| comparator | tt | nominal and 30 samples | not printed | 1.6 |
-| comparator | ss_cold, ff_hot | nominal | not printed | 0.8, 0.9 |
-| logic | none | reset test in Icarus | not printed | under 0.1 |
+| adc_dc | tt, ss_cold, ff_hot | 1 each | 9.9, 9.9, 9.5 | 10.0, 10.0, 9.6 |
+| adc_ripple | tt at 1.68 V and 1.92 V | 1 each | 12.9, 9.6 | 13.0, 9.7 |
+| adc_ripple | ss_cold at 1.68 V and 1.92 V | 1 each | 10.4, 14.1 | 10.5, 14.1 |
+| adc_ripple | ff_hot at 1.68 V and 1.92 V | 1 each | 9.8, 14.1 | 9.9, 14.1 |
+| weights | tt | 45 test conversions, 9 side by side | 52.3 | 6.7 |
+| model | tt, ss_cold, ff_hot | sine and ramp side by side | 15.6, 16.6, 16.0 | 7.0, 7.1, 7.0 |
+| adc_power | tt | 3 conversions, gate-level control | 7.5 | 7.7 |
+| cdac | tt, ss_cold, ff_hot | code steps | 0.2, 0.2, 0.3 | 0.2, 0.2, 0.4 |
+| comparator | tt | nominal and 30 samples | not printed | 3.0 |
+| comparator | ss_cold, ff_hot | nominal | not printed | 0.8, 0.8 |
+| logic | none | reset test and the control's bench in Icarus | not printed | under 0.1 |
+| flow | none | routed control timed in openroad | not printed | under 0.1 |
 
-The analysis times sum to about 160 CPU minutes, and the comparator's 33 runs add more, while the final run measured 131 CPU minutes of user time for the whole of CI. ngspice counts its analysis time as elapsed time, so on a loaded machine it reads above the user time. The adc_ripple run at ss_cold and 1.92 V is the longest single run.
+The analysis times sum to about 210 CPU minutes, and the comparator's 33 runs add more, while the run measured 185 CPU minutes of user time for the whole of CI: ngspice counts its analysis time as elapsed time, so on a loaded machine it reads above the user time. The adc_ripple runs at ss_cold and ff_hot at 1.92 V are the longest single runs.
 
-One conversion of adc_dc at tt cost 30.7 CPU s in CI (8.7 minutes for 17 conversions), against 13.4 s for the same run on the development machine with fewer jobs beside it. The time goes into the 50 ns of each search, not into tracking, and about half of the time points in a conversion are set by the loop clock stage, a chain of about twelve edges for every bit, which must stay transistors because it is the loop's timing reference. The KLU solver and a 5 ns step ceiling gave the same sixteen codes as the default solver and a 1 ns ceiling, in 17% less time. The runs are written up in `doc/failures.md` (Slow whole-converter runs).
+One conversion of adc_dc at tt cost 35.0 s of ngspice analysis in the final CI run (596 s for 17 conversions), against 30.7 s before the loop clock stage became a copy of the routed control and 13.4 s for the earlier stage on the development machine with fewer jobs beside it. The time goes into the 50 ns of each search, not into tracking, and about half of the time points in a conversion are set by the loop clock stage, a chain of about twelve edges for every bit, which must stay transistors because it is the loop's timing reference. The KLU solver and a 5 ns step ceiling gave the same sixteen codes as the default solver and a 1 ns ceiling, in 17% less time. The runs are written up in `doc/failures.md` (Slow whole-converter runs).
 
 The weight search now takes each threshold's estimate from the top-plate residue at the comparator's clock edge, in two runs at default tolerances, and then bisects 0.1875 LSB each side through the test pin in three runs at reltol 1e-4, vntol 1e-6 and chgtol 1e-15. On the estimate netlist the same search at reltol 1e-5, vntol 1e-7 and chgtol 1e-16 made the same decision in all 27 bisection runs, in three times the analysis time.

@@ -53,7 +53,7 @@ In test mode the control applies force_code after the sampling edge, takes one d
 
 ## Results
 
-Each figure names its view. All come from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone (@CIRUN@), except where a row says otherwise. "transistors, extracted CDAC" means the switch, comparator and VREF decap as schematics with junction areas, the CDAC core as its Magic extraction (capacitance only, nominal metal) and the control co-simulated in Icarus through its kit port cells, with the delays of the routed control. "model" means the real-number model in Icarus with the extracted weights and the block runs of the same corner. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
+Each figure names its view. All come from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone (commit 06d8c57, 25 December 2026), except where a row says otherwise. "transistors, extracted CDAC" means the switch, comparator and VREF decap as schematics with junction areas, the CDAC core as its Magic extraction (capacitance only, nominal metal) and the control co-simulated in Icarus through its kit port cells, with the delays of the routed control. "model" means the real-number model in Icarus with the extracted weights and the block runs of the same corner. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
 
 | Quantity | Bench | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
@@ -66,21 +66,23 @@ Each figure names its view. All come from `signoff run signoff/boule.toml` in th
 | Sampled capacitance per side | cdac | at least 200 fF | 241.7 fF | 242.2 fF | 241.4 fF | transistors, extracted CDAC |
 | Test-pin weights against the extracted weights | weights | at most 0.25 LSB | 0.046 LSB | | | transistors, extracted CDAC |
 | Power with VREF at 2 MS/s | adc_power | at most 100 uW | 66.7 uW | | | transistors, gate-level control |
-| SNDR, -0.5 dBFS at 31/64 of fs | model | at least 56 dB (stretch 59 dB) | @SNDR_TT@ | @SNDR_SS@, missed | 59.9 dB | model |
-| ENOB | model | | @ENOB_TT@ | @ENOB_SS@ | 9.65 | model |
-| Largest DNL | model | at most 0.5 LSB | @DNL_TT@ | @DNL_SS@ | 0.14 LSB | model |
+| SNDR, -0.5 dBFS at 31/64 of fs | model | at least 56 dB (stretch 59 dB) | 58.4 dB | 53.9 dB, missed | 59.9 dB | model |
+| ENOB | model | | 9.41 | 8.66 | 9.65 | model |
+| Largest DNL | model | at most 0.5 LSB | 0.12 LSB | 0.10 LSB | 0.14 LSB | model |
 | Missing codes | model | none | 0 | 0 | 0 | model |
-| Largest INL | model | | @INL_TT@ | @INL_SS@ | 0.32 LSB | model |
-| Sampling network SNDR, held samples | model | at least 62 dB (project row) | @SSNDR_TT@ | @SSNDR_SS@, missed | 69.1 dB | transistors, extracted CDAC |
-| Sampling network static transfer after endpoint fit | model | at most 0.5 LSB (project row) | @SINL_TT@ | @SINL_SS@, missed | 0.26 LSB | transistors, extracted CDAC |
+| Largest INL | model | | 0.61 LSB | 1.21 LSB | 0.32 LSB | model |
+| Sampling network SNDR, held samples | model | at least 62 dB (project row) | 65.2 dB | 54.5 dB, missed | 69.1 dB | transistors, extracted CDAC |
+| Sampling network static transfer after endpoint fit | model | at most 0.5 LSB (project row) | 0.54 LSB, missed | 1.20 LSB, missed | 0.26 LSB | transistors, extracted CDAC |
 | Comparator input noise (.noise estimate) | comparator | at most 300 uV (project row) | 213 uV | 170 uV | 261 uV | transistors |
 | Comparator decision on a 0.05 LSB residue, one ready | comparator | right (project row) | right | right | right | transistors |
 | Comparator offset sigma, 30 fixed-seed samples | comparator | reported | 6.84 mV | | | transistors |
 | Outputs unknown after reset | logic | none | 0 | | | Icarus |
-| Failures of the control's bench around the model | logic | none | @LOGIC@ | | | Icarus, model |
+| Failures of the control's bench around the model | logic | none | 0, one listed miss | | | Icarus, model |
 | Routing, antenna, slew and capacitance violations | flow | none | 0 | | | routed control, five Liberty files |
 | Worst setup slack, 5% derate | flow | at least 0 ns | 0.070 ns | | | routed control, five Liberty files |
 | Worst hold slack, 5% derate | flow | at least 0 ns | 0.295 ns | | | routed control, five Liberty files |
+
+The control's bench around the model ran 491 conversions, 56 test conversions and 4 special cases with no failure. Its one listed miss is a ready that arrives across the next sampling edge: the gated register clock then stores the stale decision as the next MSB. In the circuit a rising sample resets the comparator, so its ready cannot come that late, and the case stays in the bench as a printed miss (`doc/logic_bench.md`, Known miss).
 
 The flow rows come from the routed control timed in openroad with one Liberty file at a time (ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, tt_025C_1v80, ff_100C_1v95) and the routed parasitics; they hold no corner of their own, so they stand in the tt column. At ss_n40C_1v60 the routed control reaches its slowest dac port 3.42 ns after ready rises, against the 3.77 ns that the comparator's loop clock stage waits (`doc/flow.md`).
 

@@ -144,4 +144,4 @@ eoc closes the conv gate at the last step, so the gate, the eoc register and con
 
 ## CI time with the copied replica
 
-With the loop clock stage copying the routed control, every whole-converter run and every comparator run simulates about twice the edges per decision, and the conversions are 16 to 25 ns longer. The first CI run after the change spent about 33 minutes on each adc_dc corner, against 9 to 10 minutes before, and the model bench, which the change does not touch, ran out of its 15-minute time-out at tt and ss_cold because 25 ngspice runs shared the eight cores. The time-outs of the whole-converter, model and weights benches are now 60 minutes. The scaled replica (above) took 13% off a run; solver settings did not help. CI now takes well over its 30-minute aim, and the figure is on the pending list with the CPU table in the README.
+With the loop clock stage copying the routed control, every whole-converter run and every comparator run simulates about twice the edges per decision, and the conversions are 16 to 25 ns longer. The first CI run after the change spent about 33 minutes on each adc_dc corner, against 9 to 10 minutes before, and the model bench, which the change does not touch, ran out of its 15-minute time-out at tt and ss_cold. The record of that run does not show why it was three times slower than the final one; other jobs on the machine are the likely cause, but this was not measured. The time-outs of the whole-converter, model and weights benches are now 60 minutes. The scaled replica (above) took 13% off a run; solver settings did not help. The final run on a clean clone took 28.7 minutes, with 10.0 minutes for adc_dc at tt (35.0 s of analysis a conversion, against 30.7 s before the change), within the 30-minute aim by one minute. The CPU table is in the README.
