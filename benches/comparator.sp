@@ -63,6 +63,10 @@ rnoise noiseout 0 1g
 
 .save v(noiseout) v(vdda) v(inp) v(inn) v(ready) v(decision) v(xcomp.clk) v(xcomp.outp) v(xcomp.outn)
 
+* The SR latch that holds the decision is bistable at DC. Without a starting state the
+* operating point of a mismatch sample near its trip point failed gmin and source stepping
+* and took 7 to 13 minutes of pseudo-transient; the decision is read only after ready.
+.nodeset v(xcomp.held)=0 v(xcomp.heldb)={vdd}
 .control
 set num_threads=1
 let lsb = 1.85m
@@ -119,12 +123,13 @@ let offset_mv = trip*1e3
 print offset_mv
 
 * LOOP AT 1 LSB
-* Input 1 LSB above the trip point, clock request held high for three cycles.
+* Input 1 LSB above the trip point, clock request held high for three cycles, which take
+* 26.5 ns at ss_cold.
 * The inp side output (outn) falls, and its 0.4 V drop ends the integration.
 let mid = trip + lsb
 alterparam vd = $&mid
 reset
-tran 5p 26n 0 25p
+tran 5p 32n 0 25p
 let half = v(vdda)[0]/2
 let drop = v(vdda)[0] - 0.4
 let tc1 = -1
@@ -180,11 +185,11 @@ print kickback_lsb
 * RESIDUE
 * 0.05 LSB above the upper end of the trip bracket, so the sign is known. Ready
 * must rise once, after the decision is held, and stay low from its fall to
-* the next clock edge.
+* the next clock edge, which comes 15.9 ns into the run at ss_cold.
 let mid = high + 0.05*lsb
 alterparam vd = $&mid
 reset
-tran 5p 16n 0 25p
+tran 5p 20n 0 25p
 let half = v(vdda)[0]/2
 let tc1 = -1
 let tc2 = -1

@@ -12,10 +12,14 @@ xinn din inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305
 * The input pair and tail are a subcircuit of their own, so the testbench's noise copy uses
 * the same devices.
 xpair dip din inp inn clk tail vssa boule_comparator_pair
-xnlatp outn outp dip vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnlatn outp outn din vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xplatp outn outp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xplatn outp outn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Latch at twice the minimum length, nfets 2 um and pfets 1 um wide: its threshold mismatch
+* reaches the input divided only by the pair's gain, and the minimum-size latch took the
+* comparator's offset sigma to 6.84 mV at tt against 5.79 mV now. A latch of W 3/2 um at
+* L 0.5 um gave 5.70 mV with three times the output load, so little of the rest is the latch's.
+xnlatp outn outp dip vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnlatn outp outn din vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xplatp outn outp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xplatn outp outn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Integration capacitance: with the input pair held small for the top plate,
 * this sets the noise.

@@ -84,7 +84,7 @@ The switch's well junctions use the kit's parasitic diode models from its ngspic
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench outside CI at the corners of `sweeps/boule_crossings.toml` (sf and fs at both temperature ends, ss hot and ff cold at 1.62 V, ss cold at 1.98 V and with split supplies, and the res and cap corners against typical transistors), and runs the drawn CDAC extracted with Magic's low- and high-capacitance metal styles. `doc/crossings.md` holds the figures. The comparator, the CDAC and the whole converter meet their rows at every crossing run. The full scale of the drawn core stays at 1.950 V or more with low-capacitance metal and 1.917 V or more with high-capacitance metal. The sampling rows miss at every crossing at 1.62 V, as above. The crossing runs and the mismatch run (`doc/mismatch.md`) were made before the loop clock stage became a copy of the routed control and before ready gained its delay cells, and have not been run since. The crossings outside CI still take the estimated bridge delays of `rtl/cosim_delays.py`, since the kit has no Liberty file at most of their conditions.
+`make crossings` runs each block's shortest bench outside CI at the corners of `sweeps/boule_crossings.toml` (sf and fs at both temperature ends, ss hot and ff cold at 1.62 V, ss cold at 1.98 V and with split supplies, and the res and cap corners against typical transistors), and runs the drawn CDAC extracted with Magic's low- and high-capacitance metal styles. `doc/crossings.md` holds the figures. The comparator, the CDAC and the whole converter meet their rows at every crossing run. The full scale of the drawn core stays at 1.950 V or more with low-capacitance metal and 1.917 V or more with high-capacitance metal. The sampling rows miss at every crossing at 1.62 V, as above. The crossing runs and the mismatch run (`doc/mismatch.md`) were made before the loop clock stage became a copy of the routed control, before ready gained its delay cells and before the comparator's latch was enlarged, and have not been run since. The crossings outside CI still take the estimated bridge delays of `rtl/cosim_delays.py`, since the kit has no Liberty file at most of their conditions.
 
 ## Blocks
 

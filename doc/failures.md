@@ -32,7 +32,17 @@ At ff_hot the decisions alternated between 0 and 1 at a -100 uV input, because t
 
 ## Comparator offset
 
-The input pair alone gave 5.9 mV of offset sigma at L 0.35 um. L was raised to 0.5 um, which gives 3.9 mV for the pair alone. The whole comparator, tracking through the sample switches, shows 6.4 mV sigma over the 30 fixed-seed samples of the comparator bench at tt, still above the plan's 5 mV. The row is a report and gates nothing, and the offset is removed by the endpoint fit, but it costs range.
+The plan budgets 5 mV of comparator offset sigma. The attempts, each over the 30 fixed-seed samples of the comparator bench at tt (`signoff sim signoff/boule.toml comparator --corner tt`, transistors, tracking through the sample switches):
+
+| Attempt | Change | Offset sigma | Noise | Resolve at 1 LSB |
+|---|---|---|---|---|
+| 1 | input pair L from 0.35 to 0.5 um (pair alone 5.9 to 3.9 mV) | 6.4 mV, 6.84 mV in the CI run with the loop clock stage of the routed control | 213 uV | 3.07 ns |
+| 2 | latch nfets from W 1, L 0.15 um to W 2, L 0.3 um, pfets from L 0.15 to 0.3 um at W 1 um | 5.79 mV | 201 uV | 3.29 ns |
+| 3 | as 2, latch nfets W 3 um and pfets W 2 um, both at L 0.5 um | 5.70 mV | 190 uV | 3.65 ns |
+
+The third attempt gained 0.09 mV for three times the output load of the second, so the latch is no longer the main term. The pair's input capacitance already stands at 4.9 fF against the 4 fF line of the top-plate table (Comparator noise and input capacitance, above), so the pair cannot grow. The design keeps the second attempt. The row is a report and gates nothing, and the offset is removed by the endpoint fit, but it costs range; `signoff/pending` keeps the plan's budget with the best figure.
+
+The larger latch made the comparator bench's own windows too short at ss_cold, where three loop cycles take 26.5 ns against a 26 ns run and the residue run's second clock edge came after its 16 ns end in 10 of 30 mismatch samples. The runs are now 32 and 20 ns. One mismatch sample at tt also needed 7 to 13 minutes to find its operating point, because the SR latch that holds the decision is bistable at DC; a nodeset on the latch brought that sample to under a minute with the same figures.
 
 ## Loop clock too early
 
