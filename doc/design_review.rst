@@ -256,7 +256,8 @@ above.
      - risk to comparator_noise
      - The input pair and tail are the subcircuit ``boule_comparator_pair``, which the
        comparator and the bench's noise copy both instance.
-     - ``comparator`` bench, row comparator_noise (213 uV at tt, as before the change).
+     - ``comparator`` bench, row comparator_noise (213 uV at tt, as before the change; 201 uV with the latch of the final
+       design).
    * - R5
      - The cdac bench metered the sampled charge on the switch's input side, so the switch's
        input-side diffusion counted towards the sampled capacitance.
@@ -293,3 +294,18 @@ above.
      - None. The case stays in the control's bench as a listed miss.
      - ``tests/logic/tb_adc_model.sv``, case "conversion after a ready late across the next
        sampling edge" (``tests/logic/listed_misses.txt``, ``doc/logic_bench.md``).
+   * - R10
+     - In the power bench, whose control is the synthesized kit-cell netlist, each conversion at
+       tt takes 11 or 12 comparator cycles for its ten decisions (15 or 16 with the earlier,
+       smaller latch). Ready pulses there run from 440 to 1,280 ps, against at least 1,115 ps
+       over the 170 decisions of adc_dc at tt in the co-simulated view, and the register clock
+       (ready gated by clkreq through one and2_0 into 22 registers, with no clock tree) shows
+       runt pulses that do not clock the registers, so the same trial is decided again.
+     - risk to converts and power in silicon, until the cause is known. The codes of the
+       power bench are right, and power is counted with the extra cycles.
+     - None yet; the cause is not found. clkreq has no glitch in the run. Next: the power bench
+       on the routed netlist with its clock tree, and the shortest ready pulse over small
+       residues in ``flow/allowance.py``.
+     - One-off rerun of the final CI's ``adc_power`` deck at tt with ready, the comparator's
+       internal ready, arm, clkreq and the register clock saved (``doc/failures.md``, Extra
+       comparator cycles in the gate-level control); listed in ``signoff/pending``.

@@ -15,41 +15,41 @@ Boule is a 10-bit, 2 MS/s fully differential SAR ADC in SKY130 at 1.8 V, meant f
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone (commit 06d8c57, 25 December 2026), read from the bench logs that it leaves. The CDAC is the drawn core, extracted by Magic with nominal metal. The switch, comparator and VREF decap are schematics with junction areas. The control is co-simulated in Icarus through its kit port cells, with the delays of the routed control, except in the power bench, which simulates its synthesized kit-cell netlist. The model is `model/boule_adc_model.sv` in Icarus with the extracted weights and the block runs of the same corner. "tt" is tt, 1.8 V, 27 C; "ss_cold" is ss, 1.62 V, -20 C with high resistance and capacitance; "ff_hot" is ff, 1.98 V, 85 C with low resistance and capacitance.
+Every figure in this table comes from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone (commit 8fee31e, 25 December 2026), read from the bench logs that it leaves. The CDAC is the drawn core, extracted by Magic with nominal metal. The switch, comparator and VREF decap are schematics with junction areas. The control is co-simulated in Icarus through its kit port cells, with the delays of the routed control, except in the power bench, which simulates its synthesized kit-cell netlist. The model is `model/boule_adc_model.sv` in Icarus with the extracted weights and the block runs of the same corner. "tt" is tt, 1.8 V, 27 C; "ss_cold" is ss, 1.62 V, -20 C with high resistance and capacitance; "ff_hot" is ff, 1.98 V, 85 C with low resistance and capacitance.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
 | Code error of sixteen DC inputs after endpoint fit | adc_dc | at most 2 LSB | 0.54 LSB | 0.56 LSB | 0.52 LSB | transistors, extracted CDAC |
-| Conversion time from the sampling edge | adc_dc | at most 300 ns (stretch 200 ns) | 71.5 ns | 100.8 ns | 52.8 ns | transistors, extracted CDAC |
-| VREF droop at the decisions | adc_dc | at most 0.25 LSB | 0.016 LSB | 0.010 LSB | 0.032 LSB | transistors, extracted CDAC |
+| Conversion time from the sampling edge | adc_dc | at most 300 ns (stretch 200 ns) | 73.8 ns | 102.9 ns | 54.5 ns | transistors, extracted CDAC |
+| VREF droop at the decisions | adc_dc | at most 0.25 LSB | 0.014 LSB | 0.011 LSB | 0.030 LSB | transistors, extracted CDAC |
 | Model against transistor codes, sixteen DC inputs | adc_dc | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and transistors |
 | Converter offset, untrimmed | adc_dc | reported | 0 LSB | 0 LSB | 0 LSB | transistors, extracted CDAC |
 | Mid-scale code under 50 mV, 1.37 MHz supply ripple, at 1.68 V and 1.92 V | adc_ripple | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | transistors, extracted CDAC |
 | Differential full scale | cdac | at least 1.8 V | 1.913 V | 1.915 V | 1.910 V | transistors, extracted CDAC |
 | Sampled capacitance per side, metered between switch and top plate | cdac | at least 200 fF | 241.7 fF | 242.2 fF | 241.4 fF | transistors, extracted CDAC |
 | Test-pin weights against the extracted weights | weights | at most 0.25 LSB | 0.046 LSB | | | transistors, extracted CDAC |
-| Power with VREF at 2 MS/s | adc_power | at most 100 uW | 66.7 uW | | | transistors, gate-level control |
-| SNDR, -0.5 dBFS at 31/64 of fs | model | at least 56 dB (stretch 59 dB) | 58.4 dB | 53.9 dB, missed | 59.9 dB | model |
-| Largest DNL | model | at most 0.5 LSB | 0.12 LSB | 0.10 LSB | 0.14 LSB | model |
+| Power with VREF at 2 MS/s | adc_power | at most 100 uW | 55.6 uW | | | transistors, gate-level control |
+| SNDR, -0.5 dBFS at 31/64 of fs | model | at least 56 dB (stretch 59 dB) | 58.6 dB | 54.1 dB, missed | 60.1 dB | model |
+| Largest DNL | model | at most 0.5 LSB | 0.11 LSB | 0.09 LSB | 0.13 LSB | model |
 | Missing codes | model | none | 0 | 0 | 0 | model |
 | Sampling network SNDR, held samples | model | at least 62 dB (project row) | 65.2 dB | 54.5 dB, missed | 69.1 dB | transistors, extracted CDAC |
 | Sampling network static transfer after endpoint fit | model | at most 0.5 LSB (project row) | 0.54 LSB, missed | 1.20 LSB, missed | 0.26 LSB | transistors, extracted CDAC |
-| Comparator input noise (.noise estimate) | comparator | at most 300 uV (project row) | 213 uV | 170 uV | 261 uV | transistors |
+| Comparator input noise (.noise estimate) | comparator | at most 300 uV (project row) | 201 uV | 160 uV | 246 uV | transistors |
 | Comparator decision on a 0.05 LSB residue, one ready | comparator | right (project row) | right | right | right | transistors |
-| Comparator offset sigma, 30 fixed-seed samples | comparator | reported | 6.84 mV | | | transistors |
+| Comparator offset sigma, 30 fixed-seed samples | comparator | reported | 5.79 mV | | | transistors |
 | Outputs unknown after reset | logic | none | 0 | | | Icarus |
 | Failures of the control's bench around the model | logic | none | 0, one listed miss | | | Icarus, model |
 | Routing, antenna, slew and capacitance violations | flow | none | 0 | | | routed control, five Liberty files |
-| Worst setup slack, 5% derate | flow | at least 0 ns | 0.070 ns | | | routed control, five Liberty files |
-| Worst hold slack, 5% derate | flow | at least 0 ns | 0.295 ns | | | routed control, five Liberty files |
+| Worst setup slack, 5% derate | flow | at least 0 ns | 0.062 ns | | | routed control, five Liberty files |
+| Worst hold slack, 5% derate | flow | at least 0 ns | 0.298 ns | | | routed control, five Liberty files |
 
 `signoff run signoff/boule.toml` ended SIGNOFF OPEN in that run, with every failing row on the pending list and the three planted faults of this configuration caught (the CDAC halves alike, a unary length typed wrong in the geometry table, and the control's hold without reset). `signoff run signoff/boule_cdac.toml` ended SIGNOFF PASS: zero DRC errors in KLayout and Magic, LVS matched with 304 devices and every finger as a net, the full scale of the drawn core alone at 1.913, 1.915 and 1.910 V, and the planted layout fault caught by LVS. The open rows are SNDR at ss_cold, held there by the sampling network, and the two sampling rows after three recorded attempts. `signoff/pending` lists them with their best figures.
 
 The control's bench around the model ran 491 conversions, 56 test conversions and 4 special cases with no failure. Its one listed miss is a ready that arrives across the next sampling edge: the gated register clock then stores the stale decision as the next MSB. In the circuit a rising sample resets the comparator, so its ready cannot come that late, and the case stays in the bench as a printed miss (`doc/logic_bench.md`, Known miss).
 
-The power splits into 16.5 uW from vdda, 43.9 uW from vddd and 6.2 uW from VREF. The logic supply carries the control with its port cells and the comparator's loop clock stage, whose copy of the routed path switches its tree, register and port cell at every decision. The test-pin weights of bits 0 to 5 came out within 0.046 LSB of the extracted finger capacitances, at a search resolution of 0.047 LSB. The known-answer run on the estimate netlist (`make weights-estimate`, `signoff sim` at tt, run before the loop clock stage changed) gave 0.046 LSB against the estimate's exact weights.
+The power splits into 13.4 uW from vdda, 36.9 uW from vddd and 5.2 uW from VREF. The power bench's gate-level control takes 11 or 12 comparator cycles for the ten decisions of a conversion, because some ready pulses are too short for its unbuffered register clock; the cause of the short pulses is open (`doc/failures.md`, Extra comparator cycles in the gate-level control), and the power counts those cycles. The logic supply carries the control with its port cells and the comparator's loop clock stage, whose copy of the routed path switches its tree, register and port cell at every decision. The test-pin weights of bits 0 to 5 came out within 0.046 LSB of the extracted finger capacitances, at a search resolution of 0.047 LSB. The known-answer run on the estimate netlist (`make weights-estimate`, `signoff sim` at tt, run before the loop clock stage changed) gave 0.046 LSB against the estimate's exact weights.
 
-The converter offset reads 0 LSB at all three corners without mismatch, at the 0.5 LSB resolution of the endpoint fit. Over five fixed-seed mismatch samples of the whole converter at tt (`make mismatch`, run before the loop clock stage changed) it spans -7.0 to 3.0 LSB, with a standard deviation of 3.7 LSB, and the code error after endpoint fit stays at 0.50 to 0.91 LSB. The table is in `doc/mismatch.md`.
+The converter offset reads 0 LSB at all three corners without mismatch, at the 0.5 LSB resolution of the endpoint fit. Over five fixed-seed mismatch samples of the whole converter at tt (`make mismatch` on the design of commit 8fee31e) it spans -5.0 to 4.5 LSB, with a standard deviation of 3.4 LSB, and the code error after endpoint fit stays at 0.63 to 0.91 LSB. The model agreement row holds for devices without mismatch: in these samples the model, which runs adc_dc's held top plates without the comparator's offset, differs from the transistor codes by 1 to 6 LSB. The table is in `doc/mismatch.md`.
 
 The conversion is 16 to 25 ns longer than with the first loop clock stage, whose replica left out the control's clock tree and port load. Each step now waits for a copy of the routed control's path from ready to a dac line, with 10% of margin at the slow Liberty corner (`doc/flow.md`).
 
@@ -84,7 +84,7 @@ The switch's well junctions use the kit's parasitic diode models from its ngspic
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench outside CI at the corners of `sweeps/boule_crossings.toml` (sf and fs at both temperature ends, ss hot and ff cold at 1.62 V, ss cold at 1.98 V and with split supplies, and the res and cap corners against typical transistors), and runs the drawn CDAC extracted with Magic's low- and high-capacitance metal styles. `doc/crossings.md` holds the figures. The comparator, the CDAC and the whole converter meet their rows at every crossing run. The full scale of the drawn core stays at 1.950 V or more with low-capacitance metal and 1.917 V or more with high-capacitance metal. The sampling rows miss at every crossing at 1.62 V, as above. The crossing runs and the mismatch run (`doc/mismatch.md`) were made before the loop clock stage became a copy of the routed control, before ready gained its delay cells and before the comparator's latch was enlarged, and have not been run since. The crossings outside CI still take the estimated bridge delays of `rtl/cosim_delays.py`, since the kit has no Liberty file at most of their conditions.
+`make crossings` runs each block's shortest bench outside CI at the corners of `sweeps/boule_crossings.toml` (sf and fs at both temperature ends, ss hot and ff cold at 1.62 V, ss cold at 1.98 V and with split supplies, and the res and cap corners against typical transistors), and runs the drawn CDAC extracted with Magic's low- and high-capacitance metal styles. `doc/crossings.md` holds the figures. The comparator, the CDAC and the whole converter meet their rows at every crossing run. The full scale of the drawn core stays at 1.950 V or more with low-capacitance metal and 1.917 V or more with high-capacitance metal. The sampling rows miss at every crossing at 1.62 V, as above. The crossing runs were made before the loop clock stage became a copy of the routed control, before ready gained its delay cells and before the comparator's latch was enlarged, and have not been run since; the mismatch run (`doc/mismatch.md`) is of the final design. The crossings outside CI still take the estimated bridge delays of `rtl/cosim_delays.py`, since the kit has no Liberty file at most of their conditions.
 
 ## Blocks
 
@@ -140,25 +140,27 @@ On a clean machine `make setup all convert` builds everything and runs the main 
 
 ## CPU time
 
-The final `.ci/run` on a clean clone (commit 06d8c57) took 28.7 minutes on eight cores and 185 CPU minutes of user time (`/usr/bin/time -v`); `signoff run signoff/boule.toml` spent 23.7 minutes on its benches and 3.3 minutes on its three planted faults. The table is printed by `sweeps/bench_times.py` from that run's folders: ngspice's own count of analysis time, summed over the runs of each bench and corner, and the wall time of the corner's run folder. The comparator deck prints no analysis time.
+The final `.ci/run` on a clean clone (commit 8fee31e) took 54.3 minutes on eight cores and 283 CPU minutes of user time (`/usr/bin/time -v`); `signoff run signoff/boule.toml` spent 43.5 minutes on its benches and 8.3 minutes on its three planted faults. The run before it, of commit 06d8c57 with the same benches and the smaller comparator latch, took 28.7 minutes and 185 CPU minutes. In the final run the load average reached 23 on the eight cores, because the model and weights benches run their records side by side while the sign-off command runs other benches beside them, and the same ngspice runs took 1.5 to 2.6 times the CPU time of the run before. CI therefore misses its 30-minute aim, and `signoff/pending` carries the figure.
+
+The table is printed by `sweeps/bench_times.py` from the final run's folders: ngspice's own count of analysis time, summed over the runs of each bench and corner, and the wall time of the corner's run folder. The comparator deck prints no analysis time.
 
 | Bench | Corner | Runs | ngspice analysis (CPU min) | Wall (min) |
 |---|---|---|---|---|
-| adc_dc | tt, ss_cold, ff_hot | 1 each | 9.9, 9.9, 9.5 | 10.0, 10.0, 9.6 |
-| adc_ripple | tt at 1.68 V and 1.92 V | 1 each | 12.9, 9.6 | 13.0, 9.7 |
-| adc_ripple | ss_cold at 1.68 V and 1.92 V | 1 each | 10.4, 14.1 | 10.5, 14.1 |
-| adc_ripple | ff_hot at 1.68 V and 1.92 V | 1 each | 9.8, 14.1 | 9.9, 14.1 |
-| weights | tt | 45 test conversions, 9 side by side | 52.3 | 6.7 |
-| model | tt, ss_cold, ff_hot | sine and ramp side by side | 15.6, 16.6, 16.0 | 7.0, 7.1, 7.0 |
-| adc_power | tt | 3 conversions, gate-level control | 7.5 | 7.7 |
-| cdac | tt, ss_cold, ff_hot | code steps | 0.2, 0.2, 0.3 | 0.2, 0.2, 0.4 |
-| comparator | tt | nominal and 30 samples | not printed | 3.0 |
-| comparator | ss_cold, ff_hot | nominal | not printed | 0.8, 0.8 |
+| adc_dc | tt, ss_cold, ff_hot | 1 each | 25.9, 25.9, 24.6 | 26.0, 26.0, 24.6 |
+| adc_ripple | tt at 1.68 V and 1.92 V | 1 each | 25.8, 27.7 | 25.8, 27.7 |
+| adc_ripple | ss_cold at 1.68 V and 1.92 V | 1 each | 30.7, 32.7 | 30.7, 32.8 |
+| adc_ripple | ff_hot at 1.68 V and 1.92 V | 1 each | 24.1, 19.3 | 24.1, 19.3 |
+| weights | tt | 45 test conversions, 9 side by side | 57.7 | 7.4 |
+| model | tt, ss_cold, ff_hot | sine and ramp side by side | 17.1, 17.4, 14.6 | 7.4, 7.5, 6.2 |
+| adc_power | tt | 3 conversions, gate-level control | 7.2 | 7.3 |
+| cdac | tt, ss_cold, ff_hot | code steps | 0.2 each | 0.3, 0.2, 0.3 |
+| comparator | tt | nominal and 30 samples | not printed | 2.5 |
+| comparator | ss_cold, ff_hot | nominal | not printed | 1.9, 2.0 |
 | logic | none | reset test and the control's bench in Icarus | not printed | under 0.1 |
 | flow | none | routed control timed in openroad | not printed | under 0.1 |
 
-The analysis times sum to about 210 CPU minutes, and the comparator's 33 runs add more, while the run measured 185 CPU minutes of user time for the whole of CI: ngspice counts its analysis time as elapsed time, so on a loaded machine it reads above the user time. The adc_ripple runs at ss_cold and ff_hot at 1.92 V are the longest single runs.
+ngspice counts its analysis time as elapsed time, so on a loaded machine it reads above the user time: the analysis times sum to about 350 minutes against 283 CPU minutes of user time for the whole of CI. The adc_ripple runs at ss_cold are the longest single runs.
 
-One conversion of adc_dc at tt cost 35.0 s of ngspice analysis in the final CI run (596 s for 17 conversions), against 30.7 s before the loop clock stage became a copy of the routed control and 13.4 s for the earlier stage on the development machine with fewer jobs beside it. The time goes into the 50 ns of each search, not into tracking, and about half of the time points in a conversion are set by the loop clock stage, a chain of about twelve edges for every bit, which must stay transistors because it is the loop's timing reference. The KLU solver and a 5 ns step ceiling gave the same sixteen codes as the default solver and a 1 ns ceiling, in 17% less time. The runs are written up in `doc/failures.md` (Slow whole-converter runs).
+One conversion of adc_dc at tt cost 91.4 s of ngspice analysis in the final CI run (1,554 s for 17 conversions) and 35.0 s in the run of commit 06d8c57, against 30.7 s before the loop clock stage became a copy of the routed control and 13.4 s for the earlier stage on the development machine with fewer jobs beside it. The time goes into the 50 ns of each search, not into tracking, and about half of the time points in a conversion are set by the loop clock stage, a chain of about twelve edges for every bit, which must stay transistors because it is the loop's timing reference. The KLU solver and a 5 ns step ceiling gave the same sixteen codes as the default solver and a 1 ns ceiling, in 17% less time. The runs are written up in `doc/failures.md` (Slow whole-converter runs).
 
 The weight search now takes each threshold's estimate from the top-plate residue at the comparator's clock edge, in two runs at default tolerances, and then bisects 0.1875 LSB each side through the test pin in three runs at reltol 1e-4, vntol 1e-6 and chgtol 1e-15. On the estimate netlist the same search at reltol 1e-5, vntol 1e-7 and chgtol 1e-16 made the same decision in all 27 bisection runs, in three times the analysis time.

@@ -53,38 +53,38 @@ In test mode the control applies force_code after the sampling edge, takes one d
 
 ## Results
 
-Each figure names its view. All come from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone (commit 06d8c57, 25 December 2026), except where a row says otherwise. "transistors, extracted CDAC" means the switch, comparator and VREF decap as schematics with junction areas, the CDAC core as its Magic extraction (capacitance only, nominal metal) and the control co-simulated in Icarus through its kit port cells, with the delays of the routed control. "model" means the real-number model in Icarus with the extracted weights and the block runs of the same corner. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
+Each figure names its view. All come from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone (commit 8fee31e, 25 December 2026), except where a row says otherwise. "transistors, extracted CDAC" means the switch, comparator and VREF decap as schematics with junction areas, the CDAC core as its Magic extraction (capacitance only, nominal metal) and the control co-simulated in Icarus through its kit port cells, with the delays of the routed control. "model" means the real-number model in Icarus with the extracted weights and the block runs of the same corner. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
 
 | Quantity | Bench | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
 | Code error of sixteen DC inputs after endpoint fit | adc_dc | at most 2 LSB | 0.54 LSB | 0.56 LSB | 0.52 LSB | transistors, extracted CDAC |
-| Conversion time from the sampling edge | adc_dc | at most 300 ns | 71.5 ns | 100.8 ns | 52.8 ns | transistors, extracted CDAC |
-| VREF droop at the decisions | adc_dc | at most 0.25 LSB | 0.016 LSB | 0.010 LSB | 0.032 LSB | transistors, extracted CDAC |
+| Conversion time from the sampling edge | adc_dc | at most 300 ns | 73.8 ns | 102.9 ns | 54.5 ns | transistors, extracted CDAC |
+| VREF droop at the decisions | adc_dc | at most 0.25 LSB | 0.014 LSB | 0.011 LSB | 0.030 LSB | transistors, extracted CDAC |
 | Model against transistor codes, sixteen DC inputs | adc_dc | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and transistors |
 | Mid-scale code under 50 mV, 1.37 MHz ripple at 1.68 V and 1.92 V | adc_ripple | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | transistors, extracted CDAC |
 | Differential full scale | cdac | at least 1.8 V | 1.913 V | 1.915 V | 1.910 V | transistors, extracted CDAC |
 | Sampled capacitance per side | cdac | at least 200 fF | 241.7 fF | 242.2 fF | 241.4 fF | transistors, extracted CDAC |
 | Test-pin weights against the extracted weights | weights | at most 0.25 LSB | 0.046 LSB | | | transistors, extracted CDAC |
-| Power with VREF at 2 MS/s | adc_power | at most 100 uW | 66.7 uW | | | transistors, gate-level control |
-| SNDR, -0.5 dBFS at 31/64 of fs | model | at least 56 dB (stretch 59 dB) | 58.4 dB | 53.9 dB, missed | 59.9 dB | model |
-| ENOB | model | | 9.41 | 8.66 | 9.65 | model |
-| Largest DNL | model | at most 0.5 LSB | 0.12 LSB | 0.10 LSB | 0.14 LSB | model |
+| Power with VREF at 2 MS/s | adc_power | at most 100 uW | 55.6 uW | | | transistors, gate-level control |
+| SNDR, -0.5 dBFS at 31/64 of fs | model | at least 56 dB (stretch 59 dB) | 58.6 dB | 54.1 dB, missed | 60.1 dB | model |
+| ENOB | model | | 9.44 | 8.70 | 9.68 | model |
+| Largest DNL | model | at most 0.5 LSB | 0.11 LSB | 0.09 LSB | 0.13 LSB | model |
 | Missing codes | model | none | 0 | 0 | 0 | model |
-| Largest INL | model | | 0.61 LSB | 1.21 LSB | 0.32 LSB | model |
+| Largest INL | model | | 0.62 LSB | 1.22 LSB | 0.32 LSB | model |
 | Sampling network SNDR, held samples | model | at least 62 dB (project row) | 65.2 dB | 54.5 dB, missed | 69.1 dB | transistors, extracted CDAC |
 | Sampling network static transfer after endpoint fit | model | at most 0.5 LSB (project row) | 0.54 LSB, missed | 1.20 LSB, missed | 0.26 LSB | transistors, extracted CDAC |
-| Comparator input noise (.noise estimate) | comparator | at most 300 uV (project row) | 213 uV | 170 uV | 261 uV | transistors |
+| Comparator input noise (.noise estimate) | comparator | at most 300 uV (project row) | 201 uV | 160 uV | 246 uV | transistors |
 | Comparator decision on a 0.05 LSB residue, one ready | comparator | right (project row) | right | right | right | transistors |
-| Comparator offset sigma, 30 fixed-seed samples | comparator | reported | 6.84 mV | | | transistors |
+| Comparator offset sigma, 30 fixed-seed samples | comparator | reported | 5.79 mV | | | transistors |
 | Outputs unknown after reset | logic | none | 0 | | | Icarus |
 | Failures of the control's bench around the model | logic | none | 0, one listed miss | | | Icarus, model |
 | Routing, antenna, slew and capacitance violations | flow | none | 0 | | | routed control, five Liberty files |
-| Worst setup slack, 5% derate | flow | at least 0 ns | 0.070 ns | | | routed control, five Liberty files |
-| Worst hold slack, 5% derate | flow | at least 0 ns | 0.295 ns | | | routed control, five Liberty files |
+| Worst setup slack, 5% derate | flow | at least 0 ns | 0.062 ns | | | routed control, five Liberty files |
+| Worst hold slack, 5% derate | flow | at least 0 ns | 0.298 ns | | | routed control, five Liberty files |
 
 The control's bench around the model ran 491 conversions, 56 test conversions and 4 special cases with no failure. Its one listed miss is a ready that arrives across the next sampling edge: the gated register clock then stores the stale decision as the next MSB. In the circuit a rising sample resets the comparator, so its ready cannot come that late, and the case stays in the bench as a printed miss (`doc/logic_bench.md`, Known miss).
 
-The flow rows come from the routed control timed in openroad with one Liberty file at a time (ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, tt_025C_1v80, ff_100C_1v95) and the routed parasitics; they hold no corner of their own, so they stand in the tt column. At ss_n40C_1v60 the routed control reaches its slowest dac port 3.42 ns after ready rises, against the 3.77 ns that the comparator's loop clock stage waits (`doc/flow.md`).
+The flow rows come from the routed control timed in openroad with one Liberty file at a time (ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, tt_025C_1v80, ff_100C_1v95) and the routed parasitics; they hold no corner of their own, so they stand in the tt column. At ss_n40C_1v60 the routed control reaches its slowest dac port 3.39 ns after ready rises, against the 3.77 ns that the comparator's loop clock stage waits (`doc/flow.md`).
 
 ![Model spectrum at each corner](plots/model_spectrum.png)
 
@@ -98,11 +98,11 @@ The plots are drawn by `doc/plots/datasheet_plots.py` (`make datasheet-plots`) f
 
 ## Power
 
-At tt, 27 C and 2 MS/s the converter takes 66.7 uW: 16.5 uW from vdda, 43.9 uW from vddd and 6.2 uW from VREF (adc_power, transistors with the synthesized gate-level control, averaged over two sampling periods after a discarded conversion). The vdda share is the sample switches' clock and well drivers, the comparator and its clock driver. The vddd share is the control with its port cells and the comparator's loop clock stage, which switches its copy of the control's clock tree, register and port cell at every decision. VREF charges the bottom plates that switch.
+At tt, 27 C and 2 MS/s the converter takes 55.6 uW: 13.4 uW from vdda, 36.9 uW from vddd and 5.2 uW from VREF (adc_power, transistors with the synthesized gate-level control, averaged over two sampling periods after a discarded conversion). The vdda share is the sample switches' clock and well drivers, the comparator and its clock driver. The vddd share is the control with its port cells and the comparator's loop clock stage, which switches its copy of the control's clock tree, register and port cell at every decision. VREF charges the bottom plates that switch. In that gate-level run each conversion takes 11 or 12 comparator cycles for its ten decisions, because some ready pulses are too short to clock the control's unbuffered register clock and the same bit is decided again; the power includes those cycles, and the cause of the short pulses is open (`doc/failures.md`, Extra comparator cycles in the gate-level control).
 
 ## Offset
 
-The converter offset, untrimmed and without mismatch, is 0 LSB at tt, ss_cold and ff_hot at the 0.5 LSB resolution of the endpoint fit (adc_dc, final CI run). Over five fixed-seed mismatch samples of the whole converter at tt it spans -7.0 to 3.0 LSB, with a standard deviation of 3.7 LSB (`make mismatch`, transistors with the extracted CDAC, run before the loop clock stage was last changed; the offset comes from the comparator's and the switches' mismatch, not from the loop's timing). The comparator alone, tracking through the sample switches, has an offset sigma of 6.84 mV over 30 fixed-seed samples at tt (comparator bench, final CI run). The offset is removed by the endpoint fit, but it takes range from the input.
+The converter offset, untrimmed and without mismatch, is 0 LSB at tt, ss_cold and ff_hot at the 0.5 LSB resolution of the endpoint fit (adc_dc, final CI run). Over five fixed-seed mismatch samples of the whole converter at tt it spans -5.0 to 4.5 LSB, with a standard deviation of 3.4 LSB, and the code error after endpoint fit stays at 0.63 to 0.91 LSB (`make mismatch` on the design of commit 8fee31e, transistors with the extracted CDAC, `doc/mismatch.md`). The model agreement row holds for devices without mismatch: in these samples the model, which runs adc_dc's held top plates without the comparator's offset, differs from the transistor codes by 1 to 6 LSB. The comparator alone, tracking through the sample switches, has an offset sigma of 5.79 mV over 30 fixed-seed samples at tt (comparator bench, final CI run), against the plan's 5 mV budget (`doc/failures.md`, Comparator offset). The offset is removed by the endpoint fit, but it takes range from the input.
 
 ## Stability and start-up
 

@@ -21,15 +21,15 @@ The constraints carry the 5% derate (set_timing_derate -early 0.95, -late 1.05).
 
 ## Loop times
 
-`flow/allowance.py` times the comparator's loop clock stage, read cell by cell from the comparator file, in sta with each Liberty file and the early derate, from arm rising to the port cell's output falling: that is the allowance. It also runs the whole comparator free-running in ngspice, with the kit cells as transistors at that file's process, supply and temperature, on a 0.4 V input that flips sign every 7 ns:
+`flow/allowance.py` times the comparator's loop clock stage, read cell by cell from the comparator file, in sta with each Liberty file and the early derate, from arm rising to the port cell's output falling: that is the allowance. It also runs the whole comparator free-running in ngspice, with the kit cells as transistors at that file's process, supply and temperature, on a 0.4 V input that flips sign every 7 ns. The figures are from the flow's build in the final CI run (commit 8fee31e):
 
 | Liberty file | Allowance (arm rise to drive, sta) | Shortest ready period | Shortest ready pulse | Decision lead over ready | Start (clkreq rise to first ready rise) |
 |---|---|---|---|---|---|
-| ss_n40C_1v60 | 3,773 ps | 7,695 ps | 1,490 ps | 488 ps | 6,132 ps |
-| ss_100C_1v60 | 3,831 ps | 7,170 ps | 1,448 ps | 514 ps | 5,657 ps |
-| ff_n40C_1v95 | 1,295 ps | 4,203 ps | 771 ps | 336 ps | 3,403 ps |
-| tt_025C_1v80 | 1,949 ps | 5,637 ps | 1,085 ps | 489 ps | 4,512 ps |
-| ff_100C_1v95 | 1,356 ps | 4,298 ps | 812 ps | 366 ps | 3,459 ps |
+| ss_n40C_1v60 | 3,773 ps | 7,840 ps | 1,547 ps | 486 ps | 6,194 ps |
+| ss_100C_1v60 | 3,831 ps | 7,305 ps | 1,492 ps | 513 ps | 5,740 ps |
+| ff_n40C_1v95 | 1,295 ps | 4,265 ps | 794 ps | 337 ps | 3,442 ps |
+| tt_025C_1v80 | 1,949 ps | 5,718 ps | 1,080 ps | 488 ps | 4,567 ps |
+| ff_100C_1v95 | 1,356 ps | 4,376 ps | 832 ps | 367 ps | 3,517 ps |
 
 The replica copies the routed path: and2_1 for the conv gate, two dlygate4sd3_1 of margin, two clkbuf_4 into a quarter of the routed leaf's load, dfrtp_1, mux2i_1 into the routed port cell's input load, and buf_4 into a third of a dac line's load. The tree and the port cell are a quarter and a third of the routed clkbuf_16 and buf_12, so they keep the routed delays at a fraction of the switched charge. The MIM loads and the transistor gates on the replica's nets become net loads in sta. The decision's lead comes from the comparator's two delay cells on ready (dlygate4sd3_1 and dlygate4sd1_1).
 
@@ -48,50 +48,50 @@ The replica copies the routed path: and2_1 for the conv gate, two dlygate4sd3_1 
 
 ## Routed delay against the allowance
 
-Worst ready-to-port delays of the routed control, with the derate, from the last bench run (`signoff sim signoff/boule.toml flow`, schematic-level netlist, routed parasitics):
+Worst ready-to-port delays of the routed control, with the derate, from the flow bench in the final CI run (commit 8fee31e; schematic-level netlist, routed parasitics):
 
 | Liberty file | dac | dac_n | clkreq | Allowance | Left |
 |---|---|---|---|---|---|
-| ss_n40C_1v60 | 3.405 ns | 3.417 ns | 2.445 ns | 3.773 ns | 0.356 ns |
-| ss_100C_1v60 | 3.189 ns | 3.147 ns | 2.289 ns | 3.831 ns | 0.642 ns |
-| ff_n40C_1v95 | 1.095 ns | 1.099 ns | 0.804 ns | 1.295 ns | 0.196 ns |
-| tt_025C_1v80 | 1.648 ns | 1.673 ns | 1.219 ns | 1.949 ns | 0.276 ns |
-| ff_100C_1v95 | 1.120 ns | 1.139 ns | 0.840 ns | 1.356 ns | 0.217 ns |
+| ss_n40C_1v60 | 3.375 ns | 3.386 ns | 2.434 ns | 3.773 ns | 0.387 ns |
+| ss_100C_1v60 | 3.172 ns | 3.128 ns | 2.275 ns | 3.831 ns | 0.659 ns |
+| ff_n40C_1v95 | 1.087 ns | 1.093 ns | 0.798 ns | 1.295 ns | 0.202 ns |
+| tt_025C_1v80 | 1.639 ns | 1.663 ns | 1.211 ns | 1.949 ns | 0.286 ns |
+| ff_100C_1v95 | 1.113 ns | 1.132 ns | 0.835 ns | 1.356 ns | 0.224 ns |
 
 The other checks, from openroad on the same database and constraints, one file at a time:
 
 | Check | ss_n40C_1v60 | ss_100C_1v60 | ff_n40C_1v95 | tt_025C_1v80 | ff_100C_1v95 |
 |---|---|---|---|---|---|
-| worst setup (the decision to the code register at ss_n40C_1v60) | 0.070 ns | 0.168 ns | 0.196 ns | 0.275 ns | 0.217 ns |
-| worst hold | 0.966 ns | 0.951 ns | 0.295 ns | 0.470 ns | 0.314 ns |
-| latest clock arrival at a register | 1.025 ns | 0.938 ns | 0.355 ns | 0.524 ns | 0.366 ns |
-| register pulse-width slack | 0.52 ns | 0.64 ns | 0.63 ns | 0.71 ns | 0.65 ns |
-| last step's pulse against the register's need | 1.347 / 1.020 ns | 1.287 / 0.860 ns | 0.444 / 0.140 ns | 0.678 / 0.370 ns | 0.471 / 0.150 ns |
+| worst setup (the decision to the code register at ss_n40C_1v60) | 0.061 ns | 0.171 ns | 0.203 ns | 0.286 ns | 0.224 ns |
+| worst hold | 0.983 ns | 0.952 ns | 0.297 ns | 0.476 ns | 0.316 ns |
+| latest clock arrival at a register | 1.023 ns | 0.936 ns | 0.354 ns | 0.523 ns | 0.365 ns |
+| register pulse-width slack | 0.58 ns | 0.68 ns | 0.66 ns | 0.71 ns | 0.67 ns |
+| last step's pulse against the register's need | 1.347 / 1.020 ns | 1.284 / 0.860 ns | 0.442 / 0.140 ns | 0.676 / 0.370 ns | 0.469 / 0.150 ns |
 
 The stock flow's own repair, with both files loaded and the slow corner's constraints, still ends with "Unable to repair all setup violations" on global-route parasitics; the bench, with each file and its own loop times on the routed parasitics, finds none. The Liberty files are slower than the kit's transistor models at the same process, supply and temperature: a dfrtp_1 alone, with a 0.1 ns clock edge and 5 fF on Q, falls 0.739 ns after its clock in ss_n40C_1v60 against 0.399 ns in ngspice at ss, 1.60 V, -40 C (one-off runs of sta and ngspice). The allowance and the routed delay are both sta figures, so that gap does not enter their comparison; the decision's lead is an ngspice figure and the control's decision path an sta one, so there the gap is margin.
 
 ## Bridge delays from the routed timing
 
-`flow/bridge_delays.py` (part of `make all`, after the flow) times the routed database at the Liberty file nearest each co-simulation corner and writes `build/cosim/delays_CORNER.spice`. ctrl_gate_delay is the latest clock arrival at a register less ready's buf_1 and the 10 ps input bridge, and ctrl_out_rise or ctrl_out_fall is the largest routed arrival at a dac, dac_n or clkreq port on that edge, less the clock arrival and the co-simulated port cell's delay on that edge (ngspice, at the co-simulation corner), rounded up to the picosecond. So the co-simulated control reaches every trial port no sooner than the routed one. The flow bench checks it: bridge_cover_ns, the least of bridge minus routed over every trial port and edge, is 0.0004 ns. For ss_cold the file is ss_n40C_1v60, 20 C colder and 20 mV lower than the corner, so the bridge there is slower than the control would be. `rtl/cosim_delays.py`, the earlier estimate from a transistor run of one register path, still serves the crossing corners outside CI, which have no Liberty file of their own.
+`flow/bridge_delays.py` (part of `make all`, after the flow) times the routed database at the Liberty file nearest each co-simulation corner and writes `build/cosim/delays_CORNER.spice`. ctrl_gate_delay is the latest clock arrival at a register less ready's buf_1 and the 10 ps input bridge, and ctrl_out_rise or ctrl_out_fall is the largest routed arrival at a dac, dac_n or clkreq port on that edge, less the clock arrival and the co-simulated port cell's delay on that edge (ngspice, at the co-simulation corner), rounded up to the picosecond. So the co-simulated control reaches every trial port no sooner than the routed one. The flow bench checks it: bridge_cover_ns, the least of bridge minus routed over every trial port and edge, is 0.0002 ns in the final CI run. For ss_cold the file is ss_n40C_1v60, 20 C colder and 20 mV lower than the corner, so the bridge there is slower than the control would be. `rtl/cosim_delays.py`, the earlier estimate from a transistor run of one register path, still serves the crossing corners outside CI, which have no Liberty file of their own.
 
 | Corner | Liberty file | Clock arrival | ctrl_gate_delay | ctrl_out_rise | ctrl_out_fall |
 |---|---|---|---|---|---|
-| tt | tt_025C_1v80 | 524 ps | 480 ps | 859 ps | 914 ps |
-| ss_cold | ss_n40C_1v60 | 1,025 ps | 964 ps | 1,903 ps | 2,067 ps |
-| ff_hot | ff_100C_1v95 | 366 ps | 329 ps | 527 ps | 568 ps |
+| tt | tt_025C_1v80 | 523 ps | 478 ps | 849 ps | 902 ps |
+| ss_cold | ss_n40C_1v60 | 1,023 ps | 962 ps | 1,875 ps | 2,039 ps |
+| ff_hot | ff_100C_1v95 | 365 ps | 329 ps | 520 ps | 562 ps |
 
 ## Last run
 
-`signoff sim signoff/boule.toml flow`, with the control built by `make flow delays`, run folder `build/signoff/boule.sim.flow`:
+The flow bench in the final CI run (`signoff run signoff/boule.toml` in `.ci/run` on a clean clone of commit 8fee31e):
 
 | Figure | Value | Row |
 |---|---|---|
 | violations | 0 | flow_violations met (at most 0) |
-| setup_slack_ns | 0.0698 | flow_setup_slack met (at least 0) |
-| hold_slack_ns | 0.2948 | flow_hold_slack met (at least 0) |
+| setup_slack_ns | 0.0615 | flow_setup_slack met (at least 0) |
+| hold_slack_ns | 0.2975 | flow_hold_slack met (at least 0) |
 | allowance_slow_ns | 3.7731 | |
 | allowance_fast_ns | 1.2952 | |
-| bridge_cover_ns | 0.0004 | |
+| bridge_cover_ns | 0.0002 | |
 
 violations counts the detailed router's violations (the last iteration's count and the entries of its report, whichever is larger), check_antennas' net violations on the final database, and OpenSTA's max slew and max capacitance violations at every file timed. Setup and hold violations are not counted there; they are the slack figures, the worst over the five files, each loaded alone. The register pulse-width checks and the last step's pulse are printed per file, with the count of files where one is short (0).
 

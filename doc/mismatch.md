@@ -7,10 +7,10 @@ the code error is the largest over the sixteen inputs after endpoint offset and 
 
 | Seed | Offset (LSB) | Code error (LSB) | Conversion time (ns) | VREF droop (LSB) |
 |---|---|---|---|---|
-| 1 | -7.00 | 0.63 | 49.8 | 0.108 |
-| 2 | 3.00 | 0.50 | 48.7 | 0.121 |
-| 3 | -1.50 | 0.91 | 48.0 | 0.116 |
-| 4 | 0.50 | 0.89 | 49.3 | 0.112 |
-| 5 | -0.50 | 0.91 | 50.3 | 0.111 |
+| 1 | -5.00 | 0.63 | 72.7 | 0.014 |
+| 2 | 4.50 | 0.89 | 72.1 | 0.015 |
+| 3 | -0.50 | 0.89 | 74.2 | 0.015 |
+| 4 | -0.50 | 0.89 | 73.1 | 0.015 |
+| 5 | -0.50 | 0.91 | 75.3 | 0.014 |
 
-Across the 5 samples the offset has a mean of -1.10 LSB and a standard deviation of 3.70 LSB.
+Across the 5 samples the offset has a mean of -0.40 LSB and a standard deviation of 3.36 LSB.
