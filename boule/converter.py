@@ -181,7 +181,7 @@ def deck(conditions, differential, title, view="cosim", ripple=None, force_codes
         ".options klu",
         # ngspice lowers trtol to 1 for the XSPICE bridges of the co-simulated view. The gate-level
         # view has none, and at the default of 7 it stepped about 120 ps through the comparator's
-        # edges, four times the co-simulated steps, which cut some ready pulses short.
+        # edges, five times the co-simulated steps, which cut some ready pulses short.
         ".options trtol=1",
         options,
         "",

@@ -296,16 +296,14 @@ above.
        sampling edge" (``tests/logic/listed_misses.txt``, ``doc/logic_bench.md``).
    * - R10
      - In the power bench, whose control is the synthesized kit-cell netlist, each conversion at
-       tt takes 11 or 12 comparator cycles for its ten decisions (15 or 16 with the earlier,
-       smaller latch). Ready pulses there run from 440 to 1,280 ps, against at least 1,115 ps
-       over the 170 decisions of adc_dc at tt in the co-simulated view, and the register clock
-       (ready gated by clkreq through one and2_0 into 22 registers, with no clock tree) shows
-       runt pulses that do not clock the registers, so the same trial is decided again.
-     - risk to converts and power in silicon, until the cause is known. The codes of the
-       power bench are right, and power is counted with the extra cycles.
-     - None yet; the cause is not found. clkreq has no glitch in the run. Next: the power bench
-       on the routed netlist with its clock tree, and the shortest ready pulse over small
-       residues in ``flow/allowance.py``.
-     - One-off rerun of the final CI's ``adc_power`` deck at tt with ready, the comparator's
-       internal ready, arm, clkreq and the register clock saved (``doc/failures.md``, Extra
-       comparator cycles in the gate-level control); listed in ``signoff/pending``.
+       tt took 11 or 12 comparator cycles for its ten decisions (15 or 16 with the earlier,
+       smaller latch), with ready pulses of 440 to 1,280 ps against at least 1,115 ps in
+       adc_dc, and runt register clocks. The gate-level deck ran at ngspice's default trtol of
+       7, while the co-simulated decks get 1 from their XSPICE devices, so its steps through
+       the comparator's edges were about five times longer.
+     - counted extra cycles in the power figure (55.6 uW against 50.7 uW with the fix) and
+       showed a loop timing that the circuit does not have
+     - Every whole-converter deck sets trtol to 1. The same deck then takes ten comparator cycles
+       per conversion with ready pulses of 1,120 to 1,140 ps.
+     - ``adc_power`` at tt (row power); one-off rerun of its deck with the loop's nodes saved
+       (``doc/failures.md``, Extra comparator cycles in the gate-level control).

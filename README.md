@@ -15,7 +15,7 @@ Boule is a 10-bit, 2 MS/s fully differential SAR ADC in SKY130 at 1.8 V, meant f
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone (commit 8fee31e, 25 December 2026), read from the bench logs that it leaves. The CDAC is the drawn core, extracted by Magic with nominal metal. The switch, comparator and VREF decap are schematics with junction areas. The control is co-simulated in Icarus through its kit port cells, with the delays of the routed control, except in the power bench, which simulates its synthesized kit-cell netlist. The model is `model/boule_adc_model.sv` in Icarus with the extracted weights and the block runs of the same corner. "tt" is tt, 1.8 V, 27 C; "ss_cold" is ss, 1.62 V, -20 C with high resistance and capacitance; "ff_hot" is ff, 1.98 V, 85 C with low resistance and capacitance.
+Every figure in this table comes from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone (commit 41132b8, 25 December 2026), read from the bench logs that it leaves. The CDAC is the drawn core, extracted by Magic with nominal metal. The switch, comparator and VREF decap are schematics with junction areas. The control is co-simulated in Icarus through its kit port cells, with the delays of the routed control, except in the power bench, which simulates its synthesized kit-cell netlist. The model is `model/boule_adc_model.sv` in Icarus with the extracted weights and the block runs of the same corner. "tt" is tt, 1.8 V, 27 C; "ss_cold" is ss, 1.62 V, -20 C with high resistance and capacitance; "ff_hot" is ff, 1.98 V, 85 C with low resistance and capacitance.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
@@ -28,7 +28,7 @@ Every figure in this table comes from `signoff run signoff/boule.toml` in the fi
 | Differential full scale | cdac | at least 1.8 V | 1.913 V | 1.915 V | 1.910 V | transistors, extracted CDAC |
 | Sampled capacitance per side, metered between switch and top plate | cdac | at least 200 fF | 241.7 fF | 242.2 fF | 241.4 fF | transistors, extracted CDAC |
 | Test-pin weights against the extracted weights | weights | at most 0.25 LSB | 0.046 LSB | | | transistors, extracted CDAC |
-| Power with VREF at 2 MS/s | adc_power | at most 100 uW | 55.6 uW | | | transistors, gate-level control |
+| Power with VREF at 2 MS/s | adc_power | at most 100 uW | 50.7 uW | | | transistors, gate-level control |
 | SNDR, -0.5 dBFS at 31/64 of fs | model | at least 56 dB (stretch 59 dB) | 58.6 dB | 54.1 dB, missed | 60.1 dB | model |
 | Largest DNL | model | at most 0.5 LSB | 0.11 LSB | 0.09 LSB | 0.13 LSB | model |
 | Missing codes | model | none | 0 | 0 | 0 | model |
@@ -47,7 +47,7 @@ Every figure in this table comes from `signoff run signoff/boule.toml` in the fi
 
 The control's bench around the model ran 491 conversions, 56 test conversions and 4 special cases with no failure. Its one listed miss is a ready that arrives across the next sampling edge: the gated register clock then stores the stale decision as the next MSB. In the circuit a rising sample resets the comparator, so its ready cannot come that late, and the case stays in the bench as a printed miss (`doc/logic_bench.md`, Known miss).
 
-The power splits into 13.4 uW from vdda, 36.9 uW from vddd and 5.2 uW from VREF. The power bench's gate-level control takes 11 or 12 comparator cycles for the ten decisions of a conversion, because some ready pulses are too short for its unbuffered register clock; the cause of the short pulses is open (`doc/failures.md`, Extra comparator cycles in the gate-level control), and the power counts those cycles. The logic supply carries the control with its port cells and the comparator's loop clock stage, whose copy of the routed path switches its tree, register and port cell at every decision. The test-pin weights of bits 0 to 5 came out within 0.046 LSB of the extracted finger capacitances, at a search resolution of 0.047 LSB. The known-answer run on the estimate netlist (`make weights-estimate`, `signoff sim` at tt, run before the loop clock stage changed) gave 0.046 LSB against the estimate's exact weights.
+The power splits into 12.1 uW from vdda, 33.7 uW from vddd and 4.9 uW from VREF. Earlier CI runs gave 66.7 and 55.6 uW, because the gate-level deck ran with time steps too coarse for the comparator's edges and counted extra comparator cycles (`doc/failures.md`, Extra comparator cycles in the gate-level control). The logic supply carries the control with its port cells and the comparator's loop clock stage, whose copy of the routed path switches its tree, register and port cell at every decision. The test-pin weights of bits 0 to 5 came out within 0.046 LSB of the extracted finger capacitances, at a search resolution of 0.047 LSB. The known-answer run on the estimate netlist (`make weights-estimate`, `signoff sim` at tt, run before the loop clock stage changed) gave 0.046 LSB against the estimate's exact weights.
 
 The converter offset reads 0 LSB at all three corners without mismatch, at the 0.5 LSB resolution of the endpoint fit. Over five fixed-seed mismatch samples of the whole converter at tt (`make mismatch` on the design of commit 8fee31e) it spans -5.0 to 4.5 LSB, with a standard deviation of 3.4 LSB, and the code error after endpoint fit stays at 0.63 to 0.91 LSB. The model agreement row holds for devices without mismatch: in these samples the model, which runs adc_dc's held top plates without the comparator's offset, differs from the transistor codes by 1 to 6 LSB. The table is in `doc/mismatch.md`.
 
@@ -140,27 +140,27 @@ On a clean machine `make setup all convert` builds everything and runs the main 
 
 ## CPU time
 
-The final `.ci/run` on a clean clone (commit 8fee31e) took 54.3 minutes on eight cores and 283 CPU minutes of user time (`/usr/bin/time -v`); `signoff run signoff/boule.toml` spent 43.5 minutes on its benches and 8.3 minutes on its three planted faults. The run before it, of commit 06d8c57 with the same benches and the smaller comparator latch, took 28.7 minutes and 185 CPU minutes. In the final run the load average reached 23 on the eight cores, because the model and weights benches run their records side by side while the sign-off command runs other benches beside them, and the same ngspice runs took 1.5 to 2.6 times the CPU time of the run before. CI therefore misses its 30-minute aim, and `signoff/pending` carries the figure.
+The final `.ci/run` on a clean clone (commit 41132b8) took 48.5 minutes on eight cores and 295 CPU minutes of user time (`/usr/bin/time -v`); `signoff run signoff/boule.toml` spent 36.5 minutes on its benches and 8.4 minutes on its three planted faults. The run of commit 06d8c57, with the same benches and the smaller comparator latch, took 28.7 minutes and 185 CPU minutes, and the run of 8fee31e took 54.3 minutes. In the slower runs the load average reached 20 to 23 on the eight cores, because the model and weights benches run their records side by side while the sign-off command runs other benches beside them, and the same ngspice runs took 1.5 to 2.6 times their CPU time of the 28.7-minute run. CI therefore misses its 30-minute aim, and `signoff/pending` carries the figure.
 
 The table is printed by `sweeps/bench_times.py` from the final run's folders: ngspice's own count of analysis time, summed over the runs of each bench and corner, and the wall time of the corner's run folder. The comparator deck prints no analysis time.
 
 | Bench | Corner | Runs | ngspice analysis (CPU min) | Wall (min) |
 |---|---|---|---|---|
-| adc_dc | tt, ss_cold, ff_hot | 1 each | 25.9, 25.9, 24.6 | 26.0, 26.0, 24.6 |
-| adc_ripple | tt at 1.68 V and 1.92 V | 1 each | 25.8, 27.7 | 25.8, 27.7 |
-| adc_ripple | ss_cold at 1.68 V and 1.92 V | 1 each | 30.7, 32.7 | 30.7, 32.8 |
-| adc_ripple | ff_hot at 1.68 V and 1.92 V | 1 each | 24.1, 19.3 | 24.1, 19.3 |
-| weights | tt | 45 test conversions, 9 side by side | 57.7 | 7.4 |
-| model | tt, ss_cold, ff_hot | sine and ramp side by side | 17.1, 17.4, 14.6 | 7.4, 7.5, 6.2 |
-| adc_power | tt | 3 conversions, gate-level control | 7.2 | 7.3 |
-| cdac | tt, ss_cold, ff_hot | code steps | 0.2 each | 0.3, 0.2, 0.3 |
-| comparator | tt | nominal and 30 samples | not printed | 2.5 |
-| comparator | ss_cold, ff_hot | nominal | not printed | 1.9, 2.0 |
+| adc_dc | tt, ss_cold, ff_hot | 1 each | 16.9, 18.4, 15.1 | 17.0, 18.5, 15.2 |
+| adc_ripple | tt at 1.68 V and 1.92 V | 1 each | 18.0, 20.6 | 18.2, 20.7 |
+| adc_ripple | ss_cold at 1.68 V and 1.92 V | 1 each | 20.2, 24.3 | 20.3, 24.5 |
+| adc_ripple | ff_hot at 1.68 V and 1.92 V | 1 each | 15.0, 21.3 | 15.1, 21.3 |
+| weights | tt | 45 test conversions, 9 side by side | 54.2 | 7.0 |
+| model | tt, ss_cold, ff_hot | sine and ramp side by side | 15.1, 15.1, 12.4 | 6.5, 6.5, 5.5 |
+| adc_power | tt | 3 conversions, gate-level control | 9.9 | 10.2 |
+| cdac | tt, ss_cold, ff_hot | code steps | 0.2, 0.3, 0.3 | 0.2, 0.3, 0.4 |
+| comparator | tt | nominal and 30 samples | not printed | 2.8 |
+| comparator | ss_cold, ff_hot | nominal | not printed | 1.9, 1.5 |
 | logic | none | reset test and the control's bench in Icarus | not printed | under 0.1 |
 | flow | none | routed control timed in openroad | not printed | under 0.1 |
 
-ngspice counts its analysis time as elapsed time, so on a loaded machine it reads above the user time: the analysis times sum to about 350 minutes against 283 CPU minutes of user time for the whole of CI. The adc_ripple runs at ss_cold are the longest single runs.
+ngspice counts its analysis time as elapsed time, so on a loaded machine it reads above the CPU time that a run really had. The analysis times sum to about 277 minutes, against 295 CPU minutes of user time for the whole of CI, which also holds the comparator runs, the builds and the planted faults. The adc_ripple run at ss_cold and 1.92 V is the longest single run.
 
-One conversion of adc_dc at tt cost 91.4 s of ngspice analysis in the final CI run (1,554 s for 17 conversions) and 35.0 s in the run of commit 06d8c57, against 30.7 s before the loop clock stage became a copy of the routed control and 13.4 s for the earlier stage on the development machine with fewer jobs beside it. The time goes into the 50 ns of each search, not into tracking, and about half of the time points in a conversion are set by the loop clock stage, a chain of about twelve edges for every bit, which must stay transistors because it is the loop's timing reference. The KLU solver and a 5 ns step ceiling gave the same sixteen codes as the default solver and a 1 ns ceiling, in 17% less time. The runs are written up in `doc/failures.md` (Slow whole-converter runs).
+One conversion of adc_dc at tt cost 59.8 s of ngspice analysis in the final CI run (1,017 s for 17 conversions) and 35.0 s in the run of commit 06d8c57, against 30.7 s before the loop clock stage became a copy of the routed control and 13.4 s for the earlier stage on the development machine with fewer jobs beside it. The time goes into the 50 ns of each search, not into tracking, and about half of the time points in a conversion are set by the loop clock stage, a chain of about twelve edges for every bit, which must stay transistors because it is the loop's timing reference. The KLU solver and a 5 ns step ceiling gave the same sixteen codes as the default solver and a 1 ns ceiling, in 17% less time. The runs are written up in `doc/failures.md` (Slow whole-converter runs).
 
 The weight search now takes each threshold's estimate from the top-plate residue at the comparator's clock edge, in two runs at default tolerances, and then bisects 0.1875 LSB each side through the test pin in three runs at reltol 1e-4, vntol 1e-6 and chgtol 1e-15. On the estimate netlist the same search at reltol 1e-5, vntol 1e-7 and chgtol 1e-16 made the same decision in all 27 bisection runs, in three times the analysis time.

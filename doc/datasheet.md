@@ -53,7 +53,7 @@ In test mode the control applies force_code after the sampling edge, takes one d
 
 ## Results
 
-Each figure names its view. All come from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone (commit 8fee31e, 25 December 2026), except where a row says otherwise. "transistors, extracted CDAC" means the switch, comparator and VREF decap as schematics with junction areas, the CDAC core as its Magic extraction (capacitance only, nominal metal) and the control co-simulated in Icarus through its kit port cells, with the delays of the routed control. "model" means the real-number model in Icarus with the extracted weights and the block runs of the same corner. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
+Each figure names its view. All come from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone (commit 41132b8, 25 December 2026), except where a row says otherwise. "transistors, extracted CDAC" means the switch, comparator and VREF decap as schematics with junction areas, the CDAC core as its Magic extraction (capacitance only, nominal metal) and the control co-simulated in Icarus through its kit port cells, with the delays of the routed control. "model" means the real-number model in Icarus with the extracted weights and the block runs of the same corner. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
 
 | Quantity | Bench | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ Each figure names its view. All come from `signoff run signoff/boule.toml` in th
 | Differential full scale | cdac | at least 1.8 V | 1.913 V | 1.915 V | 1.910 V | transistors, extracted CDAC |
 | Sampled capacitance per side | cdac | at least 200 fF | 241.7 fF | 242.2 fF | 241.4 fF | transistors, extracted CDAC |
 | Test-pin weights against the extracted weights | weights | at most 0.25 LSB | 0.046 LSB | | | transistors, extracted CDAC |
-| Power with VREF at 2 MS/s | adc_power | at most 100 uW | 55.6 uW | | | transistors, gate-level control |
+| Power with VREF at 2 MS/s | adc_power | at most 100 uW | 50.7 uW | | | transistors, gate-level control |
 | SNDR, -0.5 dBFS at 31/64 of fs | model | at least 56 dB (stretch 59 dB) | 58.6 dB | 54.1 dB, missed | 60.1 dB | model |
 | ENOB | model | | 9.44 | 8.70 | 9.68 | model |
 | Largest DNL | model | at most 0.5 LSB | 0.11 LSB | 0.09 LSB | 0.13 LSB | model |
@@ -98,7 +98,7 @@ The plots are drawn by `doc/plots/datasheet_plots.py` (`make datasheet-plots`) f
 
 ## Power
 
-At tt, 27 C and 2 MS/s the converter takes 55.6 uW: 13.4 uW from vdda, 36.9 uW from vddd and 5.2 uW from VREF (adc_power, transistors with the synthesized gate-level control, averaged over two sampling periods after a discarded conversion). The vdda share is the sample switches' clock and well drivers, the comparator and its clock driver. The vddd share is the control with its port cells and the comparator's loop clock stage, which switches its copy of the control's clock tree, register and port cell at every decision. VREF charges the bottom plates that switch. In that gate-level run each conversion takes 11 or 12 comparator cycles for its ten decisions, because some ready pulses are too short to clock the control's unbuffered register clock and the same bit is decided again; the power includes those cycles, and the cause of the short pulses is open (`doc/failures.md`, Extra comparator cycles in the gate-level control).
+At tt, 27 C and 2 MS/s the converter takes 50.7 uW: 12.1 uW from vdda, 33.7 uW from vddd and 4.9 uW from VREF (adc_power, transistors with the synthesized gate-level control, averaged over two sampling periods after a discarded conversion). Earlier CI runs gave 66.7 and 55.6 uW, because the gate-level deck ran with time steps too coarse for the comparator's edges and counted extra comparator cycles (`doc/failures.md`, Extra comparator cycles in the gate-level control). The vdda share is the sample switches' clock and well drivers, the comparator and its clock driver. The vddd share is the control with its port cells and the comparator's loop clock stage, which switches its copy of the control's clock tree, register and port cell at every decision. VREF charges the bottom plates that switch.
 
 ## Offset
 

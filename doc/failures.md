@@ -154,12 +154,10 @@ eoc closes the conv gate at the last step, so the gate, the eoc register and con
 
 ## CI time with the copied replica
 
-With the loop clock stage copying the routed control, every whole-converter run and every comparator run simulates about twice the edges per decision, and the conversions are 16 to 25 ns longer. The first CI run after the change spent about 33 minutes on each adc_dc corner, against 9 to 10 minutes before, and the model bench, which the change does not touch, ran out of its 15-minute time-out at tt and ss_cold. The record of that run does not show why it was three times slower than the run of commit 06d8c57; the final run (below) slowed in the same way with no other job on the machine. The time-outs of the whole-converter, model and weights benches are now 60 minutes. The scaled replica (above) took 13% off a run; solver settings did not help. The run of commit 06d8c57 on a clean clone took 28.7 minutes, with 10.0 minutes for adc_dc at tt (35.0 s of analysis a conversion, against 30.7 s before the change), within the 30-minute aim by one minute. The final run, of commit 8fee31e with the larger comparator latch and the same benches, took 54.3 minutes: the load average reached 23 on the eight cores, since the model and weights benches run up to nine records side by side while the sign-off command runs other benches beside them, and adc_dc at tt took 26.0 minutes (91.4 s a conversion). The CI time therefore depends on how the benches happen to overlap. Capping the side-by-side records of the model and weights benches so that the sum stays near the core count is the next step; it was not tried. The CPU table is in the README, and the figure is on the pending list.
+With the loop clock stage copying the routed control, every whole-converter run and every comparator run simulates about twice the edges per decision, and the conversions are 16 to 25 ns longer. The first CI run after the change spent about 33 minutes on each adc_dc corner, against 9 to 10 minutes before, and the model bench, which the change does not touch, ran out of its 15-minute time-out at tt and ss_cold. The record of that run does not show why it was three times slower than the run of commit 06d8c57; the final run (below) slowed in the same way with no other job on the machine. The time-outs of the whole-converter, model and weights benches are now 60 minutes. The scaled replica (above) took 13% off a run; solver settings did not help. The run of commit 06d8c57 on a clean clone took 28.7 minutes, with 10.0 minutes for adc_dc at tt (35.0 s of analysis a conversion, against 30.7 s before the change), within the 30-minute aim by one minute. The final run, of commit 8fee31e with the larger comparator latch and the same benches, took 54.3 minutes: the load average reached 23 on the eight cores, since the model and weights benches run up to nine records side by side while the sign-off command runs other benches beside them, and adc_dc at tt took 26.0 minutes (91.4 s a conversion). The final run, of commit 41132b8, took 48.5 minutes with the same overlap (load average up to 20). The CI time therefore depends on how the benches happen to overlap. Capping the side-by-side records of the model and weights benches so that the sum stays near the core count is the next step; it was not tried. The CPU table is in the README, and the figure is on the pending list.
 
 ## Extra comparator cycles in the gate-level control
 
-The power figure fell from 66.7 to 55.6 uW between the CI runs of commits 06d8c57 and 8fee31e, in all three supplies, while only the comparator's latch had changed. A rerun of the final run's adc_power deck at tt, with ready, the comparator's internal ready, arm, clkreq and the register clock saved, showed why: in the gate-level view each conversion takes 11 or 12 comparator cycles for its ten decisions, and with the earlier latch it took 15 or 16 (the same deck of the earlier run, rerun the same way). The gate-level conversions ended 73 to 80 ns after the sampling edge against 94 to 105 ns before, and the energy fell with the cycles.
+The power figure fell from 66.7 to 55.6 uW between the CI runs of commits 06d8c57 and 8fee31e, in all three supplies, while only the comparator's latch had changed. A rerun of the adc_power deck at tt, with ready, the comparator's internal ready, arm, clkreq, the register clock, the dac lines and the detectors saved, showed that in the gate-level view each conversion took 11 or 12 comparator cycles for its ten decisions, and 15 or 16 with the earlier latch. Ready pulses there lasted 440 to 1,280 ps, against at least 1,115 ps over the 170 decisions of adc_dc at tt, and the register clock (ready gated by clkreq in one and2_0 into 22 registers) had runt pulses that left the trial unchanged, so the same bit was decided again. The codes stayed right. clkreq rose and fell once per conversion.
 
-Ready pulses in the gate-level run last 440 to 1,280 ps, while the 170 decisions of adc_dc at tt in the co-simulated view give at least 1,115 ps, close to the 1,080 ps that `flow/allowance.py` finds on a 0.4 V input. The internal ready pulse is already as short, so the comparator is reset early in those cycles. The synthesized netlist gates ready with clkreq in one and2_0 that drives the clocks of 22 registers with no clock tree, and on the short pulses its output peaks at 1.07 to 1.5 V; the registers then keep their trial and the comparator decides the same bit again, so the codes stay right. clkreq rises and falls once per conversion, with no glitch. What shortens the comparator's reset in this view and not in the co-simulated one is not found.
-
-The routed control has a clock tree, and the flow checks its registers' pulse width against the 0.4 V-input pulse, so the gate-level run does not show how the routed control behaves, but it is not a proof either. The item is open in `signoff/pending` and in the design review table. The next steps are the power bench on the routed netlist, and the shortest ready pulse over small residues and the first decision in the loop times that the flow takes.
+Cause: the run's time steps. ngspice lowers trtol to 1 when a deck holds XSPICE devices, which the co-simulated view has and the gate-level view does not. At the default of 7 the gate-level run stepped a median 118 ps through 700 to 780 ns, against 23 ps in the co-simulated run, and every delay after the comparator's detectors came out short. With trtol of 1 the same deck takes exactly ten comparator cycles per conversion, its ready pulses last 1,120 to 1,140 ps, and the power is 50.7 uW (12.1 uW vdda, 33.7 uW vddd, 4.9 uW VREF; one-off run of the final CI's deck). Fix: every whole-converter deck sets trtol to 1 (`boule/converter.py`); the co-simulated decks had it already. The earlier power figures, 66.7 and 55.6 uW, counted the extra cycles.

@@ -21,7 +21,7 @@ The constraints carry the 5% derate (set_timing_derate -early 0.95, -late 1.05).
 
 ## Loop times
 
-`flow/allowance.py` times the comparator's loop clock stage, read cell by cell from the comparator file, in sta with each Liberty file and the early derate, from arm rising to the port cell's output falling: that is the allowance. It also runs the whole comparator free-running in ngspice, with the kit cells as transistors at that file's process, supply and temperature, on a 0.4 V input that flips sign every 7 ns. The figures are from the flow's build in the final CI run (commit 8fee31e):
+`flow/allowance.py` times the comparator's loop clock stage, read cell by cell from the comparator file, in sta with each Liberty file and the early derate, from arm rising to the port cell's output falling: that is the allowance. It also runs the whole comparator free-running in ngspice, with the kit cells as transistors at that file's process, supply and temperature, on a 0.4 V input that flips sign every 7 ns. The figures are from the flow's build in the final CI run (commit 41132b8):
 
 | Liberty file | Allowance (arm rise to drive, sta) | Shortest ready period | Shortest ready pulse | Decision lead over ready | Start (clkreq rise to first ready rise) |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The replica copies the routed path: and2_1 for the conv gate, two dlygate4sd3_1 
 
 ## Routed delay against the allowance
 
-Worst ready-to-port delays of the routed control, with the derate, from the flow bench in the final CI run (commit 8fee31e; schematic-level netlist, routed parasitics):
+Worst ready-to-port delays of the routed control, with the derate, from the flow bench in the final CI run (commit 41132b8; schematic-level netlist, routed parasitics):
 
 | Liberty file | dac | dac_n | clkreq | Allowance | Left |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The stock flow's own repair, with both files loaded and the slow corner's constr
 
 ## Last run
 
-The flow bench in the final CI run (`signoff run signoff/boule.toml` in `.ci/run` on a clean clone of commit 8fee31e):
+The flow bench in the final CI run (`signoff run signoff/boule.toml` in `.ci/run` on a clean clone of commit 41132b8):
 
 | Figure | Value | Row |
 |---|---|---|
