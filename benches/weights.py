@@ -10,13 +10,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from boule import converter, linearity, weights  # noqa: E402
+from boule.jobs import side_by_side  # noqa: E402
 from boule.converter import Conditions, RunError, report, require, value_at  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from adc_dc import cdac_geometry, nominal_lsb  # noqa: E402
 
-# The weights need about 50 uV of resolution on a 0.75 V node. On the estimate netlist this
-# search made the same 27 decisions at reltol 1e-5 as here, in three times the CPU time.
+# The weights need about 50 uV of resolution on a 0.75 V node. On the estimate netlist a search
+# of three steps made the same 27 decisions at reltol 1e-5 as here, in three times the CPU time.
 OPTIONS = ".options reltol=1e-4 vntol=1e-6 chgtol=1e-15"
 # A tester needs one decision a sample, so the test conversions run at a shorter period than 2 MS/s.
 PERIOD = 150e-9
@@ -24,12 +25,14 @@ TRACK = 100e-9
 
 # The threshold estimate comes from the residue on the top plates at the comparator's clock edge,
 # and the test pin then bisects a window of WINDOW LSB each side of it.
-ESTIMATES = 2  # the second removes the residue's gain error, 0.03 LSB at the span codes
-WINDOW = 0.1875
-STEPS = 3
-JOBS = int(os.environ.get("WEIGHTS_JOBS", 9))  # ngspice runs side by side, one thread each
+ESTIMATES = 2  # the second removes the residue's gain error, 0.03 to 0.045 LSB at the span codes
+# On the estimate netlist a search over 0.1875 LSB each side in three steps found every threshold
+# within 0.047 LSB of its estimate. Two steps over half that window test the same inputs there.
+WINDOW = 0.09375
+STEPS = 2
 
-# Each run holds one test conversion, straight after reset, so no figure depends on JOBS.
+# Each run holds one test conversion, straight after reset, so no figure depends on how many
+# runs go side by side.
 PROBES = ["v(xadc.topp)", "v(xadc.topn)", "v(xadc.xcomparator.clk)"]
 
 
@@ -60,7 +63,7 @@ def test_conversion(conditions, code, differential, name, options):
 
 def test_conversions(conditions, codes, inputs, name, options):
     """Every code's test conversion at its input, each in its own run and folder."""
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=side_by_side(len(codes))) as pool:
         futures = [pool.submit(test_conversion, dataclasses.replace(conditions, folder=conditions.folder / f"code{code}"),
                                code, differential, f"{name}_{code}", options)
                    for code, differential in zip(codes, inputs)]
