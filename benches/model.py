@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy  # noqa: E402
 
-from boule import converter, linearity, model, sampling  # noqa: E402
+from boule import converter, density, linearity, model, sampling  # noqa: E402
+from boule.jobs import side_by_side  # noqa: E402
 from boule.converter import Conditions, RunError, crossings, report, require, value_at  # noqa: E402
 from boule.weights import half_weights  # noqa: E402
 
@@ -19,23 +20,37 @@ sys.path.insert(0, str(converter.ROOT / "design"))
 import cdac_geometry  # noqa: E402
 
 # RECORD PLAN
-# Full scale is taken as the cdac bench's 1.913 V differential at tt on the drawn array with the
-# switched-well switch, so -0.5 dBFS is 0.903 V peak differential. It scales the stimulus and the LSB.
-FULL_SCALE = 1.913
-LSB = FULL_SCALE / 1024
+# The records start before the bench has measured anything, so their level is planned on the
+# cdac bench's 1.913 V at tt. The ramp's code steps then give the full scale that the level is
+# judged against and that sets the LSB of the sampling rows.
+PLANNED_FULL_SCALE = 1.913
+LEVEL_DBFS = -0.5
+LEVEL_TOLERANCE_DB = 0.1
+AMPLITUDE = PLANNED_FULL_SCALE / 2 * 10 ** (LEVEL_DBFS / 20)
 COMMON = 0.75
-PERIOD = converter.PERIOD
+RATE = 1 / converter.PERIOD  # 2 MS/s
 TRACK = converter.TRACK
 EDGE = converter.EDGE
 COUNT = 64
-CYCLES = 31
-AMPLITUDE = FULL_SCALE / 2 * 10 ** (-0.5 / 20)
-SINE_PARTS = 2  # run side by side
+CYCLES = 31  # at 2 MS/s
+FREQUENCY = CYCLES / COUNT * RATE
+SINE_PARTS = 2
 RAMP_COUNT = 17
 READ_DELAY = 20e-9  # after the sampling edge, once the wells have returned to the rails
 CHECK_DELAY = 60e-9
 # A held sample must hold to about 0.1 LSB (0.2 mV), which the default reltol does not promise.
 OPTIONS = ".options reltol=1e-4 abstol=1e-11 klu"
+
+# SHORTENED HOLD
+# Every period tracks for 200 ns as at 2 MS/s, but holds only until just after the check. The
+# period is the shortest that keeps the 64 samples coherent (17 cycles, 274.2 ns), and such a
+# record takes the same 64 phases of the input as 31 cycles at 2 MS/s, only in another order.
+RECORD_CYCLES, PERIOD = sampling.record_period(FREQUENCY, COUNT, TRACK + CHECK_DELAY + 10e-9)
+# The ramp keeps the slope of one that crosses full scale in sixteen 2 MS/s periods, so each
+# sample tracks the input it tracked at 2 MS/s. The source steps on to the next sample's line
+# during the hold, after the check and before tracking starts.
+RAMP_SLOPE = PLANNED_FULL_SCALE / ((RAMP_COUNT - 1) * converter.PERIOD)
+RAMP_STEP_LEAD = 5e-9
 
 # CODE STEPS AFTER THE RAMP
 # Once the last ramp sample has been read, its held top plates are stepped to codes 0 and 1023
@@ -46,15 +61,13 @@ STEP_SPACING = 50e-9
 STEP_READ = 40e-9
 
 # MODEL RUNS
-DENSITY_HITS = 128  # per LSB, so the counting error stays near 0.1 LSB of DNL with 0.15 LSB of noise
-DENSITY_OVERDRIVE = 1.03  # of the model's full scale
 SINE_SEED = 1
 DENSITY_SEED = 2
 COMPARATOR_DECK = converter.ROOT / "benches" / "comparator.sp"
 
 
-def sampling_edge(index):
-    return TRACK + index * PERIOD + EDGE / 2
+def sampling_edge(index, period=PERIOD):
+    return TRACK + index * period + EDGE / 2
 
 
 def held_levels(points):
@@ -82,7 +95,20 @@ def top_plate_load(vddd, steps=((0.0, 512),)):
     return lines
 
 
-def deck(conditions, title, positive, negative, stop, saves, steps=((0.0, 512),)):
+def sample_pulses(vddd, count=None):
+    """The sample pin's source: a pulse each period, or only count of them, after which it holds."""
+    if count is None:
+        return f"pulse({vddd} 0 {TRACK:.12g} {EDGE} {EDGE} {PERIOD - TRACK - EDGE:.12g} {PERIOD:.12g})"
+    points = [(0, vddd)]
+    for index in range(count):
+        fall = TRACK + index * PERIOD
+        points += [(fall, vddd), (fall + EDGE, 0)]
+        if index + 1 < count:
+            points += [((index + 1) * PERIOD, 0), ((index + 1) * PERIOD + EDGE, vddd)]
+    return "pwl(" + " ".join(f"{time:.12g} {value:.6g}" for time, value in points) + ")"
+
+
+def deck(conditions, title, positive, negative, stop, saves, steps=((0.0, 512),), sample=None):
     vdda, vddd = conditions.vdda, conditions.vddd
     lines = [
         f"* {title}",
@@ -113,7 +139,7 @@ def deck(conditions, title, positive, negative, stop, saves, steps=((0.0, 512),)
         "cinn vinn 0 0.5p",
         "",
         "* SAMPLE",
-        f"vsample sample_source 0 pulse({vddd} 0 {TRACK:.6g} {EDGE} {EDGE} {PERIOD - TRACK - EDGE:.6g} {PERIOD:.6g})",
+        f"vsample sample_source 0 {sample or sample_pulses(vddd)}",
         "rsample sample_source sample 50",
         "",
         "* SAMPLE SWITCHES",
@@ -153,7 +179,7 @@ def run(conditions, name, text):
 
 
 def held_samples(waves, vdd, count):
-    """Differential top plate read after each sampling edge, with the edges found in the run."""
+    """Differential top plate read after each sampling edge, with the edges found in the run, and its largest drift by the check."""
     time = waves["time"]
     edges = crossings(time, waves["v(sample)"], vdd / 2, rising=False)
     require(len(edges) >= count + 1, f"{len(edges)} sampling edges for {count + 1} periods")
@@ -163,45 +189,59 @@ def held_samples(waves, vdd, count):
     difference = waves["v(topp)"] - waves["v(topn)"]
     held = numpy.interp([edge + READ_DELAY for edge in edges], time, difference)
     later = numpy.interp([edge + CHECK_DELAY for edge in edges], time, difference)
-    drift = numpy.max(numpy.abs(later - held))
-    require(drift < 0.1 * LSB, f"the held top plates still move by {drift * 1e3:.3f} mV after the read")
-    return numpy.asarray(edges), held
+    return numpy.asarray(edges), held, float(numpy.max(numpy.abs(later - held)))
 
 
 def sine_record(conditions, part):
     """One of the record's parts, each a run of its own that starts with a tracking period and is shifted on by whole periods."""
-    frequency = CYCLES / COUNT / PERIOD
-    sampling.coherent_cycles(frequency, 1 / PERIOD, COUNT)
     count = COUNT // SINE_PARTS
     shift = part * count * PERIOD
-    phase = 360 * frequency * shift % 360
-    positive = f"sin({COMMON} {AMPLITUDE / 2:.6g} {frequency:.9g} 0 0 {phase:.6g})"
-    negative = f"sin({COMMON} {-AMPLITUDE / 2:.6g} {frequency:.9g} 0 0 {phase:.6g})"
+    phase = 360 * FREQUENCY * shift % 360
+    positive = f"sin({COMMON} {AMPLITUDE / 2:.6g} {FREQUENCY:.9g} 0 0 {phase:.6g})"
+    negative = f"sin({COMMON} {-AMPLITUDE / 2:.6g} {FREQUENCY:.9g} 0 0 {phase:.6g})"
     stop = sampling_edge(count) + CHECK_DELAY + 5e-9
     text = deck(conditions, f"model: near-Nyquist record of the sampling network, part {part + 1} of {SINE_PARTS}",
                 positive, negative, stop, ["v(sample)", "v(topp)", "v(topn)"])
     waves, seconds = run(conditions, f"sine{part + 1}", text)
-    edges, held = held_samples(waves, conditions.vddd, count)
+    edges, held, drift = held_samples(waves, conditions.vddd, count)
     edges = edges + shift
-    inputs = AMPLITUDE * numpy.sin(2 * math.pi * frequency * edges)
-    return edges, inputs, held, seconds
+    inputs = AMPLITUDE * numpy.sin(2 * math.pi * FREQUENCY * edges)
+    return edges, inputs, held, drift, seconds
+
+
+def ramp_level(index):
+    """The differential input that ramp sample index (1 to RAMP_COUNT) is taken at; sample 0 only starts the run."""
+    return -PLANNED_FULL_SCALE / 2 + (index - 1) * RAMP_SLOPE * converter.PERIOD
+
+
+def ramp_line(stop):
+    """[(time, differential input)]: each sample's stretch of the ramp, stepping to the next one just before it tracks."""
+    def level(index, time):
+        return ramp_level(index) + RAMP_SLOPE * (time - sampling_edge(index))
+
+    points = [(0.0, level(0, 0.0))]
+    for index in range(1, RAMP_COUNT + 1):
+        step = index * PERIOD - RAMP_STEP_LEAD
+        points += [(step, level(index - 1, step)), (step + EDGE, level(index, step + EDGE))]
+    return points + [(stop, level(RAMP_COUNT, stop))]
 
 
 def ramp_record(conditions):
-    first, last = sampling_edge(1), sampling_edge(RAMP_COUNT)
-    slope = FULL_SCALE / (last - first)
+    last = sampling_edge(RAMP_COUNT)
     step_times = [last + STEP_START + index * STEP_SPACING for index in range(len(STEP_CODES))]
     stop = step_times[-1] + STEP_SPACING
+    line = ramp_line(stop)
 
-    def line(sign):
-        return converter.pwl([(0, COMMON + sign * (-FULL_SCALE / 2 - slope * first) / 2),
-                              (stop, COMMON + sign * (-FULL_SCALE / 2 + slope * (stop - first)) / 2)])
+    def source(sign):
+        return "pwl(" + " ".join(f"{time:.12g} {COMMON + sign * value / 2:.9g}" for time, value in line) + ")"
 
-    text = deck(conditions, "model: slow ramp through the sampling network, then code steps", line(1), line(-1), stop,
-                ["v(sample)", "v(topp)", "v(topn)", "v(vref)"], steps=[(0.0, 512), *zip(step_times, STEP_CODES)])
+    text = deck(conditions, "model: slow ramp through the sampling network, then code steps", source(1), source(-1), stop,
+                ["v(sample)", "v(topp)", "v(topn)", "v(vref)"], steps=[(0.0, 512), *zip(step_times, STEP_CODES)],
+                sample=sample_pulses(conditions.vddd, RAMP_COUNT + 1))
     waves, seconds = run(conditions, "ramp", text)
-    edges, held = held_samples(waves, conditions.vddd, RAMP_COUNT)
-    inputs = -FULL_SCALE / 2 + slope * (edges - first)
+    edges, held, drift = held_samples(waves, conditions.vddd, RAMP_COUNT)
+    inputs = numpy.array([ramp_level(index) + RAMP_SLOPE * (edge - sampling_edge(index))
+                          for index, edge in enumerate(edges, start=1)])
 
     # TOP-PLATE STEPS
     time = waves["time"]
@@ -212,7 +252,7 @@ def ramp_record(conditions):
         steps[half] = [(code, value_at(time, top, when + STEP_READ) - value_at(time, top, before),
                         value_at(time, waves["v(vref)"], when + STEP_READ)) for code, when in zip(STEP_CODES, step_times)]
     quiet = value_at(time, waves["v(vref)"], before)
-    return edges, inputs, held, seconds, steps, quiet
+    return edges, inputs, held, drift, seconds, steps, quiet
 
 
 # COMPARATOR
@@ -262,10 +302,8 @@ def density_inputs(inputs, held, full_scale):
     """
     order = numpy.argsort(inputs)
     inputs, held = numpy.asarray(inputs)[order], numpy.asarray(held)[order]
-    ends = extended(held, inputs, numpy.array([-1, 1]) * DENSITY_OVERDRIVE * full_scale / 2)
-    count = round(DENSITY_OVERDRIVE * 2 ** converter.BITS * DENSITY_HITS)
-    ramp = numpy.linspace(ends[0], ends[1], count)
-    return extended(inputs, held, ramp)
+    ends = extended(held, inputs, numpy.array([-1, 1]) * density.OVERDRIVE * full_scale / 2)
+    return extended(inputs, held, density.ramp(ends[0], ends[1]))
 
 
 def write_table(path, header, rows):
@@ -277,19 +315,37 @@ def write_table(path, header, rows):
 
 def main():
     conditions = Conditions.from_environment()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=SINE_PARTS + 2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=side_by_side(SINE_PARTS + 2)) as pool:
         parts = [pool.submit(sine_record, conditions, part) for part in range(SINE_PARTS)]
         ramp = pool.submit(ramp_record, conditions)
         comparator = pool.submit(comparator_run, conditions).result()
         parts, ramp = [part.result() for part in parts], ramp.result()
     edges, inputs, held = (numpy.concatenate([part[index] for part in parts]) for index in range(3))
-    sine_seconds = sum(part[3] for part in parts)
-    ramp_edges, ramp_inputs, ramp_held, ramp_seconds, steps, quiet = ramp
+    sine_drift, sine_seconds = max(part[3] for part in parts), sum(part[4] for part in parts)
+    ramp_edges, ramp_inputs, ramp_held, ramp_drift, ramp_seconds, steps, quiet = ramp
+    print(f"sine record of {COUNT} samples at a {PERIOD * 1e9:.2f} ns period, {RECORD_CYCLES} cycles of {FREQUENCY / 1e3:.2f} kHz")
+    print(f"ngspice analysis time {sine_seconds:.0f} s for the sine record, {ramp_seconds:.0f} s for the ramp")
+
+    # FULL SCALE AND LEVEL
+    full_scale = sampling.full_scale_from_steps(steps, STEP_CODES)
+    lsb = full_scale / 2 ** converter.BITS
+    level = sampling.level_dbfs(AMPLITUDE, full_scale)
+    print(f"full scale {full_scale:.4f} V from the code steps, sine record at {level:.3f} dBFS "
+          f"({2 * AMPLITUDE:.4f} V peak to peak, planned on {PLANNED_FULL_SCALE} V)")
+    require(abs(level - LEVEL_DBFS) <= LEVEL_TOLERANCE_DB,
+            f"the sine record is at {level:.3f} dBFS of the measured {full_scale:.4f} V, more than "
+            f"{LEVEL_TOLERANCE_DB} dB off {LEVEL_DBFS} dBFS")
+    drift = max(sine_drift, ramp_drift)
+    require(drift < 0.1 * lsb, f"the held top plates still move by {drift * 1e3:.3f} mV after the read")
+
+    # 2 MS/S ORDER
+    # Put back in the order that 2 MS/s takes them, the samples make the record of 31 cycles.
+    order = sampling.phase_order(edges, FREQUENCY, sampling_edge(1, converter.PERIOD), CYCLES, COUNT)
+    edges, inputs, held = edges[order], inputs[order], held[order]
     write_table(conditions.folder / "sampling_records.csv", ["record", "index", "edge_s", "input_v", "held_v"],
                 [[name, index, f"{edge:.12g}", f"{value:.9g}", f"{sample:.9g}"]
                  for name, record in (("sine", (edges, inputs, held)), ("ramp", (ramp_edges, ramp_inputs, ramp_held)))
                  for index, (edge, value, sample) in enumerate(zip(*record))])
-    print(f"ngspice analysis time {sine_seconds:.0f} s for the sine record, {ramp_seconds:.0f} s for the ramp")
 
     # MODEL ON THE RECORDS
     folder = conditions.folder / "model"
@@ -297,9 +353,9 @@ def main():
     model.compile_model(folder)
     sine_parameters = parameters(conditions, steps, quiet, comparator, SINE_SEED)
     density_parameters = dataclasses.replace(sine_parameters, seed=DENSITY_SEED)
-    full_scale = sine_parameters.full_scale()
+    model_full_scale = sine_parameters.full_scale()
     sine_codes = model.convert(folder, sine_parameters, held, "sine")
-    density_codes = model.convert(folder, density_parameters, density_inputs(ramp_inputs, ramp_held, full_scale), "density")
+    density_codes = model.convert(folder, density_parameters, density_inputs(ramp_inputs, ramp_held, model_full_scale), "density")
     dnl, inl, missing = linearity.code_density(density_codes)
     hits = numpy.bincount(density_codes, minlength=2 ** converter.BITS)
     write_table(conditions.folder / "model_sine.csv", ["index", "held_v", "code"],
@@ -312,9 +368,11 @@ def main():
     ktc = math.sqrt(1.380649e-23 * kelvin * (1 / sine_parameters.ctop_p + 1 / sine_parameters.ctop_n))
     print("model parameters: " + ", ".join(f"{line}" for line in sine_parameters.lines()))
     report({
+        "full_scale_v": full_scale,
+        "level_dbfs": level,
         "sampling_sndr_db": sampling.sndr_db(held, CYCLES),
         "sampling_harmonic_dbc": sampling.largest_harmonic_dbc(held, CYCLES),
-        "sampling_inl_lsb": sampling.static_nonlinearity_lsb(ramp_inputs, ramp_held, LSB),
+        "sampling_inl_lsb": sampling.static_nonlinearity_lsb(ramp_inputs, ramp_held, lsb),
         "sampling_gain": (ramp_held[-1] - ramp_held[0]) / (ramp_inputs[-1] - ramp_inputs[0]),
         "sndr_db": sndr,
         "enob": (sndr - 1.76) / 6.02,
@@ -322,7 +380,7 @@ def main():
         "inl_lsb": float(numpy.max(numpy.abs(inl))),
         "missing_codes": missing,
         "density_hits_per_code": float(hits[1:-1].mean()),
-        "model_full_scale_v": full_scale,
+        "model_full_scale_v": model_full_scale,
         "ctop_p_ff": sine_parameters.ctop_p * 1e15,
         "ctop_n_ff": sine_parameters.ctop_n * 1e15,
         "comparator_offset_mv": comparator["offset_mv"],

@@ -1,4 +1,4 @@
-"""SNDR of a coherent record and the static nonlinearity of a sampled transfer."""
+"""SNDR of a coherent record, the static nonlinearity of a sampled transfer, and the full scale of code steps."""
 
 import math
 
@@ -20,6 +20,39 @@ def coherent_cycles(frequency, rate, count):
     if math.gcd(whole, count) != 1 or not 0 < whole < count / 2:
         raise MeasurementError(f"{whole} cycles in {count} samples repeat samples or alias")
     return whole
+
+
+def record_period(frequency, count, shortest):
+    """(cycles, period) of the shortest sampling period, at least shortest, that keeps a record of count samples coherent."""
+    if not (frequency > 0 and shortest > 0):
+        raise MeasurementError(f"no record period for {frequency} Hz and at least {shortest} s")
+    cycles = max(1, math.ceil(frequency * count * shortest - 1e-9))
+    while cycles < count / 2:
+        if math.gcd(cycles, count) == 1:
+            period = cycles / (frequency * count)
+            return coherent_cycles(frequency, 1 / period, count), period
+        cycles += 1
+    raise MeasurementError(f"no coherent record of {count} samples of {frequency} Hz has periods of {shortest} s or more")
+
+
+def phase_order(edges, frequency, start, cycles, count):
+    """Indices that put samples taken at edges into the order of a coherent record of cycles in count samples from start.
+
+    Every edge must fall on one of the count phases of that record, each phase once.
+    """
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.shape != (count,) or not numpy.all(numpy.isfinite(edges)):
+        raise MeasurementError(f"{edges.shape} sampling edges for a record of {count}")
+    if math.gcd(cycles, count) != 1:
+        raise MeasurementError(f"{cycles} cycles in {count} samples repeat samples")
+    phases = (edges - start) * frequency * count
+    places = numpy.rint(phases)
+    if numpy.max(numpy.abs(phases - places)) > 0.05:
+        raise MeasurementError("the sampling edges are off the phases of the record")
+    order = (places.astype(int) * pow(cycles, -1, count)) % count
+    if len(set(order.tolist())) != count:
+        raise MeasurementError("two samples fall on the same phase of the record")
+    return list(numpy.argsort(order))
 
 
 def _record(samples, cycles):
@@ -80,3 +113,28 @@ def static_nonlinearity_lsb(inputs, held, lsb):
     if not slope > 0:
         raise MeasurementError(f"the held values do not rise with the input (end-to-end gain {slope:.3g})")
     return max(abs(error) for error in errors) / slope / lsb
+
+
+def full_scale_from_steps(steps, codes=(0, 1023)):
+    """Differential top-plate step from the lowest to the highest code, from {half: [(code, top-plate step, VREF)]}."""
+    levels = {}
+    for half in ("p", "n"):
+        found = {code: value for code, value, _ in steps.get(half, [])}
+        for code in codes:
+            if code not in found:
+                raise MeasurementError(f"no step to code {code} on the {half} half")
+            if not isinstance(found[code], (int, float)) or not math.isfinite(found[code]):
+                raise MeasurementError(f"the {half} half's step to code {code} is not a finite number: {found[code]!r}")
+        levels[half] = found
+    low, high = codes
+    full_scale = (levels["p"][low] - levels["n"][low]) - (levels["p"][high] - levels["n"][high])
+    if not full_scale > 0:
+        raise MeasurementError(f"the top plates do not step apart from code {high} to code {low} ({full_scale:.4g} V)")
+    return full_scale
+
+
+def level_dbfs(amplitude, full_scale):
+    """A sine's level in dBFS, from its peak and the peak-to-peak full scale, both differential."""
+    if not (amplitude > 0 and full_scale > 0 and math.isfinite(amplitude) and math.isfinite(full_scale)):
+        raise MeasurementError(f"no level from a {amplitude!r} V peak and a {full_scale!r} V full scale")
+    return 20 * math.log10(2 * amplitude / full_scale)

@@ -4,7 +4,8 @@ import numpy
 import pytest
 
 from boule.linearity import MeasurementError
-from boule.sampling import coherent_cycles, harmonic_bin, largest_harmonic_dbc, sndr_db, static_nonlinearity_lsb
+from boule.sampling import (coherent_cycles, full_scale_from_steps, harmonic_bin, largest_harmonic_dbc, level_dbfs, phase_order,
+                            record_period, sndr_db, static_nonlinearity_lsb)
 
 COUNT = 64
 CYCLES = 31
@@ -131,3 +132,71 @@ def test_straight_transfer_has_no_error():
 def test_garbled_transfers_raise(inputs, held, lsb):
     with pytest.raises(MeasurementError):
         static_nonlinearity_lsb(inputs, held, lsb)
+
+
+# SHORTENED RECORDS
+FREQUENCY = 31 / 64 * 2e6
+
+
+def test_shortest_coherent_period():
+    cycles, period = record_period(FREQUENCY, COUNT, 270e-9)
+    assert cycles == 17 and period == pytest.approx(274.1935e-9, abs=1e-13)
+    assert record_period(FREQUENCY, COUNT, 500e-9) == (31, pytest.approx(500e-9))
+
+
+@pytest.mark.parametrize("frequency, shortest", [(FREQUENCY, 600e-9), (0, 270e-9), (FREQUENCY, -1)])
+def test_impossible_periods_raise(frequency, shortest):
+    with pytest.raises(MeasurementError):
+        record_period(frequency, COUNT, shortest)
+
+
+def edges_at(period, start=200.05e-9):
+    return start + numpy.arange(1, COUNT + 1) * period
+
+
+def test_short_record_reorders_into_the_long_one():
+    cycles, period = record_period(FREQUENCY, COUNT, 270e-9)
+    short, long = edges_at(period), edges_at(500e-9)
+    order = phase_order(short, FREQUENCY, long[0], CYCLES, COUNT)
+    wave = numpy.sin(2 * math.pi * FREQUENCY * short + 0.4) + 0.01 * numpy.sin(6 * math.pi * FREQUENCY * short + 1.1)
+    reference = numpy.sin(2 * math.pi * FREQUENCY * long + 0.4) + 0.01 * numpy.sin(6 * math.pi * FREQUENCY * long + 1.1)
+    assert numpy.allclose(wave[order], reference, atol=1e-9)
+    assert sndr_db(wave[order], CYCLES) == pytest.approx(sndr_db(wave, cycles), abs=1e-9)
+
+
+@pytest.mark.parametrize("edges", [edges_at(274.1935e-9)[:-1], edges_at(274.1935e-9) + 20e-9, edges_at(2 * 274.1935e-9),
+                                   numpy.append(edges_at(274.1935e-9)[:-1], math.nan)])
+def test_edges_off_the_record_raise(edges):
+    with pytest.raises(MeasurementError):
+        phase_order(edges, FREQUENCY, 700.05e-9, CYCLES, COUNT)
+
+
+# FULL SCALE FROM CODE STEPS
+def code_steps(full_scale, vref=1.5):
+    return {"p": [(0, full_scale / 4 + 0.01, vref), (1023, -full_scale / 4 + 0.01, vref)],
+            "n": [(0, -full_scale / 4 + 0.01, vref), (1023, full_scale / 4 + 0.01, vref)]}
+
+
+def test_full_scale_of_code_steps():
+    assert full_scale_from_steps(code_steps(1.913)) == pytest.approx(1.913)
+
+
+@pytest.mark.parametrize("steps", [
+    {"p": code_steps(1.9)["p"]},
+    {"p": code_steps(1.9)["p"][:1], "n": code_steps(1.9)["n"]},
+    {"p": [(0, math.nan, 1.5), (1023, -0.5, 1.5)], "n": code_steps(1.9)["n"]},
+    {"p": [(0, "0.48", 1.5), (1023, -0.5, 1.5)], "n": code_steps(1.9)["n"]},
+    code_steps(-1.9),
+])
+def test_garbled_code_steps_raise(steps):
+    with pytest.raises(MeasurementError):
+        full_scale_from_steps(steps)
+
+
+def test_level_against_full_scale():
+    assert level_dbfs(1.913 / 2 * 10 ** (-0.5 / 20), 1.913) == pytest.approx(-0.5)
+    assert level_dbfs(0.9, 1.8) == pytest.approx(0)
+    with pytest.raises(MeasurementError):
+        level_dbfs(0.9, 0)
+    with pytest.raises(MeasurementError):
+        level_dbfs(math.nan, 1.9)
