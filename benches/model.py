@@ -329,12 +329,9 @@ def main():
     # FULL SCALE AND LEVEL
     full_scale = sampling.full_scale_from_steps(steps, STEP_CODES)
     lsb = full_scale / 2 ** converter.BITS
-    level = sampling.level_dbfs(AMPLITUDE, full_scale)
-    print(f"full scale {full_scale:.4f} V from the code steps, sine record at {level:.3f} dBFS "
+    print(f"full scale {full_scale:.4f} V from the code steps, sine record at {sampling.level_dbfs(AMPLITUDE, full_scale):.3f} dBFS "
           f"({2 * AMPLITUDE:.4f} V peak to peak, planned on {PLANNED_FULL_SCALE} V)")
-    require(abs(level - LEVEL_DBFS) <= LEVEL_TOLERANCE_DB,
-            f"the sine record is at {level:.3f} dBFS of the measured {full_scale:.4f} V, more than "
-            f"{LEVEL_TOLERANCE_DB} dB off {LEVEL_DBFS} dBFS")
+    level = sampling.checked_level(AMPLITUDE, full_scale, LEVEL_DBFS, LEVEL_TOLERANCE_DB)
     drift = max(sine_drift, ramp_drift)
     require(drift < 0.1 * lsb, f"the held top plates still move by {drift * 1e3:.3f} mV after the read")
 

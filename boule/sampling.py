@@ -138,3 +138,12 @@ def level_dbfs(amplitude, full_scale):
     if not (amplitude > 0 and full_scale > 0 and math.isfinite(amplitude) and math.isfinite(full_scale)):
         raise MeasurementError(f"no level from a {amplitude!r} V peak and a {full_scale!r} V full scale")
     return 20 * math.log10(2 * amplitude / full_scale)
+
+
+def checked_level(amplitude, full_scale, planned, tolerance):
+    """A sine's level in dBFS, which must lie within tolerance dB of the planned level."""
+    level = level_dbfs(amplitude, full_scale)
+    if not abs(level - planned) <= tolerance:
+        raise MeasurementError(f"the sine is at {level:.3f} dBFS of the measured {full_scale:.4f} V full scale, "
+                               f"more than {tolerance} dB off {planned} dBFS")
+    return level

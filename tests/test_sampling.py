@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from boule.linearity import MeasurementError
-from boule.sampling import (coherent_cycles, full_scale_from_steps, harmonic_bin, largest_harmonic_dbc, level_dbfs, phase_order,
+from boule.sampling import (checked_level, coherent_cycles, full_scale_from_steps, harmonic_bin, largest_harmonic_dbc, level_dbfs, phase_order,
                             record_period, sndr_db, static_nonlinearity_lsb)
 
 COUNT = 64
@@ -200,3 +200,12 @@ def test_level_against_full_scale():
         level_dbfs(0.9, 0)
     with pytest.raises(MeasurementError):
         level_dbfs(math.nan, 1.9)
+
+
+def test_level_off_its_plan_fails():
+    amplitude = 1.913 / 2 * 10 ** (-0.5 / 20)
+    assert checked_level(amplitude, 1.904, -0.5, 0.1) == pytest.approx(-0.459, abs=1e-3)
+    with pytest.raises(MeasurementError, match="more than 0.1 dB off -0.5 dBFS"):
+        checked_level(amplitude, 1.87, -0.5, 0.1)
+    with pytest.raises(MeasurementError):
+        checked_level(amplitude, 1.96, -0.5, 0.1)
