@@ -161,3 +161,43 @@ With the loop clock stage copying the routed control, every whole-converter run 
 The power figure fell from 66.7 to 55.6 uW between the CI runs of commits 06d8c57 and 8fee31e, in all three supplies, while only the comparator's latch had changed. A rerun of the adc_power deck at tt, with ready, the comparator's internal ready, arm, clkreq, the register clock, the dac lines and the detectors saved, showed that in the gate-level view each conversion took 11 or 12 comparator cycles for its ten decisions, and 15 or 16 with the earlier latch. Ready pulses there lasted 440 to 1,280 ps, against at least 1,115 ps over the 170 decisions of adc_dc at tt, and the register clock (ready gated by clkreq in one and2_0 into 22 registers) had runt pulses that left the trial unchanged, so the same bit was decided again. The codes stayed right. clkreq rose and fell once per conversion.
 
 Cause: the run's time steps. ngspice lowers trtol to 1 when a deck holds XSPICE devices, which the co-simulated view has and the gate-level view does not. At the default of 7 the gate-level run stepped a median 118 ps through 700 to 780 ns, against 23 ps in the co-simulated run, and every delay after the comparator's detectors came out short. With trtol of 1 the same deck takes exactly ten comparator cycles per conversion, its ready pulses last 1,120 to 1,140 ps, and the power is 50.7 uW (12.1 uW vdda, 33.7 uW vddd, 4.9 uW VREF; one-off run of the final CI's deck). Fix: every whole-converter deck sets trtol to 1 (`boule/converter.py`); the co-simulated decks had it already. The earlier power figures, 66.7 and 55.6 uW, counted the extra cycles.
+
+## Model and weights benches over the core count
+
+The model and weights benches ran their records side by side whatever the machine had (nine weight runs, four model runs), while the sign-off command ran every other bench beside them, and in the CI runs of commits 8fee31e and 41132b8 the load reached 20 to 23 on eight cores. The model bench also held every sample for 300 ns, of which only the first 60 ns are read, and the unary length fault reran the whole model bench at three corners because the locked dnl row reads it. Four changes were made.
+
+- Both benches now start at most one ngspice run a core that the process may use (`taskset` is followed), and never more than they have runs. The variable BOULE_JOBS can lower that count on a shared machine. Each run keeps its own folder and deck, so no figure depends on the count.
+- The weight search takes two bisection steps over 0.09375 LSB each side of its estimate instead of three over 0.1875 LSB, 36 runs instead of 45 at the same 0.047 LSB resolution, with the same weights (Test-pin weights, Known-answer runs).
+- The model bench's records track for 200 ns as before but hold for 74 ns, at the shortest coherent period (17 cycles in 64 samples, 274.2 ns). Those samples take the same 64 phases of the 968.75 kHz input as 31 cycles at 2 MS/s and are put back in that order before any figure is taken. Each ramp sample tracks the same stretch of a ramp of the old slope, and the source steps to the next sample's stretch 5 ns before tracking starts.
+- The unary length fault now aims at the weight_dnl row (below), which runs no transient.
+
+The model bench at three corners (`signoff sim signoff/boule.toml model --corner tt,ss_cold,ff_hot`, one corner at a time with three runs side by side, on the shared eight-core machine at load averages of 4 to 7; the earlier bench ran with its side-by-side count set to three):
+
+| | Commit 97ab20d | Commit eb8b9e8 |
+|---|---|---|
+| Transient time points, tt, ss_cold, ff_hot | 35,542, 34,803, 35,040 | 25,735, 25,169, 25,844 |
+| ngspice analysis, tt, ss_cold, ff_hot | 301, 325, 345 s | 232, 226, 261 s |
+| ngspice analysis, three corners | 16.2 min | 12.0 min |
+| User time of `signoff sim`, comparator runs and model included | 21.7 min | 18.2 min |
+
+The figures (model for sndr, DNL and missing codes; transistors with the extracted CDAC for the sampling rows):
+
+| Figure | tt before, after | ss_cold before, after | ff_hot before, after |
+|---|---|---|---|
+| sampling_sndr_db | 65.23, 65.24 | 54.48, 54.51 | 69.06, 69.05 |
+| sampling_inl_lsb | 0.543, 0.545 | 1.201, 1.205 | 0.256, 0.265 |
+| sndr_db | 58.61, 58.90 | 54.12, 54.12 | 60.06, 60.06 |
+| dnl_lsb | 0.109, 0.109 | 0.094, 0.094 | 0.133, 0.133 |
+| missing_codes | 0, 0 | 0, 0 | 0, 0 |
+
+The held samples moved by at most 91 uV (26 uV rms at tt), with no gain or bow above 8 uV rms, so the change is the solver's, not the switch's. reltol 1e-4 allows about 100 uV on these nodes, and the time steps differ once the hold is shorter. The same deck of commit 97ab20d with a step ceiling of 1.9 ns instead of 2 ns moved the held samples of the tt sine record by up to 87 uV (23 uV rms) and the static transfer at ff_hot from 0.256 to 0.283 LSB, so these are within the bench's numerical noise. The sampling_inl figures also rise by 0.2 to 0.5% because their LSB now comes from the measured full scale (below). sndr_db at tt rose by 0.29 dB because one of the 64 model codes changed (988 to 989, on a held sample that moved by 39 uV), which is the size of one code in a 64-sample record.
+
+## Full scale of the model bench's code steps
+
+The model bench now measures the full scale from its own steps to codes 0 and 1023 after the ramp, as the cdac bench does, and judges the sine's level against it. It reads 1.9076 V at tt, 1.9039 V at ss_cold and 1.9103 V at ff_hot (commit eb8b9e8, runs above), against 1.913, 1.915 and 1.910 V in the cdac bench, which puts the sine at -0.476, -0.459 and -0.488 dBFS. The steps are taken while the top plates hold the last ramp sample, at the positive end of full scale, so code 0 takes topp to 1.70 V and topn to -0.19 V (tt), outside the 0.27 to 1.23 V that a conversion reaches. The switch's drain junctions add capacitance there, and the step comes out 0.3% (tt) to 0.6% (ss_cold) short. The model's top-plate fit takes the same steps. Steps from a held mid-scale sample would read the full scale where the converter works; they would change the model's top-plate fit and are not made yet.
+
+## Model fault on the whole model bench
+
+The unary length fault (tests/faults/cdac_unary_length.patch) was aimed at the locked dnl row, which reads the model bench, so catching it reran both sampling records at three corners, about 45 CPU minutes in CI. The row that the fault breaks is the DAC's own DNL, which the sampling records do not touch. The weight_dnl bench runs the model's code-density test (the same 128 hits per code and 3% overdrive) on the extracted weights with a straight sampled transfer, no noise and no offset, in Icarus alone, and its project row weight_dnl holds the largest DNL to 0.5 LSB at every corner. The top-plate capacitance comes from the extracted netlist, since it scales the LSB and the ramp together and leaves the DNL of a straight transfer unchanged. The fault now aims at that row. The locked dnl, missing_codes and sndr rows stay on the model bench.
+
+`signoff sim signoff/boule.toml weight_dnl --corner tt` (commit d452c43, drawn CDAC extracted, model) gave 0.023 LSB on the clean design and 0.992 LSB with the patch applied in a copy of the tree (its MSB unit at 5.047 fF against 5.211 fF), a miss of the row, each in about 45 s of user time.
