@@ -9,11 +9,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from boule import converter, linearity  # noqa: E402
+from boule.jobs import side_by_side  # noqa: E402
 from boule.converter import Conditions, RunError, report, require, value_at  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from adc_dc import nominal_lsb  # noqa: E402
-from weights import JOBS, OPTIONS, PERIOD, TRACK  # noqa: E402
+from weights import OPTIONS, PERIOD, TRACK  # noqa: E402
 
 # Full-scale swings between the span codes, then small steps near mid-scale. The offsets put each
 # input near its code's threshold (LSB from the nominal one), as a search would.
@@ -53,7 +54,7 @@ def main():
     jobs = [(f"alone_{code}", [code], [inputs[SEQUENCE.index(code)]], PERIOD, TRACK) for code in alone]
     jobs += [("sequence", SEQUENCE, inputs, PERIOD, TRACK),
              ("long_track", SEQUENCE, inputs, PERIOD + LONG_TRACK - TRACK, LONG_TRACK)]
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=side_by_side(len(jobs))) as pool:
         futures = [pool.submit(sequence, dataclasses.replace(conditions, folder=conditions.folder / name), codes, values, name, period, track)
                    for name, codes, values, period, track in jobs]
         answers = {job[0]: future.result() for job, future in zip(jobs, futures)}
