@@ -16,7 +16,7 @@ The nine runs of each step go side by side, as many at a time as the bench has c
 
 The search was cut from three bisection steps over 0.1875 LSB each side (45 runs) to two steps over half that window (36 runs). In the three-step search every threshold came out in one of the two intervals beside its estimate, so the outer part of the window was never used. Two steps over half the window test the estimate and the inputs 0.047 LSB either side of it, which are the inputs that decided the three-step search.
 
-We also tried a single estimate for the codes whose first residue was under 1 LSB (all but the span codes), which would have taken 29 runs. Its estimates moved by 1 to 3 uV from the two-run ones, and five thresholds moved by one step of the resolution, because the first decision of the bisection is taken at the estimate itself and the thresholds lie within a few microvolts of it. The weights then differed from the three-step search by up to 0.091 LSB, over the 0.05 LSB that we allow between the two searches, so that search is not used.
+We also tried, in a version of the bench that was not kept, a single estimate for the codes whose first residue was under 1 LSB (all but the span codes), which would have taken 29 runs. Its estimates moved by 1 to 3 uV from the two-run ones, and five thresholds moved by one step of the resolution, because the first decision of the bisection is taken at the estimate itself and the thresholds lie within a few microvolts of it. The weights then differed from the three-step search by up to 0.091 LSB, over the 0.05 LSB that we allow between the two searches, so that search is not used.
 
 All runs are at tt on 25 December 2026, with three runs side by side on the shared eight-core machine at load averages of 3 to 9. The estimate netlist stands in for the drawn array in `make weights-estimate` (`WEIGHTS_CDAC=boule_cdac_estimate signoff sim signoff/boule.toml weights --corner tt`), and its weights are known exactly. The switch, comparator and VREF decap are schematics, and the control is co-simulated. The three-step search is that of commit 97ab20d and the two-step search that of commit aba2055.
 
