@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy  # noqa: E402
 
 from boule import converter, linearity, model  # noqa: E402
+from boule.cost import print_cpu_time  # noqa: E402
 from boule.converter import Conditions, RunError, crossings, report, require, value_at  # noqa: E402
 from boule.weights import estimate_attenuation, half_weights  # noqa: E402
 
@@ -110,3 +111,5 @@ if __name__ == "__main__":
         main()
     except (RunError, model.ModelError, ValueError) as error:
         sys.exit(f"adc_dc: {error}")
+    finally:
+        print_cpu_time()

@@ -92,6 +92,7 @@ while step < 13
   alterparam vd = $&mid
   reset
   tran 5p 9n 0 25p
+  rusage time
   let half = v(vdda)[0]/2
   meas tran readymax max v(ready)
   meas tran dend find v(decision) at=8.99n
@@ -130,6 +131,7 @@ let mid = trip + lsb
 alterparam vd = $&mid
 reset
 tran 5p 32n 0 25p
+rusage time
 let half = v(vdda)[0]/2
 let drop = v(vdda)[0] - 0.4
 let tc1 = -1
@@ -229,5 +231,10 @@ if noise_uv <= 0
   quit 1
 end
 print noise_uv
+
+* ANALYSIS TIME
+* ngspice's count restarts at each reset, so each search run and the loop run printed their
+* own, and this one covers the residue run and the noise estimate.
+rusage time
 .endc
 .end

@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from boule import converter, linearity  # noqa: E402
+from boule.cost import print_cpu_time  # noqa: E402
 from boule.converter import Conditions, RunError, report, require, value_at  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -80,3 +81,5 @@ if __name__ == "__main__":
         main()
     except (RunError, ValueError) as error:
         sys.exit(f"conversion_memory: {error}")
+    finally:
+        print_cpu_time()

@@ -17,6 +17,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from boule.cost import print_cpu_time  # noqa: E402
+
 FLOW = ROOT / "build" / "flow"
 RUN = "sky130hd/boule_sar_ctrl/base"
 SLOW, FAST = "ss_n40C_1v60", "ff_n40C_1v95"
@@ -154,3 +158,5 @@ if __name__ == "__main__":
         main()
     except (BenchError, OSError, KeyError, ValueError) as error:
         sys.exit(f"flow: {error}")
+    finally:
+        print_cpu_time()
