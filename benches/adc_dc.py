@@ -42,28 +42,39 @@ def decision_plates(waves, result, vdd):
 def model_agreement(conditions, waves, results):
     """The model on the held top plates of these conversions, against their codes.
 
-    The model's top-plate capacitances are fitted to the top-plate steps of the same searches, and
-    its weights come from the simulated netlist. Transient runs are noiseless, so the model runs
-    with no noise, kT/C or offset.
+    The model's top-plate curves are fitted to the top-plate steps of the same searches, at the
+    VREF and common mode that the plates held at the first decision, and its weights come from the
+    simulated netlist. Transient runs are noiseless, so the model runs with no noise, kT/C or offset.
     """
     halves = half_weights(conditions.netlist, "boule_cdac", cdac_geometry.ROW_UNITS)
     weights = {half: [halves[half][bit] for bit in range(converter.BITS)] for half in halves}
     plates = [decision_plates(waves, result, conditions.vdda) for result in results]
     quiet = float(numpy.mean([first[2] for first, *_ in plates]))
-    capacitance = {}
+    common = float(numpy.mean([(first[0] + first[1]) / 2 for first, *_ in plates]))
+
+    # TOP-PLATE CURVES
+    # The junctions and the dummies' channels on each top plate bend its charge, so a straight
+    # capacitor put the model's residues up to 0.24 LSB off the transistors' at the end inputs.
+    curves, lines, steps = {}, {}, {}
     for index, half in enumerate(("p", "n")):
-        steps = [(trial, later[index] - first[index], later[2]) for result, (first, *rest) in zip(results, plates)
-                 for trial, later in zip(model.trial_codes(result.code)[1:], rest)]
-        capacitance[half] = model.fit_top_capacitance(steps, weights[half], half, quiet)
+        steps[half] = [(trial, first[index], later[index], later[2]) for result, (first, *rest) in zip(results, plates)
+                       for trial, later in zip(model.trial_codes(result.code)[1:], rest)]
+        curves[half] = model.fit_top_curve(steps[half], weights[half], half, quiet, common)
+        straight = model.fit_top_capacitance([(code, now - held, vref) for code, held, now, vref in steps[half]],
+                                             weights[half], half, quiet)
+        lines[half] = (straight, 0.0, 0.0)
     require(conditions.temperature is not None, "SIGNOFF_TEMP is unset")
-    parameters = model.Parameters(weights["p"], weights["n"], capacitance["p"], capacitance["n"], conditions.vref,
-                                  conditions.temperature, sampling_noise=False)
+    parameters = model.Parameters(weights["p"], weights["n"], curves["p"][0], curves["n"][0], quiet, conditions.temperature,
+                                  sampling_noise=False, vc1_p=curves["p"][1], vc2_p=curves["p"][2],
+                                  vc1_n=curves["n"][1], vc2_n=curves["n"][2], common=common)
+    departure = model.curve_departure(steps, weights, curves, lines, quiet, common) / parameters.lsb()
+
     held = [first[0] - first[1] for first, *_ in plates]
     folder = conditions.folder / "model"
     folder.mkdir(exist_ok=True)
     codes = model.convert(folder, parameters, held, "agreement")
     return {"agree_lsb": max(abs(modelled - result.code) for modelled, result in zip(codes, results)),
-            "codes": codes, "full_scale": parameters.full_scale()}
+            "codes": codes, "parameters": parameters, "plates": plates, "departure_lsb": departure}
 
 
 def main():
@@ -93,11 +104,20 @@ def main():
     require(len(droops) >= 10 * len(results), f"{len(droops)} decisions found in {len(results)} conversions")
 
     agreement = model_agreement(conditions, waves, results)
+    parameters = agreement["parameters"]
     print("model codes: " + " ".join(f"{got}->{modelled}" for got, modelled in zip(codes, agreement["codes"])))
+    print(f"top-plate curves: vc1 {parameters.vc1_p:.4g} and {parameters.vc1_n:.4g} /V, vc2 {parameters.vc2_p:.4g} and "
+          f"{parameters.vc2_n:.4g} /V2 (P and N) about {parameters.common:.4f} V, departing from straight lines by up to "
+          f"{agreement['departure_lsb']:.3f} LSB of residue")
+    transistor = [result.code for result in results]
+    for got, modelled, decision, residue in model.parting_residues(transistor, agreement["codes"], agreement["plates"],
+                                                                   parameters.lsb()):
+        print(f"model {modelled} against transistors {got}: the searches part at decision {decision}, "
+              f"where the transistors' residue was {residue:+.3f} LSB")
 
     report({
         "agree_lsb": agreement["agree_lsb"],
-        "model_full_scale_v": agreement["full_scale"],
+        "model_full_scale_v": parameters.full_scale(),
         "code_err_lsb": linearity.endpoint_error(inputs, codes),
         "conv_ns": max(result.time_ns for result in results),
         "vref_droop_lsb": max(droops) / (conditions.vref / 1024),

@@ -33,6 +33,13 @@ class Parameters:
     noise_rms: float = 0.0  # comparator, .noise estimate
     sampling_noise: bool = True  # kT/C on each top plate
     seed: int = 1
+    # Top-plate charge curve: C(v) = ctop (1 + vc1 (v - common) + vc2 (v - common)^2). Zeros
+    # make the top plates straight capacitors.
+    vc1_p: float = 0.0  # 1/V
+    vc2_p: float = 0.0  # 1/V^2
+    vc1_n: float = 0.0
+    vc2_n: float = 0.0
+    common: float = 0.75  # held common mode of the top plates, V
 
     def __post_init__(self):
         for name in ("weight_p", "weight_n"):
@@ -44,24 +51,42 @@ class Parameters:
         for name in ("ctop_p", "ctop_n", "vref"):
             if not _finite(getattr(self, name), name) > 0:
                 raise MeasurementError(f"{name} must be positive, not {getattr(self, name)!r}")
-        for name in ("temperature", "offset", "noise_rms"):
+        for name in ("temperature", "offset", "noise_rms", "vc1_p", "vc2_p", "vc1_n", "vc2_n", "common"):
             _finite(getattr(self, name), name)
         if self.noise_rms < 0:
             raise MeasurementError(f"noise_rms must not be negative, not {self.noise_rms!r}")
+        for half in ("p", "n"):
+            curve = (getattr(self, f"vc1_{half}"), getattr(self, f"vc2_{half}"))
+            if not least_capacitance(*curve) > 0:
+                raise MeasurementError(f"the top-plate curve of the {half} half {curve} loses its capacitance within "
+                                       f"{SWING} V of the common mode")
 
     def lines(self):
         lines = [f"weight_p{bit} {value:.9e}" for bit, value in enumerate(self.weight_p)]
         lines += [f"weight_n{bit} {value:.9e}" for bit, value in enumerate(self.weight_n)]
         lines += [f"{name} {getattr(self, name):.9e}" for name in ("ctop_p", "ctop_n", "vref", "temperature", "offset", "noise_rms")]
         lines += [f"sampling_noise {int(self.sampling_noise)}", f"seed {int(self.seed)}"]
+        lines += [f"{name} {getattr(self, name):.9e}" for name in ("vc1_p", "vc2_p", "vc1_n", "vc2_n", "common")]
         return lines
 
     def lsb(self):
-        """Differential input step of one code, from the binary weights' mean LSB over both halves."""
+        """Differential input step of one code at the common mode, from the binary weights' mean LSB over both halves."""
         return self.vref * (sum(self.weight_p) / self.ctop_p + sum(self.weight_n) / self.ctop_n) / (2 ** BITS - 1)
 
     def full_scale(self):
         return self.lsb() * 2 ** BITS
+
+
+SWING = 1.0  # V each side of the common mode that a top plate's curve must cover
+NEWTON_STEPS = 6  # as in the model's top_voltage
+
+
+def least_capacitance(vc1, vc2):
+    """The smallest C(v) / ctop of a top-plate curve within SWING of the common mode."""
+    ends = [1 + vc1 * delta + vc2 * delta ** 2 for delta in (-SWING, SWING)]
+    if vc2 > 0 and abs(vc1 / (2 * vc2)) < SWING:
+        ends.append(1 - vc1 ** 2 / (4 * vc2))
+    return min(ends)
 
 
 def _finite(value, what):
@@ -144,3 +169,93 @@ def trial_codes(code):
     if not 0 <= code < 2 ** BITS:
         raise MeasurementError(f"code {code} is out of range")
     return [(code >> (BITS - step) << (BITS - step)) | 1 << (BITS - 1 - step) for step in range(BITS)]
+
+
+# TOP-PLATE CHARGE CURVE
+def top_charge(delta, ctop, vc1, vc2):
+    """Charge on a top plate delta volts from the common mode, on the curve C = ctop (1 + vc1 delta + vc2 delta^2)."""
+    return ctop * (delta + vc1 * delta ** 2 / 2 + vc2 * delta ** 3 / 3)
+
+
+def plate_voltage(charge, ctop, vc1, vc2, common):
+    """The top-plate voltage whose charge on the curve is the given one, as the model's top_voltage finds it."""
+    delta = charge / ctop
+    for _ in range(NEWTON_STEPS):
+        delta -= (top_charge(delta, ctop, vc1, vc2) - charge) / (ctop * (1 + vc1 * delta + vc2 * delta ** 2))
+    return common + delta
+
+
+def fit_top_curve(steps, weights, half, vref, common):
+    """(ctop, vc1, vc2) of the top-plate curve that best explains [(code, held voltage, voltage, VREF then)].
+
+    Each step is a top plate that held its voltage at the tracking code, with the bottom plates at
+    VREF sitting at vref, and then moved to the given voltage at the code. Its charge is kept, so the
+    curve's charge moves with the bottom-plate charge. The fit is linear in ctop, ctop vc1 and ctop vc2.
+    """
+    steps = list(steps)
+    reference = vref * bottom_sum(TRACKING_CODE, weights, half)
+    rows, moved = [], []
+    for code, held, now, vref_now in steps:
+        start, end = (_finite(value, "a top-plate voltage") - common for value in (held, now))
+        rows.append([end - start, (end ** 2 - start ** 2) / 2, (end ** 3 - start ** 3) / 3])
+        moved.append(_finite(vref_now, "VREF at a step") * bottom_sum(code, weights, half) - reference)
+    if len(rows) < 3 or numpy.linalg.matrix_rank(numpy.array(rows)) < 3:
+        raise MeasurementError(f"{len(rows)} top-plate steps cannot set a curve")
+    terms = numpy.linalg.lstsq(numpy.array(rows), numpy.array(moved), rcond=None)[0]
+    ctop = float(terms[0])
+    if not ctop > 0:
+        raise MeasurementError(f"the top plate moves against its weights (capacitance {ctop:.3g} F)")
+    vc1, vc2 = float(terms[1] / ctop), float(terms[2] / ctop)
+    if not least_capacitance(vc1, vc2) > 0:
+        raise MeasurementError(f"the fitted top-plate curve (vc1 {vc1:.3g}/V, vc2 {vc2:.3g}/V2) loses its capacitance")
+    return ctop, vc1, vc2
+
+
+def parting_step(first, second):
+    """The first of the ten decisions at which the searches that ended in two codes part, or None for equal codes."""
+    for code in (first, second):
+        if isinstance(code, bool) or not isinstance(code, (int, numpy.integer)) or not 0 <= code < 2 ** BITS:
+            raise MeasurementError(f"{code!r} is not a code")
+    if first == second:
+        return None
+    return BITS - (int(first) ^ int(second)).bit_length()
+
+
+def curve_departure(steps, weights, curves, lines, vref, common):
+    """The largest difference between the residues that two fits give for the same steps, in volts.
+
+    steps is {half: [(code, held voltage, voltage, VREF then)]} with the halves' steps in the same
+    order, and curves and lines are {half: (ctop, vc1, vc2)}.
+    """
+    residues = []
+    for fit in (curves, lines):
+        tops = {}
+        for half in ("p", "n"):
+            reference = vref * bottom_sum(TRACKING_CODE, weights[half], half)
+            tops[half] = [plate_voltage(top_charge(held - common, *fit[half]) + now * bottom_sum(code, weights[half], half)
+                                        - reference, *fit[half], common) for code, held, _, now in steps[half]]
+        if len(tops["p"]) != len(tops["n"]) or not tops["p"]:
+            raise MeasurementError(f"{len(tops['p'])} P and {len(tops['n'])} N steps")
+        residues.append(numpy.subtract(tops["p"], tops["n"]))
+    return float(numpy.max(numpy.abs(residues[0] - residues[1])))
+
+
+def parting_residues(codes, modelled, plates, lsb):
+    """[(code, model code, decision, residue in LSB)] of every conversion whose two codes differ.
+
+    plates holds each conversion's (topp, topn, ...) at its ten decisions, and the residue is the
+    one at the first decision where the two searches part, numbered from 1.
+    """
+    codes, modelled, plates = list(codes), list(modelled), list(plates)
+    if not len(codes) == len(modelled) == len(plates):
+        raise MeasurementError(f"{len(codes)} codes, {len(modelled)} model codes and {len(plates)} conversions")
+    found = []
+    for code, other, conversion in zip(codes, modelled, plates):
+        step = parting_step(code, other)
+        if step is None:
+            continue
+        if len(conversion) != BITS:
+            raise MeasurementError(f"{len(conversion)} decisions in the conversion to code {code}")
+        topp, topn = (_finite(value, "a top plate") for value in conversion[step][:2])
+        found.append((code, other, step + 1, (topp - topn) / lsb))
+    return found

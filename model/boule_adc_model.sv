@@ -13,8 +13,8 @@ module boule_adc_model (
 );
 
   localparam real BOLTZMANN = 1.380649e-23;
-  localparam real COMMON = 0.75;                 // input common mode, V
   localparam logic [9:0] TRACKING_CODE = 10'd512;
+  localparam integer NEWTON_STEPS = 6;
 
   // PARAMETERS
   // Set by the bench before the first sampling edge.
@@ -28,6 +28,13 @@ module boule_adc_model (
   real noise_rms = 0.0;     // comparator noise, input-referred, V rms (.noise estimate)
   bit  sampling_noise = 1'b1;
   integer seed = 1;
+  // Top-plate curve C(v) = ctop (1 + vc1 (v - common) + vc2 (v - common)^2), from the
+  // junctions and dummy channels on each top plate. Zeros give straight capacitors.
+  real vc1_p = 0.0;         // 1/V
+  real vc2_p = 0.0;         // 1/V^2
+  real vc1_n = 0.0;
+  real vc2_n = 0.0;
+  real common = 0.75;       // held common mode of the top plates, V
 
   // Loop timing, ps. The bench may stretch resolve_ps to make a ready late.
   integer clock_delay_ps = 2000;
@@ -50,7 +57,20 @@ module boule_adc_model (
   // TOP PLATES
   // Each top plate keeps the charge it held at the sampling edge. A P finger pair adds
   // its weight times VREF when its bit is low (inverter drivers), an N pair when it is high.
+  // Charges count from the common mode.
   real charge_p, charge_n;
+
+  function automatic real curve_charge(input real delta, input real ctop, input real vc1, input real vc2);
+    return ctop * (delta + vc1 * delta * delta / 2.0 + vc2 * delta * delta * delta / 3.0);
+  endfunction
+
+  // Newton's method from the straight capacitor, exact at once when the curve is straight.
+  function automatic real top_voltage(input real charge, input real ctop, input real vc1, input real vc2);
+    real delta = charge / ctop;
+    for (int step = 0; step < NEWTON_STEPS; step++)
+      delta -= (curve_charge(delta, ctop, vc1, vc2) - charge) / (ctop * (1.0 + vc1 * delta + vc2 * delta * delta));
+    return common + delta;
+  endfunction
 
   function automatic real bottom_charge_p(input logic [9:0] code);
     real sum = 0.0;
@@ -67,11 +87,11 @@ module boule_adc_model (
   endfunction
 
   function automatic real top_p(input logic [9:0] code);
-    return (charge_p + bottom_charge_p(code)) / ctop_p;
+    return top_voltage(charge_p + bottom_charge_p(code), ctop_p, vc1_p, vc2_p);
   endfunction
 
   function automatic real top_n(input logic [9:0] code);
-    return (charge_n + bottom_charge_n(code)) / ctop_n;
+    return top_voltage(charge_n + bottom_charge_n(code), ctop_n, vc1_n, vc2_n);
   endfunction
 
   // SAMPLING
@@ -79,14 +99,14 @@ module boule_adc_model (
   real held_p, held_n;
 
   always @(negedge sample) begin
-    held_p = COMMON + vin / 2;
-    held_n = COMMON - vin / 2;
+    held_p = common + vin / 2;
+    held_n = common - vin / 2;
     if (sampling_noise) begin
       held_p += gaussian() * $sqrt(BOLTZMANN * (temperature + 273.15) / ctop_p);
       held_n += gaussian() * $sqrt(BOLTZMANN * (temperature + 273.15) / ctop_n);
     end
-    charge_p = held_p * ctop_p - bottom_charge_p(TRACKING_CODE);
-    charge_n = held_n * ctop_n - bottom_charge_n(TRACKING_CODE);
+    charge_p = curve_charge(held_p - common, ctop_p, vc1_p, vc2_p) - bottom_charge_p(TRACKING_CODE);
+    charge_n = curve_charge(held_n - common, ctop_n, vc1_n, vc2_n) - bottom_charge_n(TRACKING_CODE);
   end
 
   // COMPARATOR AND LOOP CLOCK

@@ -19,7 +19,7 @@ module model_run;
 
   // PARAMETER FILE
   // One "name value" pair a line. A name the model lacks, or one left out, stops the run.
-  localparam integer PARAMETERS = 28;
+  localparam integer PARAMETERS = 33;
 
   task automatic set_parameter(input string name, input real value, output integer slot);
     integer index;
@@ -54,6 +54,21 @@ module model_run;
     end else if (name == "seed") begin
       model.seed = $rtoi(value);
       slot = 27;
+    end else if (name == "vc1_p") begin
+      model.vc1_p = value;
+      slot = 28;
+    end else if (name == "vc2_p") begin
+      model.vc2_p = value;
+      slot = 29;
+    end else if (name == "vc1_n") begin
+      model.vc1_n = value;
+      slot = 30;
+    end else if (name == "vc2_n") begin
+      model.vc2_n = value;
+      slot = 31;
+    end else if (name == "common") begin
+      model.common = value;
+      slot = 32;
     end
   endtask
 
