@@ -7,7 +7,7 @@ SYSTEM_PYTHON := $(shell command -v python3)
 # the sign-off command find them on PATH.
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: setup all netlists layout plots datasheet-plots cdac-table test pytest signoff convert memory weights-estimate sizing crossings mismatch clean
+.PHONY: setup all netlists layout plots datasheet-plots cdac-table test pytest signoff convert memory weights-estimate sizing crossings mismatch comparator-memory clean
 
 all: netlists layout cosim synth delays flow
 
@@ -104,6 +104,12 @@ crossings: all
 
 mismatch: all
 	$(PYTHON) sweeps/mismatch.py
+
+# COMPARATOR MEMORY
+# Trip points after a large decision of each sign; the memory is their difference.
+COMPARATOR_MEMORY_CORNERS ?= ff_hot,tt
+comparator-memory: netlists
+	signoff sim sweeps/boule_memory.toml comparator_memory --corner $(COMPARATOR_MEMORY_CORNERS)
 
 clean:
 	rm -rf build
