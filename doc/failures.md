@@ -30,6 +30,19 @@ A StrongARM pair of W 4 um with only its node capacitance gave 525 uV of input n
 
 At ff_hot the decisions alternated between 0 and 1 at a -100 uV input, because the narrow precharge devices on the pair's drains left the last decision's imbalance behind. The precharge devices were widened from 0.42 to 1.5 um and the output ones from 0.84 to 1 um. Decisions are now steady at 30 uV.
 
+That check was a one-off and predates the larger latch (W 2/1 um at L 0.3 um), which tripled the gate load on outn and outp. `make comparator-memory` now runs `benches/comparator_memory.sp` through `sweeps/boule_memory.toml` (outside CI). The comparator runs its own loop with clkreq held high, and both top plates hold the same input through the sample switches and the CDAC. Before the first decision the MSB fingers of one half rise to VREF, so that decision sees about 0.48 V of one sign, and they fall back 50 ps after its clock has fallen. The trip point of the second decision is found by bisection, as the top-plate residue 20 ps before its clock edge, once after a decision of each sign. The memory is the difference of the two trip points. With the design of commit 97ab20d (schematic):
+
+| Corner | Trip after a 1 | Trip after a 0 | Memory | Residue drift, last 300 ps | Resolution |
+|---|---|---|---|---|---|
+| tt | 0.1 uV | -0.9 uV | 1.0 uV | 0.0 uV | 1 uV |
+| ff_hot | 0.7 uV | 3.4 uV | -2.8 uV | 0.5 uV | 1 uV |
+
+The memory is at the resolution of the search, far below 0.1 LSB (190 uV), so the larger latch did not bring it back.
+
+The first cuts of the deck gave misleading figures, and the deck now avoids both traps:
+- With VREF through the bond wire and no decap, as in the comparator bench, the MSB step rang on VREF, and at ff_hot the trip points moved by 672 uV between the two cases. With the decap the residue was still drifting by 70 uV in the last 300 ps before the second decision, so VREF now comes straight from its source.
+- With the MSB stepped once, against an input held at about 0.97 V of the first decision's sign, the two cases held opposite inputs. The trip points then differed by 157 uV at tt and 182 uV at ff_hot (about 0.1 LSB), and by 90 uV with the next bit and half the input at ff_hot. They differed by 171 uV at ff_hot even for a first decision with no decision before it, so this is not memory. It follows the held input, whose top plates sat 0.47 V from their input pins, and in those runs the residue drifted by 17 to 19 uV in the last 300 ps at both corners. At ff_hot it still did 20 ns after the step. That drift is a lead for the top-plate leakage line of the plan, which no bench measures yet.
+
 ## Comparator offset
 
 The plan budgets 5 mV of comparator offset sigma. The attempts, each over the 30 fixed-seed samples of the comparator bench at tt (`signoff sim signoff/boule.toml comparator --corner tt`, transistors, tracking through the sample switches):
@@ -161,3 +174,27 @@ With the loop clock stage copying the routed control, every whole-converter run 
 The power figure fell from 66.7 to 55.6 uW between the CI runs of commits 06d8c57 and 8fee31e, in all three supplies, while only the comparator's latch had changed. A rerun of the adc_power deck at tt, with ready, the comparator's internal ready, arm, clkreq, the register clock, the dac lines and the detectors saved, showed that in the gate-level view each conversion took 11 or 12 comparator cycles for its ten decisions, and 15 or 16 with the earlier latch. Ready pulses there lasted 440 to 1,280 ps, against at least 1,115 ps over the 170 decisions of adc_dc at tt, and the register clock (ready gated by clkreq in one and2_0 into 22 registers) had runt pulses that left the trial unchanged, so the same bit was decided again. The codes stayed right. clkreq rose and fell once per conversion.
 
 Cause: the run's time steps. ngspice lowers trtol to 1 when a deck holds XSPICE devices, which the co-simulated view has and the gate-level view does not. At the default of 7 the gate-level run stepped a median 118 ps through 700 to 780 ns, against 23 ps in the co-simulated run, and every delay after the comparator's detectors came out short. With trtol of 1 the same deck takes exactly ten comparator cycles per conversion, its ready pulses last 1,120 to 1,140 ps, and the power is 50.7 uW (12.1 uW vdda, 33.7 uW vddd, 4.9 uW VREF; one-off run of the final CI's deck). Fix: every whole-converter deck sets trtol to 1 (`boule/converter.py`); the co-simulated decks had it already. The earlier power figures, 66.7 and 55.6 uW, counted the extra cycles.
+
+## Model against transistor codes at the end inputs
+
+The model agreement row (at most 1 LSB) sat at 1 LSB at every corner, with the misses at the end inputs: at tt the model gave 15 and 1008 where the transistors gave 14 and 1009, and at ss_cold 16 and 1007 against 15 and 1008. The model fitted each top plate as a straight capacitor to the top-plate steps of the same searches.
+
+One run found the cause (`signoff sim signoff/boule.toml adc_dc --corner tt` on commit 97ab20d, transistors with the extracted CDAC). From its held top plates, the model's straight top plates and the trial codes of each search, we predicted the residue at each of the 160 decisions and compared it with the residue that the transistors held 20 ps before each clock edge. The miss grew with the held input as an odd cubic:
+
+| Input code | 14 | 61 | 380 | 520 | 698 | 956 | 1009 |
+|---|---|---|---|---|---|---|---|
+| Miss at the last decision (LSB) | -0.24 | -0.14 | +0.16 | -0.01 | -0.19 | +0.12 | +0.24 |
+
+At code 14 the last decision saw -0.19 LSB, so the straight model's 0.24 LSB took it across the threshold. A charge curve per top plate, fitted to the same steps by least squares, brought the largest miss at the end inputs to 0.06 LSB. The curve needs the held common mode (0.760 V at tt), since assuming 0.75 V left 0.2 LSB. VREF was not the cause. At the first decision it read 1.49986 V against the nominal 1.5 V, which moves the residues at the end inputs by 0.05 LSB.
+
+The bend comes from the top plate's nonlinear charge. In a one-off AC run at tt of one sample switch while it holds, and of the comparator in reset, the switch loads the top plate with 16.3 fF at 0.25 V, 18.6 fF at 0.75 V and 23.0 fF at 1.25 V, and the comparator with 5.4, 4.8 and 4.4 fF (schematic). The switch's capacitance rises fastest between 0.6 and 1.0 V, where the half-size pfet dummy, which is on while the switch holds, forms its channel. The drain and well junctions add the rest.
+
+Fix: the model carries each top plate's curve, C(v) = ctop (1 + vc1 (v - common) + vc2 (v - common)^2), about the held common mode, and finds the top-plate voltage from the kept charge by Newton's method. adc_dc fits ctop, vc1 and vc2 of each half to its 160 steps, and runs the model at the VREF and common mode of the first decision. It prints how far the curves move the residues from straight lines, and the transistors' residue at the first decision where the two searches part, for every input whose codes still differ. The new parameters default to a straight plate at 0.75 V, so the model bench is unchanged. The runs after the fix (`signoff sim signoff/boule.toml adc_dc`, one corner each, with the bench of commit 8bf5ce5 on the same design):
+
+| Corner | vc1 (P, N) | vc2 (P, N) | Departure from lines | agree_lsb before | agree_lsb after | Codes that still differ (transistors, model) | Transistors' residue where they part |
+|---|---|---|---|---|---|---|---|
+| tt | 0.037, 0.037 /V | 0.015, 0.029 /V2 | 0.40 LSB | 1 | 1 | 202, 203; 698, 699; 828, 827 | -0.024, -0.036 LSB (last decision); -0.018 LSB (decision 8) |
+| ss_cold | 0.021, 0.021 /V | 0.067, 0.065 /V2 | 1.22 LSB | 1 | 0 | none | |
+| ff_hot | 0.035, 0.036 /V | -0.012, -0.025 /V2 | 0.37 LSB | 1 | 1 | 203, 202 | +0.014 LSB (last decision) |
+
+The "before" column is the former model replayed on the held top plates of the same runs. At tt it missed 14, 698 and 1009, at ss_cold 15, 589, 698 and 1008, and at ff_hot 455. The end inputs now agree at every corner. The misses left are threshold straddles within 0.04 LSB, inside the 0.06 LSB by which the model still misses the last decision. At code 828 the transistors decided 1 on a residue of -0.018 LSB, which the comparator's memory does not explain (Comparator memory at ff_hot).
