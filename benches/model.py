@@ -13,6 +13,7 @@ import numpy  # noqa: E402
 
 from boule import converter, density, linearity, model, sampling  # noqa: E402
 from boule.jobs import side_by_side  # noqa: E402
+from boule.cost import print_cpu_time  # noqa: E402
 from boule.converter import Conditions, RunError, crossings, report, require, value_at  # noqa: E402
 from boule.weights import half_weights  # noqa: E402
 
@@ -391,3 +392,5 @@ if __name__ == "__main__":
         main()
     except (RunError, model.ModelError, ValueError) as error:
         sys.exit(f"model: {error}")
+    finally:
+        print_cpu_time()

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy  # noqa: E402
 
 from boule import converter, density, model  # noqa: E402
+from boule.cost import print_cpu_time  # noqa: E402
 from boule.converter import Conditions, RunError, report, require  # noqa: E402
 from boule.weights import half_weights, net_capacitance  # noqa: E402
 
@@ -55,3 +56,5 @@ if __name__ == "__main__":
         main()
     except (RunError, model.ModelError, ValueError) as error:
         sys.exit(f"weight_dnl: {error}")
+    finally:
+        print_cpu_time()

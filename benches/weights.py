@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from boule import converter, linearity, weights  # noqa: E402
 from boule.jobs import side_by_side  # noqa: E402
+from boule.cost import print_cpu_time  # noqa: E402
 from boule.converter import Conditions, RunError, report, require, value_at  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -125,3 +126,5 @@ if __name__ == "__main__":
         main()
     except (RunError, ValueError) as error:
         sys.exit(f"weights: {error}")
+    finally:
+        print_cpu_time()
