@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, a second reading of it added three cases on the
-test inputs and the loop timing, and the first landing was then reviewed together with the revised
-plan. Each failing case below is kept with its severity, the fix that the design carries, and the
+test inputs and the loop timing, the first landing was then reviewed together with the revised
+plan, and the landing that completed the specification was reviewed with the plan's third revision
+(sampling network, drawn front end, CPU time). Each failing case below is kept with its severity, the fix that the design carries, and the
 test or run that covers it. Where no test covers a case yet, the line says so and names the row of
 ``signoff/pending`` that holds it open.
 
@@ -307,3 +308,163 @@ above.
        per conversion with ready pulses of 1,120 to 1,140 ps.
      - ``adc_power`` at tt (row power); one-off rerun of its deck with the loop's nodes saved
        (``doc/failures.md``, Extra comparator cycles in the gate-level control).
+
+Findings of the third review
+----------------------------
+
+Findings 21 to 28 come from a review of the plan's third revision against the landed netlists and
+records. Most of them guard parts that are not built yet (the symmetric input split and the
+bootstrapped gate of the sampling network, and the drawn sample switch and comparator); their lines
+name the pending row that holds them open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 21
+     - With the nfet's gate bootstrapped, a half-size dummy gated from vdda still takes 2.5 fF per
+       volt of overdrive below about 1.0 V and nothing above: 0.58 LSB after an endpoint fit at
+       ss_cold, 64.1 dB for a -0.5 dBFS sine.
+     - breaks the sampling static transfer at ss_cold
+     - The dummy of a bootstrapped nfet is boosted the same way, from the held top plate.
+     - ``model`` bench ramp and sine at ss_cold and at every 1.62 V crossing. Not built yet: the
+       bootstrapped gate is open in ``signoff/pending`` (row ``sampling_network_revision``).
+   * - 22
+     - A boost that starts with tracking meets a p-well still on vssa for the 20 ns well-join
+       delay: 2.9 to 3.0 V gate to body at ff_hot, 2.6 V at ss_cold, and about 2.5 V gate to drain.
+     - breaks the 1.98 V device limit
+     - Boost only once the wells have joined, gate at vdda until then.
+     - A row on the largest gate-source, gate-drain and gate-body voltage of a switch device over
+       the first 30 ns of each tracking phase. Not built yet (pending row
+       ``switch_device_voltage``).
+   * - 23
+     - The drawn front end cannot match in LVS: the comparator's kit cells have VNB on vssd while
+       one p-substrate joins them to vssa, Magic does not extract the well diodes as devices, and
+       the replica's 6 fF finger load is an ideal capacitor.
+     - breaks LVS of both new cells
+     - VNB on vssa, well diodes in a bench-side include for the schematic view, and the finger
+       load drawn or a kit MIM.
+     - LVS of the drawn sample switch and comparator. Not drawn yet (pending rows
+       ``drawn_sample_switch`` and ``drawn_comparator``).
+   * - 24
+     - At 35 CPU s a conversion the benches that the specification fixes come to about 184 CPU
+       minutes against a 150 budget, about 92 minutes of simulation on two cores, before the drawn
+       front end adds its checks.
+     - breaks the CPU budget, risks landing on a two-core machine
+     - Budget of 170 CPU minutes, a cheaper conversion, fewer weight runs, a shorter model bench,
+       the model fault on a short bench, and side-by-side runs sized by the cores (R11 to R13).
+     - The README's CPU table from a clean CI run on eight cores and from one pinned to two cores
+       (``taskset -c 0,1``).
+   * - 25
+     - A sigma over 30 fixed seeds cannot see a systematic layout asymmetry, and the extracted
+       netlist draws new samples, so a locked bound at the schematic's sigma would fail about half
+       the time on a perfect layout.
+     - risk to the drawn comparator's row
+     - The locked row reports the sigma. A project row bounds the drawn comparator's offset without
+       mismatch to 0.45 mV at every corner.
+     - The drawn comparator's own configuration. Not drawn yet (pending row
+       ``drawn_comparator``).
+   * - 26
+     - The full-scale allowance was worked at tt only. At the fs_hot crossing (1.900 V) a switch
+       that adds 10 fF and 2 fF of wiring leaves 1.817 V.
+     - minor
+     - The switch and its input network may add 9 fF to each top plate, from the worst crossing.
+     - ``cdac`` bench at the crossings (``doc/crossings.md``) once the new input network exists
+       (pending row ``sampling_network_revision``).
+   * - 27
+     - A kit MIM input capacitor moves by +14% and -13% at the cap corners while the extracted
+       array stays nominal, so the charge split moves by up to 0.3 LSB.
+     - minor
+     - Judge the split at the cap corners, and prefer a capacitor of the CDAC's finger metal once
+       drawn.
+     - ``model`` bench sampling records at the tt_rc_high and tt_rc_low crossings. Not built yet
+       (pending row ``sampling_network_revision``).
+   * - 28
+     - Once the leaf cells are extracted alone, the top-plate wires between them are in no netlist,
+       so their load and any P to N difference are never simulated.
+     - minor
+     - The top netlist carries an estimated, equal wire load on each top plate until the front end
+       and the CDAC are extracted together.
+     - ``cdac`` bench full scale. Not built yet (pending row ``top_plate_wire_estimate``).
+
+Findings on the second landing
+------------------------------
+
+The landing that completed the specification was read from its netlists, benches and the logs of a
+clean CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - The weights bench ran nine test conversions side by side and the model bench four runs,
+       while the sign-off command ran every other bench at the same time. The load reached 20 to
+       23 on eight cores, and every run took 1.5 to 2.6 times its unloaded time.
+     - breaks the CI time on a loaded or two-core machine
+     - ``boule/jobs.py`` caps each bench's side-by-side runs at the cores that the process may use
+       (``taskset`` is followed) and at its number of runs. The weights, model and memory benches
+       use it.
+     - ``tests/test_jobs.py``; the README's CPU table from the eight-core and two-core CI runs.
+   * - R12
+     - The model's planted fault reran the model bench at three corners, about 45 CPU minutes,
+       because the locked dnl row reads that bench.
+     - breaks the CPU budget
+     - The ``weight_dnl`` bench runs the model's code-density test on the extracted weights with a
+       straight sampled transfer, and its project row holds the DNL to 0.5 LSB. The unary length
+       fault aims at that row. The locked dnl, missing_codes and sndr rows stay on the model bench.
+     - ``[[fault]]`` of ``tests/faults/cdac_unary_length.patch`` in ``signoff/boule.toml``;
+       ``tests/test_density.py``.
+   * - R13
+     - The model bench's full scale was typed in from another run (1.913 V), and it set both the
+       -0.5 dBFS level and the LSB of the sampling rows.
+     - a change of the array or the switch leaves both wrong with no error
+     - The bench measures the full scale from its own steps to codes 0 and 1023, takes the sampling
+       rows' LSB from it, prints the sine's level against it, and fails when the level is off
+       -0.5 dBFS by more than 0.1 dB.
+     - ``model`` bench at every corner (figures full_scale_v and level_dbfs);
+       ``tests/test_sampling.py``.
+   * - R14
+     - The crossing runs predated the loop clock stage's copy of the routed path, the delay cells
+       on ready and the larger latch.
+     - the crossings no longer describe the design
+     - ``make crossings`` rerun on the final design.
+     - ``doc/crossings.md``.
+   * - R15
+     - The comparator's memory test set the output precharge devices, and was not rerun after the
+       latch tripled the gate load on outn and outp.
+     - risk to converts and to the test-pin weights
+     - None needed. The trip point after a large decision of each sign differs by 2.8 uV at
+       ff_hot and 1.0 uV at tt, at a resolution of 1 uV.
+     - ``make comparator-memory`` (``benches/comparator_memory.sp``), recorded in
+       ``doc/failures.md`` (Comparator memory at ff_hot).
+   * - R16
+     - Model agreement sat at its 1 LSB limit at every corner, with misses of opposite sign at the
+       two end inputs: the model's gain was about 0.2% below the transistors'.
+     - risk to model_agreement
+     - The top plate's charge is not linear in its voltage (the switch's dummy and junctions, the
+       comparator's input). The model carries a charge curve per top plate, which adc_dc fits to
+       the top-plate steps of its own searches, and adc_dc prints the transistors' residue where
+       the two searches part for every input whose codes differ.
+     - ``adc_dc`` row model_agreement at every corner; ``tests/test_model.py``.
+   * - R17
+     - ``benches/cdac_array.sp`` repeated ``benches/cdac.sp`` without its meters.
+     - minor
+     - The cdac_array bench runs ``benches/cdac.sp``.
+     - ``cdac_array`` in ``signoff/boule_cdac.toml`` (same full scale, 1.9128 V at tt).
+   * - R18
+     - The comparator deck printed no analysis time.
+     - minor
+     - Every deck prints ngspice's analysis time of each run, and every command bench prints the
+       CPU time of its child processes. ``sweeps/bench_times.py`` reads both.
+     - ``tests/test_cost.py``; the README's CPU table.
