@@ -7,7 +7,7 @@ SYSTEM_PYTHON := $(shell command -v python3)
 # the sign-off command find them on PATH.
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: setup all netlists layout plots datasheet-plots cdac-table test pytest signoff convert memory weights-estimate sizing crossings mismatch clean
+.PHONY: setup all netlists layout plots datasheet-plots cdac-table test pytest signoff convert memory weights-estimate sizing crossings mismatch profile clean
 
 all: netlists layout cosim synth delays flow
 
@@ -104,6 +104,12 @@ crossings: all
 
 mismatch: all
 	$(PYTHON) sweeps/mismatch.py
+
+# TIME POINTS OF A CONVERSION
+# Reruns the deck of the last 'signoff sim signoff/boule.toml adc_dc --corner tt' in build/time_points.
+profile:
+	mkdir -p build/time_points
+	set -o pipefail; $(PYTHON) sweeps/time_points.py | tee build/time_points/table.txt
 
 clean:
 	rm -rf build

@@ -161,3 +161,36 @@ With the loop clock stage copying the routed control, every whole-converter run 
 The power figure fell from 66.7 to 55.6 uW between the CI runs of commits 06d8c57 and 8fee31e, in all three supplies, while only the comparator's latch had changed. A rerun of the adc_power deck at tt, with ready, the comparator's internal ready, arm, clkreq, the register clock, the dac lines and the detectors saved, showed that in the gate-level view each conversion took 11 or 12 comparator cycles for its ten decisions, and 15 or 16 with the earlier latch. Ready pulses there lasted 440 to 1,280 ps, against at least 1,115 ps over the 170 decisions of adc_dc at tt, and the register clock (ready gated by clkreq in one and2_0 into 22 registers) had runt pulses that left the trial unchanged, so the same bit was decided again. The codes stayed right. clkreq rose and fell once per conversion.
 
 Cause: the run's time steps. ngspice lowers trtol to 1 when a deck holds XSPICE devices, which the co-simulated view has and the gate-level view does not. At the default of 7 the gate-level run stepped a median 118 ps through 700 to 780 ns, against 23 ps in the co-simulated run, and every delay after the comparator's detectors came out short. With trtol of 1 the same deck takes exactly ten comparator cycles per conversion, its ready pulses last 1,120 to 1,140 ps, and the power is 50.7 uW (12.1 uW vdda, 33.7 uW vddd, 4.9 uW VREF; one-off run of the final CI's deck). Fix: every whole-converter deck sets trtol to 1 (`boule/converter.py`); the co-simulated decks had it already. The earlier power figures, 66.7 and 55.6 uW, counted the extra cycles.
+
+## Cost of a conversion
+
+A conversion of adc_dc at tt took 35 CPU s unloaded, against the 20 CPU s that the CI budget needs. `make profile` (`sweeps/time_points.py`) reruns the tt deck that the last `signoff sim signoff/boule.toml adc_dc --corner tt` left, with every circuit node saved, and charges each accepted time step to the block whose node moves fastest in that step. A step in which no node moves faster than 1 mV/ns is counted apart. The loop clock stage is every kit cell of the comparator (ready's delay cells included) with its internal nodes, and every net driven in the sections LOOP CLOCK STAGE and CLOCK GATE.
+
+The design of commit 97ab20d (schematic front end, extracted CDAC, co-simulated control), all 17 conversions of the deck:
+
+| Block | Time points a conversion | Share |
+|---|---|---|
+| Loop clock stage | 1,486 | 63.7% |
+| Comparator up to readyint | 345 | 14.8% |
+| Control ports (bridges, port cells, dac lines, data) | 250 | 10.7% |
+| Sample switches | 138 | 5.9% |
+| Finger drivers and CDAC | 63 | 2.7% |
+| Bench sources | 10 | 0.4% |
+| VREF network | 0 | 0.0% |
+| No node above 1 mV/ns | 39 | 1.7% |
+| All accepted steps | 2,332 | |
+
+Within the loop clock stage:
+
+| Element | Time points a conversion | Share of all steps |
+|---|---|---|
+| Ready's delay cells (dlygate4sd3_1, dlygate4sd1_1) | 227 | 9.7% |
+| Arm and conv gate copy (and2b_1, and2_1) | 149 | 6.4% |
+| Margin cells (two dlygate4sd3_1) | 259 | 11.1% |
+| Clock tree (two clkbuf_4) | 138 | 5.9% |
+| Register (dfrtp_1) | 253 | 10.8% |
+| Mux and port cell (mux2i_1, buf_4) | 138 | 5.9% |
+| Replica driver and settling margin (finger, low, slow, late, settled) | 268 | 11.5% |
+| Clock gate and clk driver | 53 | 2.3% |
+
+ngspice counted 2,332 accepted and 946 rejected steps and 14,643 iterations a conversion, and 56.5 s of analysis a conversion. The machine was shared with other jobs (load about 7 on eight cores), and the bench's own run of the same deck took 76.1 s a conversion, so we compare changes by the counts and give the analysis time beside them. The time goes into the searches: the quiet time after each conversion costs 2% of the steps. A rejected step leaves no point in the output, so the profile cannot place the 29% of attempts that were rejected.
