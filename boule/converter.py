@@ -225,8 +225,8 @@ def deck(conditions, differential, title, view="cosim", ripple=None, force_codes
         "ceoc eoc 0 20f",
         "cdecision decision 0 20f",
         "",
-        # A 5 ns ceiling lets the quiet tracking time pass in long steps.
-        f".tran 0.1n {stop:.6g} 0 5n",
+        # A 20 ns ceiling lets the quiet time after each conversion pass in long steps.
+        f".tran 0.1n {stop:.6g} 0 20n",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

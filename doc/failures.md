@@ -194,3 +194,11 @@ Within the loop clock stage:
 | Clock gate and clk driver | 53 | 2.3% |
 
 ngspice counted 2,332 accepted and 946 rejected steps and 14,643 iterations a conversion, and 56.5 s of analysis a conversion. The machine was shared with other jobs (load about 7 on eight cores), and the bench's own run of the same deck took 76.1 s a conversion, so we compare changes by the counts and give the analysis time beside them. The time goes into the searches: the quiet time after each conversion costs 2% of the steps. A rejected step leaves no point in the output, so the profile cannot place the 29% of attempts that were rejected.
+
+Changes tried, one at a time, each against the run before it with the same sixteen codes required at tt, ss_cold and ff_hot (`signoff sim signoff/boule.toml adc_dc`). Counts are per conversion at tt, and the analysis time is ngspice's own, on the shared machine. Two changes that leave the circuit alone and change only the integration (the stimulus breakpoints and the step ceiling below) moved conv_ns by up to 0.4 ns and vref_droop by up to 0.0023 LSB, with the same codes, so we take that as the run-to-run noise of those figures. conv_ns moves that much because the co-simulated control works in 100 ps steps.
+
+| Change | Accepted steps | Rejected steps | Iterations | Analysis s | Codes | Taken |
+|---|---|---|---|---|---|---|
+| None (commit 97ab20d) | 2,332 | 946 | 14,643 | 76.1 | | |
+| Force pins as DC levels and no PWL point where an input repeats | 2,329 | 949 | 14,670 | 56.2 | same at tt and ss_cold, ff_hot not run | no, no gain |
+| Step ceiling 20 ns instead of 5 ns | 2,278 | 944 | 14,511 | 55.7 | same at all three | yes |
