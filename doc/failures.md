@@ -164,7 +164,7 @@ Cause: the run's time steps. ngspice lowers trtol to 1 when a deck holds XSPICE 
 
 ## Cost of a conversion
 
-A conversion of adc_dc at tt took 35 CPU s unloaded, against the 20 CPU s that the CI budget needs. `make profile` (`sweeps/time_points.py`) reruns the tt deck that the last `signoff sim signoff/boule.toml adc_dc --corner tt` left, with every circuit node saved, and charges each accepted time step to the block whose node moves fastest in that step. A step in which no node moves faster than 1 mV/ns is counted apart. The loop clock stage is every kit cell of the comparator (ready's delay cells included) with its internal nodes, and every net driven in the sections LOOP CLOCK STAGE and CLOCK GATE.
+A conversion of adc_dc at tt took 35.0 s of ngspice analysis in the run of commit 06d8c57, against the 20 CPU s that the CI budget needs. `make profile` (`sweeps/time_points.py`) reruns the tt deck that the last `signoff sim signoff/boule.toml adc_dc --corner tt` left, with every circuit node saved, and charges each accepted time step to the block whose node moves fastest in that step. A step in which no node moves faster than 1 mV/ns is counted apart. The loop clock stage is every kit cell of the comparator (ready's delay cells included) with its internal nodes, and every net driven in the sections LOOP CLOCK STAGE and CLOCK GATE.
 
 The design of commit 97ab20d (schematic front end, extracted CDAC, co-simulated control), all 17 conversions of the deck:
 
@@ -193,12 +193,50 @@ Within the loop clock stage:
 | Replica driver and settling margin (finger, low, slow, late, settled) | 268 | 11.5% |
 | Clock gate and clk driver | 53 | 2.3% |
 
-ngspice counted 2,332 accepted and 946 rejected steps and 14,643 iterations a conversion, and 56.5 s of analysis a conversion. The machine was shared with other jobs (load about 7 on eight cores), and the bench's own run of the same deck took 76.1 s a conversion, so we compare changes by the counts and give the analysis time beside them. The time goes into the searches: the quiet time after each conversion costs 2% of the steps. A rejected step leaves no point in the output, so the profile cannot place the 29% of attempts that were rejected.
+ngspice counted 2,332 accepted and 946 rejected steps and 14,643 iterations a conversion, and 56.5 s of analysis a conversion. The machine was shared with other jobs (load about 7 on eight cores), and the bench's own run of the same deck took 76.1 s a conversion, so we compare changes by the counts and give the analysis time beside them. The time goes into the searches: only 1.7% of the steps have no node above 1 mV/ns. A rejected step leaves no point in the output, so the profile cannot place the 29% of attempts that were rejected.
 
-Changes tried, one at a time, each against the run before it with the same sixteen codes required at tt, ss_cold and ff_hot (`signoff sim signoff/boule.toml adc_dc`). Counts are per conversion at tt, and the analysis time is ngspice's own, on the shared machine. Two changes that leave the circuit alone and change only the integration (the stimulus breakpoints and the step ceiling below) moved conv_ns by up to 0.4 ns and vref_droop by up to 0.0023 LSB, with the same codes, so we take that as the run-to-run noise of those figures. conv_ns moves that much because the co-simulated control works in 100 ps steps.
+Changes tried, one at a time, each against the last design taken, with the same sixteen codes required at tt, ss_cold and ff_hot (`signoff sim signoff/boule.toml adc_dc`). Counts are per conversion at tt, and the analysis time is ngspice's own, on the shared machine. The two changes that leave the circuit alone and change only the integration (the stimulus breakpoints and the step ceiling) moved conv_ns by up to 0.41 ns and vref_droop by up to 0.0012 LSB, with the same codes and the same code_err_lsb, agree_lsb and offset_lsb, so we take that as the run-to-run noise. conv_ns ends at the co-simulated control's eoc, whose events fall on the control's 100 ps time unit, which is the likely reason it moves that much.
 
-| Change | Accepted steps | Rejected steps | Iterations | Analysis s | Codes | Taken |
-|---|---|---|---|---|---|---|
-| None (commit 97ab20d) | 2,332 | 946 | 14,643 | 76.1 | | |
-| Force pins as DC levels and no PWL point where an input repeats | 2,329 | 949 | 14,670 | 56.2 | same at tt and ss_cold, ff_hot not run | no, no gain |
-| Step ceiling 20 ns instead of 5 ns | 2,278 | 944 | 14,511 | 55.7 | same at all three | yes |
+| Change | Accepted steps | Rejected steps | Iterations | Analysis s | Codes | conv_ns tt, ss_cold, ff_hot | Taken |
+|---|---|---|---|---|---|---|---|
+| None (commit 97ab20d) | 2,332 | 946 | 14,643 | 76.1 | | 73.83, 102.92, 54.48 | |
+| Force pins as DC levels, no PWL point where an input repeats | 2,329 | 949 | 14,670 | 56.2 | same at tt and ss_cold, ff_hot not run | 73.63, 102.93 | no, no gain |
+| Step ceiling 20 ns instead of 5 ns | 2,278 | 944 | 14,511 | 55.7 | same at all three | 73.73, 103.33, 54.47 | yes |
+| Save list of only what each bench reads (decision or vref left out where unread) | 2,278 | 944 | 14,511 | 56.0 | same at tt, the others not run | 73.73 | no, no gain |
+| One dlygate4sd3_1 into a 4.6 um MIM for the two margin cells | 2,195 | 881 | 13,796 | 45.8 | same at all three | 74.53, 110.43, 54.68 | no, conv_ns |
+
+The margin cells. No kit cell is as slow as two dlygate4sd3_1. With one cell in their place the replica's allowance at ss_n40C_1v60 is 2,831 ps for a dlygate4sd3_1, 2,701 ps for a clkdlybuf4s50_1 and 2,304 ps for a dlymetal6s6s_1, against 3,773 ps (sta with flow/allowance.py's timing of the changed stage). One dlygate4sd3_1 into a 4.6 um MIM keeps 3,784 ps there, but gives 3,582, 1,221, 1,859 and 1,264 ps at ss_100C_1v60, ff_n40C_1v95, tt_025C_1v80 and ff_100C_1v95, 5 to 7% under today's. In ngspice it does not follow the cells it replaces. One-off runs of a copy of flow/allowance.py's free-running loop deck, with the header of each sign-off corner, gave 910, 1,414 and 640 ps from step to treeroot at tt, ss_cold and ff_hot, against 838, 699 and 611 ps for the two cells. The long channels inside the dlygate4sd3_1 are faster at -20 C, while a short-channel output into a MIM is slower there, and the MIM follows the cap corner. The adc_dc run in the table shows it as 7.1 ns more conversion time at ss_cold. That run kept the flow, bridge delays and allowance of commit 97ab20d, since the change was not taken.
+
+Ready's delay cells. With dlygate4sd3_1 alone the decision reached the code register late (Decision late at the code register), and no kit cell is slower. We tried two inverters of our own on vddd in place of the two short inverters before readyint and the dlygate4sd3_1, leaving the dlygate4sd1_1, with the same one-off loop runs. The times are from differ to ready, in ps:
+
+| Ready path | tt rise, fall | ss_cold rise, fall |
+|---|---|---|
+| Design: two inverters, dlygate4sd3_1, dlygate4sd1_1 | 569, 590 | 597, 678 |
+| Pfets 0.5 um long (as in the cells), first nfet 0.8 um | 449, 513 | 465, 455 |
+| Nfets 0.5 um, second pfet 0.8 um | 502, 532 | 872, 474 |
+| Pfets 0.5 um, first pfet as two in series, first nfet 1 um | 503, 868 | 519, 774 |
+| First nfet and second pfet 0.8 um, sized at tt | 559, 565 | 937, 484 |
+
+With 0.5 um pfets the stages were at most 4% slower at ss_cold than at tt, or faster, while the kit cells, whose short-channel stages slow down there, were 5 and 15% slower. A pfet_01v8_hvt longer than 0.5 um was some 400 ps slower at ss_cold than at tt. No sizing held the loop time at both corners, so none went into the flow. On the first 1.6 us of the tt deck the sizing matched at tt took 2.2% off the accepted steps and 3.4% off the iterations.
+
+After the changes taken (commit b329878, `make profile` on the deck of `signoff sim signoff/boule.toml adc_dc --corner tt`), per conversion:
+
+| Block | Commit 97ab20d | Commit b329878 | Share now |
+|---|---|---|---|
+| Loop clock stage | 1,486 | 1,470 | 64.5% |
+| Comparator up to readyint | 345 | 347 | 15.2% |
+| Control ports | 250 | 249 | 10.9% |
+| Sample switches | 138 | 121 | 5.3% |
+| Finger drivers and CDAC | 63 | 63 | 2.8% |
+| Bench sources | 10 | 10 | 0.4% |
+| No node above 1 mV/ns | 39 | 19 | 0.8% |
+| All accepted steps | 2,332 | 2,278 | |
+| Rejected steps | 946 | 944 | |
+| Iterations | 14,643 | 14,511 | |
+| Analysis s (shared machine) | 56.5 | 49.0 | |
+
+Within the loop clock stage the shares are now 10.0% for ready's delay cells, 6.5% for arm and the gate copy, 11.4% for the margin cells, 6.1% for the tree, 10.3% for the register, 6.0% for the mux and port cell, 11.8% for the replica driver and settling margin, and 2.4% for the clock gate and clk driver.
+
+The step ceiling is the only change taken, and it takes 1% off the iterations. Two thirds of the steps are edges of the loop clock stage, each of them a cell of the copied path or one of its margins, and taking edges out of it moved the loop time at ss_cold in every form we found. These levers do not bring a conversion near 20 CPU s.
+
+No design file changed, so the replica's allowance (3,773 ps at ss_n40C_1v60, 1,949 ps at tt_025C_1v80) and the flow stand: `signoff sim signoff/boule.toml flow` on the database of commit 97ab20d gave no violation, 0.0615 ns of setup slack and 0.2975 ns of hold slack. The comparator and cdac benches at tt, ss_cold and ff_hot (`signoff sim`, commit b329878) decided the 0.05 LSB residue right with one ready at all three, with 201, 160 and 246 uV of noise, and gave a full scale of 1.913, 1.915 and 1.910 V.
