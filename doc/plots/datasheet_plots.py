@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -34,6 +35,16 @@ def waves(path):
         names = handle.readline().split()
     data = numpy.loadtxt(path, skiprows=1)
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def printed(path, name):
+    """A figure that a command bench printed as 'name = value' in its log."""
+    if not path.exists():
+        sys.exit(f"{path} is missing: run the bench first")
+    found = re.findall(rf"^{name} = (\S+)$", path.read_text(errors="replace"), re.M)
+    if len(found) != 1:
+        sys.exit(f"{path} prints {name} {len(found)} times")
+    return float(found[0])
 
 
 def save(figure, name):
@@ -87,8 +98,9 @@ def transfer(runs):
         rows = [row for row in table(runs / "model" / corner / "sampling_records.csv") if row["record"] == "ramp"]
         inputs = numpy.array([float(row["input_v"]) for row in rows])
         held = numpy.array([float(row["held_v"]) for row in rows])
+        lsb = printed(runs / "model" / corner / "command.log", "full_scale_v") / 1024
         slope = (held[-1] - held[0]) / (inputs[-1] - inputs[0])
-        error = (held - (held[0] + slope * (inputs - inputs[0]))) / slope / (1.913 / 1024)
+        error = (held - (held[0] + slope * (inputs - inputs[0]))) / slope / lsb
         axis.plot(inputs, error, "o-", color=COLOURS[corner], markersize=3, label=corner)
     axis.set_xlabel("differential input (V)")
     axis.set_ylabel("held error after endpoint fit (LSB)")
