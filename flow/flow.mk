@@ -13,7 +13,9 @@ $(FLOW_ODB): $(FLOW_SOURCES)
 	PYTHON=$(PYTHON) flow/run.sh
 
 # BRIDGE DELAYS of the co-simulated control at the sign-off corners, from the routed timing
-BRIDGE_DELAYS := $(CTRL_CORNERS:%=build/cosim/delays_%.spice)
+# Only the sign-off corners have Liberty files of the routed control, so a crossing corner named in
+# CTRL_CORNERS falls to the estimate of rtl/rtl.mk.
+BRIDGE_DELAYS := $(foreach corner,tt ss_cold ff_hot,build/cosim/delays_$(corner).spice)
 
 $(BRIDGE_DELAYS) &: $(FLOW_ODB) flow/bridge_delays.py flow/timing.tcl
 	$(PYTHON) flow/bridge_delays.py
