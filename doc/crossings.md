@@ -11,15 +11,15 @@ sign-off corners. Below each table, the rows are as the sign-off command judged 
 
 | Crossing | Conditions | offset_mv | clock_delay_ns | resolve_ns | residue_ok | kickback_lsb | noise_uv |
 |---|---|---|---|---|---|---|---|
-| sf_cold | sf, -20 C, 1.62 V | -0.004883 | 2.893 | 2.341 | 1 | 0.0001622 | 184 |
-| sf_hot | sf, 85 C, 1.62 V | -0.004883 | 2.228 | 2.246 | 1 | 0 | 257 |
-| fs_cold | fs, -20 C, 1.62 V | -0.004883 | 2.14 | 3.493 | 1 | 5.405e-05 | 161.1 |
-| fs_hot | fs, 85 C, 1.62 V | -0.004883 | 1.996 | 3.123 | 1 | 0 | 231.4 |
-| ss_hot | ss, 85 C, 1.62 V, high R and C | -0.004883 | 2.908 | 3.297 | 1 | 5.405e-05 | 232.1 |
-| ff_cold | ff, -20 C, 1.62 V, low R and C | -0.004883 | 1.672 | 2.155 | 1 | 0.0002162 | 183.5 |
-| tt_rc_high | tt, 27 C, 1.8 V, high R and C | -0.004883 | 2.244 | 2.57 | 1 | 6.001e-14 | 213.1 |
-| tt_rc_low | tt, 27 C, 1.8 V, low R and C | -0.004883 | 1.948 | 2.57 | 1 | 5.405e-05 | 213.1 |
-| ss_cold_high | ss, -20 C, 1.98 V, high R and C | -0.004883 | 3.185 | 3.401 | 1 | 0.0001081 | 163.3 |
+| sf_cold | sf, -20 C, 1.62 V | -0.004883 | 4.538 | 3.229 | 1 | 0.0002162 | 184 |
+| sf_hot | sf, 85 C, 1.62 V | -0.004883 | 3.734 | 3.096 | 1 | 0.0009189 | 257 |
+| fs_cold | fs, -20 C, 1.62 V | -0.004883 | 3.536 | 4.328 | 1 | 5.405e-05 | 161.1 |
+| fs_hot | fs, 85 C, 1.62 V | -0.004883 | 3.415 | 4.004 | 1 | 5.405e-05 | 218.5 |
+| ss_hot | ss, 85 C, 1.62 V, high R and C | -0.004883 | 4.207 | 4.049 | 1 | 0 | 232.1 |
+| ff_cold | ff, -20 C, 1.62 V, low R and C | -0.004883 | 2.851 | 2.854 | 1 | 0.0001081 | 173.3 |
+| tt_rc_high | tt, 27 C, 1.8 V, high R and C | -0.004883 | 3.426 | 3.297 | 1 | 0.0001081 | 201.3 |
+| tt_rc_low | tt, 27 C, 1.8 V, low R and C | -0.004883 | 3.066 | 3.299 | 1 | 5.405e-05 | 201.3 |
+| ss_cold_high | ss, -20 C, 1.98 V, high R and C | -0.004883 | 3.994 | 3.966 | 1 | 0.0001081 | 163.3 |
 
 - A 0.05 LSB residue gives the right decision and exactly one ready, with no false ready (transistors): met on the schematic, worst 1 at sf_cold
 - Comparator input-referred noise, a .noise estimate at the evaluation operating point (transistors): met on the schematic, worst 256.99 uV at sf_hot
@@ -45,34 +45,39 @@ sign-off corners. Below each table, the rows are as the sign-off command judged 
 
 | Crossing | Conditions | sampling_sndr_db | sampling_inl_lsb |
 |---|---|---|---|
-| sf_cold | sf, -20 C, 1.62 V | 57.81 | 0.8811 |
-| sf_hot | sf, 85 C, 1.62 V | 60.37 | 0.8265 |
-| fs_cold | fs, -20 C, 1.62 V | 54.94 | 1.269 |
-| fs_hot | fs, 85 C, 1.62 V | 59.17 | 0.8782 |
-| ss_hot | ss, 85 C, 1.62 V, high R and C | 57.77 | 1.053 |
-| ff_cold | ff, -20 C, 1.62 V, low R and C | 57.21 | 1.084 |
-| tt_rc_high | tt, 27 C, 1.8 V, high R and C | 64.65 | 0.5862 |
-| tt_rc_low | tt, 27 C, 1.8 V, low R and C | 64.57 | 0.5835 |
-| ss_cold_high | ss, -20 C, 1.98 V, high R and C | 76.62 | 0.1418 |
-| ss_cold_vdda_high | ss, -20 C, vdda 1.98 V, vddd 1.62 V, high R and C | 78.1 | 0.1411 |
-| ss_cold_vddd_high | ss, -20 C, vdda 1.62 V, vddd 1.98 V, high R and C | 54.34 | 1.193 |
+| sf_cold | sf, -20 C, 1.62 V | 57.97 | 0.8378 |
+| sf_hot | sf, 85 C, 1.62 V | 60.75 | 0.8035 |
+| fs_cold | fs, -20 C, 1.62 V | 55.09 | 1.261 |
+| fs_hot | fs, 85 C, 1.62 V | 59.49 | 0.8925 |
+| ss_hot | ss, 85 C, 1.62 V, high R and C | 58.03 | 1.039 |
+| ff_cold | ff, -20 C, 1.62 V, low R and C | 57.43 | 1.052 |
+| tt_rc_high | tt, 27 C, 1.8 V, high R and C | 65.26 | 0.5461 |
+| tt_rc_low | tt, 27 C, 1.8 V, low R and C | 65.25 | 0.5432 |
+| ss_cold_high | ss, -20 C, 1.98 V, high R and C | 76.76 | 0.1334 |
+| ss_cold_vdda_high | ss, -20 C, vdda 1.98 V, vddd 1.62 V, high R and C | 78.61 | 0.07576 |
+| ss_cold_vddd_high | ss, -20 C, vdda 1.62 V, vddd 1.98 V, high R and C | 54.52 | 1.187 |
 
-- Held samples of the sampling network, -0.5 dBFS sine at 31/64 of 2 MS/s, 64 coherent samples (transistors): missed on the schematic, worst 54.339 dB at ss_cold_vddd_high
-- Held samples of the sampling network on a slow ramp over full scale, largest departure after endpoint fit (transistors): missed on the schematic, worst 1.2688 LSB at fs_cold
+- Largest DNL magnitude (model, extracted weights): met on the schematic, worst 0.14083 LSB at sf_hot
+- Missing codes (model, extracted weights): met on the schematic, worst 0 at sf_cold
+- SNDR, -0.5 dBFS sine near Nyquist (model): missed on the schematic, worst 53.909 dB at ss_cold_vddd_high
+- SNDR, -0.5 dBFS sine near Nyquist (model): missed on the schematic (stretch), worst 53.909 dB at ss_cold_vddd_high
+- Held samples of the sampling network, -0.5 dBFS sine at 31/64 of 2 MS/s, 64 coherent samples (transistors): missed on the schematic, worst 54.517 dB at ss_cold_vddd_high
+- Held samples of the sampling network on a slow ramp over full scale, largest departure after endpoint fit (transistors): missed on the schematic, worst 1.261 LSB at fs_cold
 
 ## adc_dc
 
 | Crossing | Conditions | code_err_lsb | conv_ns | vref_droop_lsb | offset_lsb |
 |---|---|---|---|---|---|
-| ss_cold_high | ss, -20 C, 1.98 V, high R and C | 1.015 | 66.95 | 0.05499 | 0 |
-| ss_cold_vdda_high | ss, -20 C, vdda 1.98 V, vddd 1.62 V, high R and C | 1.015 | 71.98 | 0.05415 | 0 |
-| ss_cold_vddd_high | ss, -20 C, vdda 1.62 V, vddd 1.98 V, high R and C | 0.5633 | 70.83 | 0.02697 | 0 |
+| ss_cold_high | ss, -20 C, 1.98 V, high R and C | 1.015 | 83.84 | 0.01753 | 0 |
+| ss_cold_vdda_high | ss, -20 C, vdda 1.98 V, vddd 1.62 V, high R and C | 1.015 | 96.16 | 0.01137 | 0 |
+| ss_cold_vddd_high | ss, -20 C, vdda 1.62 V, vddd 1.98 V, high R and C | 0.5284 | 88.74 | 0.01055 | 0 |
 
 - Sixteen DC inputs, code error after endpoint fit, typical (transistors): met on the schematic, worst 1.015 LSB at ss_cold_high
 - Sixteen DC inputs, code error after endpoint fit (transistors, extracted CDAC): met on the schematic, worst 1.015 LSB at ss_cold_high
-- Sampling edge to end of conversion (transistors, extracted CDAC): met on the schematic, worst 71.976 ns at ss_cold_vdda_high
-- Sampling edge to end of conversion, for 4 MS/s (transistors, extracted CDAC): met on the schematic (stretch), worst 71.976 ns at ss_cold_vdda_high
-- VREF droop at the comparator decisions of a conversion, in LSB of VREF/1024 (transistors, extracted CDAC): met on the schematic, worst 0.05499 LSB at ss_cold_high
+- Sampling edge to end of conversion (transistors, extracted CDAC): met on the schematic, worst 96.163 ns at ss_cold_vdda_high
+- Sampling edge to end of conversion, for 4 MS/s (transistors, extracted CDAC): met on the schematic (stretch), worst 96.163 ns at ss_cold_vdda_high
+- VREF droop at the comparator decisions of a conversion, in LSB of VREF/1024 (transistors, extracted CDAC): met on the schematic, worst 0.017532 LSB at ss_cold_high
+- Model against transistor codes for the sixteen DC inputs: met on the schematic, worst 1 LSB at ss_cold_high
 - Untrimmed converter offset, reported (transistors, extracted CDAC): measured on the schematic (stretch), worst 0 LSB at ss_cold_high
 
 ## cdac_array_lrlc
