@@ -84,7 +84,7 @@ The switch's well junctions use the kit's parasitic diode models from its ngspic
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench outside CI at the corners of `sweeps/boule_crossings.toml` (sf and fs at both temperature ends, ss hot and ff cold at 1.62 V, ss cold at 1.98 V and with split supplies, and the res and cap corners against typical transistors), and runs the drawn CDAC extracted with Magic's low- and high-capacitance metal styles. `doc/crossings.md` holds the figures. The comparator, the CDAC and the whole converter meet their rows at every crossing run. The full scale of the drawn core stays at 1.950 V or more with low-capacitance metal and 1.917 V or more with high-capacitance metal. The sampling rows miss at every crossing at 1.62 V, as above. The crossing runs were made before the loop clock stage became a copy of the routed control, before ready gained its delay cells and before the comparator's latch was enlarged, and have not been run since; the mismatch run (`doc/mismatch.md`) is of the final design. The crossings outside CI still take the estimated bridge delays of `rtl/cosim_delays.py`, since the kit has no Liberty file at most of their conditions.
+`make crossings` runs each block's shortest bench outside CI at the corners of `sweeps/boule_crossings.toml` (sf and fs at both temperature ends, ss hot and ff cold at 1.62 V, ss cold at 1.98 V and with split supplies, and the res and cap corners against typical transistors), and runs the drawn CDAC extracted with Magic's low- and high-capacitance metal styles. `doc/crossings.md` holds the figures of its last run, made on the design of commit c961de1 (the circuit of this README, with the 20 ns step ceiling). The comparator and the CDAC meet their rows at every crossing, and so do the whole converter's rows in adc_dc at ss, -20 C with both supplies at 1.98 V and with either supply alone at 1.98 V (largest code error 1.02 LSB, longest conversion 96.2 ns). The full scale of the drawn core stays at 1.950 V or more with low-capacitance metal and 1.917 V or more with high-capacitance metal, and at 1.900 V or more at every crossing with nominal metal (fs_hot). The sampling rows miss at every crossing at 1.62 V, as above, and the model's SNDR falls to 53.9 to 55.3 dB at four of them (ss_cold_vddd_high, fs_cold, ff_cold, sf_cold). The crossings take the estimated bridge delays of `rtl/cosim_delays.py`, since the kit has no Liberty file of the routed control at most of their conditions.
 
 ## Blocks
 
@@ -130,6 +130,8 @@ make test              # pytest, then signoff run on each configuration in signo
 make convert           # the main job: one whole-converter conversion sequence at tt, printing its codes
 make crossings         # crossing corners and metal styles, writes doc/crossings.md (outside CI)
 make mismatch          # five mismatch samples of adc_dc at tt, writes doc/mismatch.md (outside CI)
+make comparator-memory # the comparator's trip point after a large decision of each sign, at ff_hot and tt (outside CI)
+make profile           # a conversion's time points by block, from the last adc_dc run at tt (outside CI)
 make weights-estimate  # the weight search on the estimate netlist, whose weights are known
 make memory            # back-to-back test conversions against lone ones, after a weights run at tt
 make cdac-table plots  # estimate against extraction, and the layout plot (needs PYTHON_EXE with klayout)
