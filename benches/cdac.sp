@@ -123,4 +123,9 @@ xcomp topp topn clkreq ready decision vdda 0 vddd 0 vrefpad boule_comparator
 .meas tran full_scale_v param='code0_p-code0_n-code1023_p+code1023_n'
 .meas tran csample_ff param='min(charge_p,charge_n)/0.05*1e15'
 
+* One thread a run, as in every other deck. Batch mode runs the analysis after this block,
+* once; a run command here would run it twice.
+.control
+set num_threads=1
+.endc
 .end

@@ -156,6 +156,7 @@ def deck(conditions, title, positive, negative, stop, saves, steps=((0.0, 512),)
         "",
         f".tran 0.1n {stop:.6g} 0 2n",
         ".control",
+        "set num_threads=1",  # one thread a run, as in boule/converter.py
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(saves),

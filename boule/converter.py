@@ -228,6 +228,9 @@ def deck(conditions, differential, title, view="cosim", ripple=None, force_codes
         # A 20 ns ceiling lets the quiet time after each conversion pass in long steps.
         f".tran 0.1n {stop:.6g} 0 20n",
         ".control",
+        # One thread a run: the kit's transistors load in two OpenMP threads by default, which gave
+        # the same waveforms for 30% more CPU time, and the benches already run side by side.
+        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(["v(sample)", "v(eoc)", "v(decision)", "v(vref)", *(f"v(data{bit})" for bit in range(BITS)), *saves]),

@@ -68,7 +68,7 @@ def with_control(text, lines, stop=None):
         head, count = re.subn(r"(?m)^(\.tran\s+\S+\s+)\S+", lambda match: f"{match[1]}{stop:.6g}", head)
         if count != 1:
             sys.exit("time_points: the deck has no single .tran line")
-    return head + "\n".join([".control", *lines, ".endc", ".end"]) + "\n"
+    return head + "\n".join([".control", "set num_threads=1", *lines, ".endc", ".end"]) + "\n"
 
 
 def ngspice(folder, name, text):
