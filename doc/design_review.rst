@@ -414,7 +414,8 @@ clean CI run.
      - breaks the CI time on a loaded or two-core machine
      - ``boule/jobs.py`` caps each bench's side-by-side runs at the cores that the process may use
        (``taskset`` is followed) and at its number of runs. The weights, model and memory benches
-       use it.
+       use it. Every deck runs ngspice in one thread, since its second thread cost more CPU time
+       than it saved once runs shared the cores (``doc/failures.md``, One ngspice thread a run).
      - ``tests/test_jobs.py``; the README's CPU table from the eight-core and two-core CI runs.
    * - R12
      - The model's planted fault reran the model bench at three corners, about 45 CPU minutes,

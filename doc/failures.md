@@ -325,3 +325,9 @@ Two solver settings were tried on the first 600 ns of the same tt deck (reset an
 The step ceiling is the only change taken, and it takes 1% off the iterations. Two thirds of the steps are edges of the loop clock stage, each of them a cell of the copied path or one of its margins, and taking edges out of it moved the loop time at ss_cold in every form we found. These levers do not bring a conversion near 20 CPU s.
 
 No design file changed, so the replica's allowance (3,773 ps at ss_n40C_1v60, 1,949 ps at tt_025C_1v80) and the flow stand: `signoff sim signoff/boule.toml flow` on the database of commit 97ab20d gave no violation, 0.0615 ns of setup slack and 0.2975 ns of hold slack. The comparator and cdac benches at tt, ss_cold and ff_hot (`signoff sim`, commit b329878) decided the 0.05 LSB residue right with one ready at all three, with 201, 160 and 246 uV of noise, and gave a full scale of 1.913, 1.915 and 1.910 V.
+
+### One ngspice thread a run
+
+ngspice evaluates the kit's transistors in two OpenMP threads unless a deck sets num_threads, and the sign-off command's OMP_NUM_THREADS does not reach it. On a shared machine the second thread costs more CPU time than it saves. The first 1.6 us of the adc_dc deck at tt, run side by side in both forms (one-off runs, eight-core machine): two threads took 216 s of user time in 119 s, one thread 166 s of user time in 168 s, with the same waveforms to the last printed digit. The cdac deck, run 4, 8 and 12 times at once with one thread, took the same, 25% and 33% more analysis time than alone; with two threads, 8 at once took 40 to 60% more. Every deck now sets `num_threads=1` first in its control block (the whole-converter decks in `boule/converter.py`, the model bench, the profile, and `benches/cdac.sp`). In the cdac deck the control block holds only that line: with `run` inside it, ngspice in batch mode ran the analysis a second time and the second run's measures failed.
+
+`signoff sim signoff/boule.toml adc_dc cdac` with one thread (commit 2be909c, three corners side by side) gave the same codes and figures as the CI run of commit c961de1: conv_ns 73.726, 103.33 and 54.474 ns, code_err_lsb 0.540, 0.563 and 0.515, vref_droop 0.0151, 0.0098 and 0.0297 LSB, agree_lsb 1, 0 and 1, and a full scale of 1.9128 V with 241.71 fF at tt. The adc_dc runs took 1,049, 1,062 and 938 s of analysis, about 62 s a conversion, which with one thread is also their CPU time.
