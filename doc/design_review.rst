@@ -189,7 +189,7 @@ Findings 10 to 12 come from reading the first landing, 13 to 20 from a review of
        wells step after sampling.
      - breaks sampling nonlinearity
      - Dummies in wells of their own, on the rails.
-     - ``model`` bench, row ``sampling_inl``. Missed at tt (0.58 LSB) and ss_cold (1.20 LSB);
+     - ``model`` bench, row ``sampling_inl``. Missed at tt (0.54 LSB) and ss_cold (1.21 LSB) in the final CI run;
        the dummies' own charge, not the well step, sets it (``doc/failures.md``). Pending row
        ``boule:spec:sampling_inl``.
    * - 15
@@ -359,7 +359,9 @@ name the pending row that holds them open.
      - Budget of 170 CPU minutes, a cheaper conversion, fewer weight runs, a shorter model bench,
        the model fault on a short bench, and side-by-side runs sized by the cores (R11 to R13).
      - The README's CPU table from a clean CI run on eight cores and from one pinned to two cores
-       (``taskset -c 0,1``).
+       (``taskset -c 0,1``). Not met: 53.0 minutes and 370 CPU minutes on eight cores, 146.1
+       minutes and 283 CPU minutes on two (pending row ``ci_time``, ``doc/failures.md``, CI time
+       on two cores).
    * - 25
      - A sigma over 30 fixed seeds cannot see a systematic layout asymmetry, and the extracted
        netlist draws new samples, so a locked bound at the schematic's sigma would fail about half
@@ -417,6 +419,8 @@ clean CI run.
        use it. Every deck runs ngspice in one thread, since its second thread cost more CPU time
        than it saved once runs shared the cores (``doc/failures.md``, One ngspice thread a run).
      - ``tests/test_jobs.py``; the README's CPU table from the eight-core and two-core CI runs.
+       The load of the eight-core run still reached 17, from the sign-off command's job a core
+       with the weights, model and comparator benches running together.
    * - R12
      - The model's planted fault reran the model bench at three corners, about 45 CPU minutes,
        because the locked dnl row reads that bench.

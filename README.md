@@ -15,25 +15,27 @@ Boule is a 10-bit, 2 MS/s fully differential SAR ADC in SKY130 at 1.8 V, meant f
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone (commit 41132b8, 25 December 2026), read from the bench logs that it leaves. The CDAC is the drawn core, extracted by Magic with nominal metal. The switch, comparator and VREF decap are schematics with junction areas. The control is co-simulated in Icarus through its kit port cells, with the delays of the routed control, except in the power bench, which simulates its synthesized kit-cell netlist. The model is `model/boule_adc_model.sv` in Icarus with the extracted weights and the block runs of the same corner. "tt" is tt, 1.8 V, 27 C; "ss_cold" is ss, 1.62 V, -20 C with high resistance and capacitance; "ff_hot" is ff, 1.98 V, 85 C with low resistance and capacitance.
+Every figure in this table comes from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone on eight cores (commit 2be909c, 26 December 2026), read from the bench logs and the table that it leaves. The CDAC is the drawn core, extracted by Magic with nominal metal. The switch, comparator and VREF decap are schematics with junction areas. The control is co-simulated in Icarus through its kit port cells, with the delays of the routed control, except in the power bench, which simulates its synthesized kit-cell netlist. The model is `model/boule_adc_model.sv` in Icarus with the extracted weights and the block runs of the same corner. "tt" is tt, 1.8 V, 27 C; "ss_cold" is ss, 1.62 V, -20 C with high resistance and capacitance; "ff_hot" is ff, 1.98 V, 85 C with low resistance and capacitance.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
 | Code error of sixteen DC inputs after endpoint fit | adc_dc | at most 2 LSB | 0.54 LSB | 0.56 LSB | 0.52 LSB | transistors, extracted CDAC |
-| Conversion time from the sampling edge | adc_dc | at most 300 ns (stretch 200 ns) | 73.8 ns | 102.9 ns | 54.5 ns | transistors, extracted CDAC |
-| VREF droop at the decisions | adc_dc | at most 0.25 LSB | 0.014 LSB | 0.011 LSB | 0.030 LSB | transistors, extracted CDAC |
-| Model against transistor codes, sixteen DC inputs | adc_dc | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and transistors |
+| Conversion time from the sampling edge | adc_dc | at most 300 ns (stretch 200 ns) | 73.7 ns | 103.3 ns | 54.5 ns | transistors, extracted CDAC |
+| VREF droop at the decisions | adc_dc | at most 0.25 LSB | 0.015 LSB | 0.010 LSB | 0.030 LSB | transistors, extracted CDAC |
+| Model against transistor codes, sixteen DC inputs | adc_dc | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | model and transistors |
 | Converter offset, untrimmed | adc_dc | reported | 0 LSB | 0 LSB | 0 LSB | transistors, extracted CDAC |
 | Mid-scale code under 50 mV, 1.37 MHz supply ripple, at 1.68 V and 1.92 V | adc_ripple | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | transistors, extracted CDAC |
 | Differential full scale | cdac | at least 1.8 V | 1.913 V | 1.915 V | 1.910 V | transistors, extracted CDAC |
 | Sampled capacitance per side, metered between switch and top plate | cdac | at least 200 fF | 241.7 fF | 242.2 fF | 241.4 fF | transistors, extracted CDAC |
 | Test-pin weights against the extracted weights | weights | at most 0.25 LSB | 0.046 LSB | | | transistors, extracted CDAC |
 | Power with VREF at 2 MS/s | adc_power | at most 100 uW | 50.7 uW | | | transistors, gate-level control |
-| SNDR, -0.5 dBFS at 31/64 of fs | model | at least 56 dB (stretch 59 dB) | 58.6 dB | 54.1 dB, missed | 60.1 dB | model |
+| SNDR, -0.5 dBFS at 31/64 of fs | model | at least 56 dB (stretch 59 dB) | 58.9 dB | 54.1 dB, missed | 60.1 dB | model |
 | Largest DNL | model | at most 0.5 LSB | 0.11 LSB | 0.09 LSB | 0.13 LSB | model |
 | Missing codes | model | none | 0 | 0 | 0 | model |
-| Sampling network SNDR, held samples | model | at least 62 dB (project row) | 65.2 dB | 54.5 dB, missed | 69.1 dB | transistors, extracted CDAC |
-| Sampling network static transfer after endpoint fit | model | at most 0.5 LSB (project row) | 0.54 LSB, missed | 1.20 LSB, missed | 0.26 LSB | transistors, extracted CDAC |
+| Sampling network SNDR, held samples | model | at least 62 dB (project row) | 65.2 dB | 54.5 dB, missed | 69.0 dB | transistors, extracted CDAC |
+| Sampling network static transfer after endpoint fit | model | at most 0.5 LSB (project row) | 0.54 LSB, missed | 1.21 LSB, missed | 0.27 LSB | transistors, extracted CDAC |
+| Full scale from the model bench's own code steps, and the sine's level against it | model | level within 0.1 dB of -0.5 dBFS (the bench stops otherwise) | 1.908 V, -0.48 dBFS | 1.904 V, -0.46 dBFS | 1.910 V, -0.49 dBFS | transistors, extracted CDAC |
+| Largest DNL of the code-density test on the extracted weights, straight sampled transfer | weight_dnl | at most 0.5 LSB (project row) | 0.023 LSB | | | model |
 | Comparator input noise (.noise estimate) | comparator | at most 300 uV (project row) | 201 uV | 160 uV | 246 uV | transistors |
 | Comparator decision on a 0.05 LSB residue, one ready | comparator | right (project row) | right | right | right | transistors |
 | Comparator offset sigma, 30 fixed-seed samples | comparator | reported | 5.79 mV | | | transistors |
@@ -43,15 +45,21 @@ Every figure in this table comes from `signoff run signoff/boule.toml` in the fi
 | Worst setup slack, 5% derate | flow | at least 0 ns | 0.062 ns | | | routed control, five Liberty files |
 | Worst hold slack, 5% derate | flow | at least 0 ns | 0.298 ns | | | routed control, five Liberty files |
 
-`signoff run signoff/boule.toml` ended SIGNOFF OPEN in that run, with every failing row on the pending list and the three planted faults of this configuration caught (the CDAC halves alike, a unary length typed wrong in the geometry table, and the control's hold without reset). `signoff run signoff/boule_cdac.toml` ended SIGNOFF PASS: zero DRC errors in KLayout and Magic, LVS matched with 304 devices and every finger as a net, the full scale of the drawn core alone at 1.913, 1.915 and 1.910 V, and the planted layout fault caught by LVS. The open rows are SNDR at ss_cold, held there by the sampling network, and the two sampling rows after three recorded attempts. `signoff/pending` lists them with their best figures.
+`signoff run signoff/boule.toml` ended SIGNOFF OPEN in that run, with every failing row on the pending list and the three planted faults of this configuration caught: the CDAC halves alike, a unary length typed wrong in the geometry table (caught by the weight_dnl row), and the control's hold without reset. `signoff run signoff/boule_cdac.toml` ended SIGNOFF PASS: zero DRC errors in KLayout and Magic, LVS matched with 304 devices and every finger as a net, the full scale of the drawn core alone at 1.913, 1.915 and 1.910 V, and the planted layout fault caught by LVS. The open rows are SNDR at ss_cold, held there by the sampling network, and the two sampling rows after three recorded attempts. `signoff/pending` lists them with their best figures.
 
 The control's bench around the model ran 491 conversions, 56 test conversions and 4 special cases with no failure. Its one listed miss is a ready that arrives across the next sampling edge: the gated register clock then stores the stale decision as the next MSB. In the circuit a rising sample resets the comparator, so its ready cannot come that late, and the case stays in the bench as a printed miss (`doc/logic_bench.md`, Known miss).
 
-The power splits into 12.1 uW from vdda, 33.7 uW from vddd and 4.9 uW from VREF. Earlier CI runs gave 66.7 and 55.6 uW, because the gate-level deck ran with time steps too coarse for the comparator's edges and counted extra comparator cycles (`doc/failures.md`, Extra comparator cycles in the gate-level control). The logic supply carries the control with its port cells and the comparator's loop clock stage, whose copy of the routed path switches its tree, register and port cell at every decision. The test-pin weights of bits 0 to 5 came out within 0.046 LSB of the extracted finger capacitances, at a search resolution of 0.047 LSB. The known-answer run on the estimate netlist (`make weights-estimate`, `signoff sim` at tt, run before the loop clock stage changed) gave 0.046 LSB against the estimate's exact weights.
+The power splits into 12.1 uW from vdda, 33.7 uW from vddd and 4.9 uW from VREF. Earlier CI runs gave 66.7 and 55.6 uW, because the gate-level deck ran with time steps too coarse for the comparator's edges and counted extra comparator cycles (`doc/failures.md`, Extra comparator cycles in the gate-level control). The logic supply carries the control with its port cells and the comparator's loop clock stage, whose copy of the routed path switches its tree, register and port cell at every decision.
+
+The test-pin weights of bits 0 to 5 came out within 0.046 LSB of the extracted finger capacitances, at a search resolution of 0.047 LSB, in 36 bisection runs (two steps of 0.09375 LSB each side of each estimate). The known-answer runs on the estimate netlist, whose weights are exact, gave the same weights within 0.05 LSB with 36 runs as with 45 (`doc/weights.md`).
+
+The model bench measures the full scale from its own steps to codes 0 and 1023 and takes the sampling rows' LSB from it. It reads 0.2 to 0.3% below the cdac bench, because the steps are taken while the top plates hold the positive end of full scale, where the switch's junctions add capacitance (`doc/failures.md`, Full scale of the model bench's code steps). The weight_dnl row runs the model's code-density test alone on the extracted weights, with no noise, no offset and a straight sampled transfer; it is the row that the planted unary-length fault breaks (0.99 LSB with the fault, in a one-off `signoff sim` on a patched copy), so the fault no longer reruns the model bench.
+
+The model carries each top plate's charge curve, which adc_dc fits to the top-plate steps of its own searches (vc1 about 0.035 /V at tt and ff_hot and 0.022 /V at ss_cold). With it the end inputs agree at every corner. The codes that still differ are threshold straddles, which adc_dc prints with the transistors' residue where the two searches part: at tt 202 against 203 (residue -0.028 LSB at the last decision) and 827 against 828 (-0.020 LSB at decision 8), at ff_hot 202 against 203 (+0.016 LSB at the last decision), and none at ss_cold (`doc/failures.md`, Model against transistor codes at the end inputs).
 
 The converter offset reads 0 LSB at all three corners without mismatch, at the 0.5 LSB resolution of the endpoint fit. Over five fixed-seed mismatch samples of the whole converter at tt (`make mismatch` on the design of commit 8fee31e) it spans -5.0 to 4.5 LSB, with a standard deviation of 3.4 LSB, and the code error after endpoint fit stays at 0.63 to 0.91 LSB. The model agreement row holds for devices without mismatch: in these samples the model, which runs adc_dc's held top plates without the comparator's offset, differs from the transistor codes by 1 to 6 LSB. The table is in `doc/mismatch.md`.
 
-The conversion is 16 to 25 ns longer than with the first loop clock stage, whose replica left out the control's clock tree and port load. Each step now waits for a copy of the routed control's path from ready to a dac line, with 10% of margin at the slow Liberty corner (`doc/flow.md`).
+Each step of the search waits for a copy of the routed control's path from ready to a dac line, with 10% of margin at the slow Liberty corner (`doc/flow.md`).
 
 ## Drawn CDAC
 
@@ -142,27 +150,35 @@ On a clean machine `make setup all convert` builds everything and runs the main 
 
 ## CPU time
 
-The final `.ci/run` on a clean clone (commit 41132b8) took 48.5 minutes on eight cores and 295 CPU minutes of user time (`/usr/bin/time -v`); `signoff run signoff/boule.toml` spent 36.5 minutes on its benches and 8.4 minutes on its three planted faults. The run of commit 06d8c57, with the same benches and the smaller comparator latch, took 28.7 minutes and 185 CPU minutes, and the run of 8fee31e took 54.3 minutes. In the slower runs the load average reached 20 to 23 on the eight cores, because the model and weights benches run their records side by side while the sign-off command runs other benches beside them, and the same ngspice runs took 1.5 to 2.6 times their CPU time of the 28.7-minute run. CI therefore misses its 30-minute aim, and `signoff/pending` carries the figure.
+Two runs of `.ci/run` on clean clones of the final design, each with an empty HOME and timed by `/usr/bin/time -v`, on the eight-core development machine (26 December 2026):
 
-The table is printed by `sweeps/bench_times.py` from the final run's folders: ngspice's own count of analysis time, summed over the runs of each bench and corner, and the wall time of the corner's run folder. The comparator deck prints no analysis time.
+| Run | Commit | Wall | User time | Sign-off benches | Planted faults | Result |
+|---|---|---|---|---|---|---|
+| Eight cores | 2be909c | 53.0 min | 370 CPU min | 46.1 min | 2.5 min | green |
+| Pinned to two cores (`taskset -c 0,1 bash .ci/run`) | d7f44f3 (documents only changed) | 146.1 min | 283 CPU min | 137.4 min | 2.8 min | green |
 
-| Bench | Corner | Runs | ngspice analysis (CPU min) | Wall (min) |
-|---|---|---|---|---|
-| adc_dc | tt, ss_cold, ff_hot | 1 each | 16.9, 18.4, 15.1 | 17.0, 18.5, 15.2 |
-| adc_ripple | tt at 1.68 V and 1.92 V | 1 each | 18.0, 20.6 | 18.2, 20.7 |
-| adc_ripple | ss_cold at 1.68 V and 1.92 V | 1 each | 20.2, 24.3 | 20.3, 24.5 |
-| adc_ripple | ff_hot at 1.68 V and 1.92 V | 1 each | 15.0, 21.3 | 15.1, 21.3 |
-| weights | tt | 45 test conversions, 9 side by side | 54.2 | 7.0 |
-| model | tt, ss_cold, ff_hot | sine and ramp side by side | 15.1, 15.1, 12.4 | 6.5, 6.5, 5.5 |
-| adc_power | tt | 3 conversions, gate-level control | 9.9 | 10.2 |
-| cdac | tt, ss_cold, ff_hot | code steps | 0.2, 0.3, 0.3 | 0.2, 0.3, 0.4 |
-| comparator | tt | nominal and 30 samples | not printed | 2.8 |
-| comparator | ss_cold, ff_hot | nominal | not printed | 1.9, 1.5 |
-| logic | none | reset test and the control's bench in Icarus | not printed | under 0.1 |
-| flow | none | routed control timed in openroad | not printed | under 0.1 |
+The two runs gave the same figure in every row of the sign-off table (its values file, compared line by line). Both miss the budget: 170 CPU minutes, 30 minutes on eight cores and 110 minutes on two. On a two-core machine of this speed CI would also overrun its 120 minutes. `signoff/pending` carries the figures (ci_time), and `doc/failures.md` (CI time on two cores) holds the analysis.
 
-ngspice counts its analysis time as elapsed time, so on a loaded machine it reads above the CPU time that a run really had. The analysis times sum to about 277 minutes, against 295 CPU minutes of user time for the whole of CI, which also holds the comparator runs, the builds and the planted faults. The adc_ripple run at ss_cold and 1.92 V is the longest single run.
+The table is printed by `sweeps/bench_times.py` from each run's folders. CPU is the user and system time of a command bench's child processes, which the bench prints; for the two decks (cdac and comparator), which print none, it is ngspice's own count of analysis time, an elapsed time that reads above the CPU time on a loaded machine. Wall is the time from the first to the last file of the corner's run folder.
 
-One conversion of adc_dc at tt cost 59.8 s of ngspice analysis in the final CI run (1,017 s for 17 conversions) and 35.0 s in the run of commit 06d8c57, against 30.7 s before the loop clock stage became a copy of the routed control and 13.4 s for the earlier stage on the development machine with fewer jobs beside it. The time goes into the 50 ns of each search, not into tracking, and about half of the time points in a conversion are set by the loop clock stage, a chain of about twelve edges for every bit, which must stay transistors because it is the loop's timing reference. The KLU solver and a 5 ns step ceiling gave the same sixteen codes as the default solver and a 1 ns ceiling, in 17% less time. The runs are written up in `doc/failures.md` (Slow whole-converter runs).
+| Bench | Corner | Runs | Eight cores: CPU (min) | Eight cores: wall (min) | Two cores: CPU (min) | Two cores: wall (min) |
+|---|---|---|---|---|---|---|
+| adc_dc | tt, ss_cold, ff_hot | 17 conversions each | 22.3, 22.6, 20.7 | 22.7, 23.0, 20.8 | 16.2, 16.2, 15.2 | 16.3, 16.2, 15.3 |
+| adc_ripple | tt at 1.68 V and 1.92 V | 17 conversions each | 22.1, 23.5 | 22.1, 25.3 | 16.1, 15.0 | 16.1, 15.0 |
+| adc_ripple | ss_cold at 1.68 V and 1.92 V | 17 conversions each | 23.4, 26.3 | 25.1, 31.3 | 15.0, 18.8 | 15.1, 18.8 |
+| adc_ripple | ff_hot at 1.68 V and 1.92 V | 17 conversions each | 19.8, 20.6 | 20.0, 25.4 | 14.1, 16.4 | 14.1, 19.9 |
+| weights | tt | 36 test conversions (two estimate and two bisection runs for each of nine thresholds), up to one a core side by side | 22.6 | 9.6 | 17.2 | 13.9 |
+| model | tt, ss_cold, ff_hot | sine and ramp records, up to one a core side by side | 11.5, 12.2, 12.3 | 9.7, 9.8, 8.5 | 10.1, 11.0, 10.7 | 7.9, 11.1, 10.6 |
+| weight_dnl | none | code-density test in Icarus | 2.4 | 2.4 | 2.7 | 2.8 |
+| adc_power | tt | 3 conversions, gate-level control | 8.4 | 13.1 | 6.7 | 9.0 |
+| cdac | tt, ss_cold, ff_hot | code steps (deck, analysis time) | 0.4, 0.4, 0.5 | 0.4, 0.4, 0.6 | 0.3, 0.3, 0.4 | 0.3, 0.3, 0.4 |
+| comparator | tt | nominal and 30 samples (deck, analysis time) | 80.9 | 5.5 | 59.1 | 2.9 |
+| comparator | ss_cold, ff_hot | nominal (deck, analysis time) | 2.2, 2.2 | 2.4, 2.4 | 1.8, 1.9 | 2.0, 2.1 |
+| logic | none | reset test and the control's bench in Icarus | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
+| flow | none | routed control timed in openroad | 0.1 | 0.1 | 0.1 | 0.1 |
 
-The weight search now takes each threshold's estimate from the top-plate residue at the comparator's clock edge, in two runs at default tolerances, and then bisects 0.1875 LSB each side through the test pin in three runs at reltol 1e-4, vntol 1e-6 and chgtol 1e-15. On the estimate netlist the same search at reltol 1e-5, vntol 1e-7 and chgtol 1e-16 made the same decision in all 27 bisection runs, in three times the analysis time.
+The comparator's 31 runs at tt are separate jobs of the sign-off command, so the wall of their corner folder covers only the last of them. In the two-core run the nine whole-converter runs of adc_dc and adc_ripple took 143 CPU minutes, the comparator's 33 runs about 63, the model bench 32, the weights bench 17, and the builds, pytest and planted faults about 17.
+
+The same ngspice run costs more CPU time when the machine is loaded: adc_dc at tt took 16.2 CPU minutes in the two-core run, beside one other run, and 22.3 in the eight-core run, where the load reached 17 while the model, weights and comparator benches ran together. A conversion of adc_dc at tt costs 57 CPU s alone on a core (974 s for 17 conversions in the two-core run) and 79 s in the eight-core run, against the plan's 20 s (`doc/failures.md`, Cost of a conversion). Every deck runs ngspice in one thread (`doc/failures.md`, One ngspice thread a run), and each bench that runs its records side by side starts at most one a core that it may use.
+
+The weight search takes each threshold's estimate from the top-plate residue at the comparator's clock edge, in two runs at default tolerances, and then bisects 0.09375 LSB each side in two runs at reltol 1e-4, vntol 1e-6 and chgtol 1e-15 (`doc/weights.md`).

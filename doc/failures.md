@@ -331,3 +331,19 @@ No design file changed, so the replica's allowance (3,773 ps at ss_n40C_1v60, 1,
 ngspice evaluates the kit's transistors in two OpenMP threads unless a deck sets num_threads, and the sign-off command's OMP_NUM_THREADS does not reach it. On a shared machine the second thread costs more CPU time than it saves. The first 1.6 us of the adc_dc deck at tt, run side by side in both forms (one-off runs, eight-core machine): two threads took 216 s of user time in 119 s, one thread 166 s of user time in 168 s, with the same waveforms to the last printed digit. The cdac deck, run 4, 8 and 12 times at once with one thread, took the same, 25% and 33% more analysis time than alone; with two threads, 8 at once took 40 to 60% more. Every deck now sets `num_threads=1` first in its control block (the whole-converter decks in `boule/converter.py`, the model bench, the profile, and `benches/cdac.sp`). In the cdac deck the control block holds only that line: with `run` inside it, ngspice in batch mode ran the analysis a second time and the second run's measures failed.
 
 `signoff sim signoff/boule.toml adc_dc cdac` with one thread (commit 2be909c, three corners side by side) gave the same codes and figures as the CI run of commit c961de1: conv_ns 73.726, 103.33 and 54.474 ns, code_err_lsb 0.540, 0.563 and 0.515, vref_droop 0.0151, 0.0098 and 0.0297 LSB, agree_lsb 1, 0 and 1, and a full scale of 1.9128 V with 241.71 fF at tt. The adc_dc runs took 1,049, 1,062 and 938 s of analysis, about 62 s a conversion, which with one thread is also their CPU time.
+
+## CI time on two cores
+
+The changes of this round that cost nothing in any figure were all taken: the weights and model benches start at most one ngspice run a core that they may use (Model and weights benches over the core count), the weight search takes 36 runs instead of 45, the model bench holds its records for 74 ns instead of 300 ns, the unary length fault aims at the weight_dnl bench instead of rerunning the model bench, the conversion decks have a 20 ns step ceiling (Cost of a conversion), and every deck runs ngspice in one thread (One ngspice thread a run). `.ci/run` on clean clones of the final design with an empty HOME (26 December 2026, eight-core development machine, `/usr/bin/time -v`):
+
+| Run | Wall | User time | Sign-off benches | Against |
+|---|---|---|---|---|
+| Commit 41132b8, eight cores | 48.5 min | 295 CPU min | 36.5 min | |
+| Commit 2be909c, eight cores | 53.0 min | 370 CPU min | 46.1 min | 30 min and 170 CPU min |
+| Commit d7f44f3 (documents only changed), `taskset -c 0,1` | 146.1 min | 283 CPU min | 137.4 min | 110 min, and CI's 120 min on a two-core machine |
+
+Both runs were green and both miss the budget. The two-core run is the one that counts for a machine of this kind, and it shows where the time goes, since there the CPU time of a run is close to its time alone on a core. Of its 283 CPU minutes, the nine whole-converter runs of adc_dc and adc_ripple took 143 (17 conversions each, 57 CPU s a conversion at tt), the comparator's 33 runs about 63, the model bench 32, the weights bench 17, adc_power 7, weight_dnl 3, and the builds, pytest and planted faults about 17. To finish within 110 minutes on two cores the whole of CI must come to about 200 CPU minutes.
+
+The eight-core run took more CPU time than the one of commit 41132b8, though each run now has one thread and the weights and model benches less work. Its whole-converter runs took 20.7 to 26.3 CPU minutes each, against 14.1 to 18.8 in the two-core run, because the sign-off command starts a job a core and the weights, model and comparator benches then ran together with up to eight runs each, a load of 17 on the eight cores. That is the sign-off command's own scheduling, which the benches do not change.
+
+The two levers left are the cost of a conversion and the comparator deck. A conversion's 2,278 accepted and 944 rejected time points are two thirds the loop clock stage, whose copy of the routed path must keep its delay at every corner (Cost of a conversion), and 77% of ngspice's analysis time goes into loading the matrix, that is into evaluating the kit transistors (adc_dc at tt in the eight-core run: 1,045 of 1,353 s, with 122.8 s of factoring and 31.9 s of solving). The comparator deck runs, for each of its 31 samples at tt, thirteen 9 ns bisection runs, a 32 ns loop run, a 20 ns residue run and a noise analysis, with the CDAC and its 304 drivers on the top plates and a 25 ps step ceiling, about 1.9 CPU minutes a sample. Neither was changed in this round: each change there moves a timing figure or the offset search's last decisions, and has to be shown to give the same figures at every corner and sample before it is taken.
