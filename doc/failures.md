@@ -347,3 +347,5 @@ Both runs were green and both miss the budget. The two-core run is the one that 
 The eight-core run took more CPU time than the one of commit 41132b8, though each run now has one thread and the weights and model benches less work. Its whole-converter runs took 20.7 to 26.3 CPU minutes each, against 14.1 to 18.8 in the two-core run, because the sign-off command starts a job a core and the weights, model and comparator benches then ran together with up to eight runs each, a load of 17 on the eight cores. That is the sign-off command's own scheduling, which the benches do not change.
 
 The two levers left are the cost of a conversion and the comparator deck. A conversion's 2,278 accepted and 944 rejected time points are two thirds the loop clock stage, whose copy of the routed path must keep its delay at every corner (Cost of a conversion), and 77% of ngspice's analysis time goes into loading the matrix, that is into evaluating the kit transistors (adc_dc at tt in the eight-core run: 1,045 of 1,353 s, with 122.8 s of factoring and 31.9 s of solving). The comparator deck runs, for each of its 31 samples at tt, thirteen 9 ns bisection runs, a 32 ns loop run, a 20 ns residue run and a noise analysis, with the CDAC and its 304 drivers on the top plates and a 25 ps step ceiling, about 1.9 CPU minutes a sample. Neither was changed in this round: each change there moves a timing figure or the offset search's last decisions, and has to be shown to give the same figures at every corner and sample before it is taken.
+
+A first try on the comparator deck, after the final CI runs: each of the thirteen bisection runs ends at 6 ns instead of 9 ns, with the decision read at 5.99 ns (`signoff sim signoff/boule.toml comparator` on a copy of the final design, 30 samples at tt, compared with the two-core CI run's folders). The window holds the first decision, which comes about 3.3 ns after the first clock at 1 LSB, and stops before the second clock. The offsets of 20 of the 30 samples moved by 10 to 39 uV, one to four steps of the search, and the sigma from 5.790 to 5.795 mV: near the trip point a decision is not settled by 6 ns, and the deck then decides on the sign of the latch outputs, which the full window can reverse. Not taken.
