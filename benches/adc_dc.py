@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """adc_dc: the whole converter on sixteen DC inputs at 2 MS/s, with its conversion time, VREF droop and offset."""
 
+import concurrent.futures
 import sys
 from pathlib import Path
 
@@ -8,8 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy  # noqa: E402
 
-from boule import converter, linearity, model  # noqa: E402
+from boule import converter, linearity, model, top_plate  # noqa: E402
 from boule.cost import print_cpu_time  # noqa: E402
+from boule.jobs import side_by_side  # noqa: E402
 from boule.converter import Conditions, RunError, crossings, report, require, value_at  # noqa: E402
 from boule.weights import estimate_attenuation, half_weights  # noqa: E402
 
@@ -39,42 +41,46 @@ def decision_plates(waves, result, vdd):
             for edge in edges]
 
 
-def model_agreement(conditions, waves, results):
+def model_agreement(conditions, waves, results, steps):
     """The model on the held top plates of these conversions, against their codes.
 
-    The model's top-plate curves are fitted to the top-plate steps of the same searches, at the
-    VREF and common mode that the plates held at the first decision, and its weights come from the
-    simulated netlist. Transient runs are noiseless, so the model runs with no noise, kT/C or offset.
+    The model's top-plate curves, VREF and common mode come from the code-step run, and its weights
+    from the simulated netlist. Transient runs are noiseless, so the model runs with no noise, kT/C
+    or offset. The curves are also fitted to the top-plate steps of the same searches, for the log only.
     """
     halves = half_weights(conditions.netlist, "boule_cdac", cdac_geometry.ROW_UNITS)
     weights = {half: [halves[half][bit] for bit in range(converter.BITS)] for half in halves}
     plates = [decision_plates(waves, result, conditions.vdda) for result in results]
-    quiet = float(numpy.mean([first[2] for first, *_ in plates]))
-    common = float(numpy.mean([(first[0] + first[1]) / 2 for first, *_ in plates]))
-
-    # TOP-PLATE CURVES
-    # The junctions and the dummies' channels on each top plate bend its charge, so a straight
-    # capacitor put the model's residues up to 0.24 LSB off the transistors' at the end inputs.
-    curves, lines, steps = {}, {}, {}
-    for index, half in enumerate(("p", "n")):
-        steps[half] = [(trial, first[index], later[index], later[2]) for result, (first, *rest) in zip(results, plates)
-                       for trial, later in zip(model.trial_codes(result.code)[1:], rest)]
-        curves[half] = model.fit_top_curve(steps[half], weights[half], half, quiet, common)
-        straight = model.fit_top_capacitance([(code, now - held, vref) for code, held, now, vref in steps[half]],
-                                             weights[half], half, quiet)
-        lines[half] = (straight, 0.0, 0.0)
+    curves = top_plate.fit_curves(steps, weights)
     require(conditions.temperature is not None, "SIGNOFF_TEMP is unset")
-    parameters = model.Parameters(weights["p"], weights["n"], curves["p"][0], curves["n"][0], quiet, conditions.temperature,
-                                  sampling_noise=False, vc1_p=curves["p"][1], vc2_p=curves["p"][2],
-                                  vc1_n=curves["n"][1], vc2_n=curves["n"][2], common=common)
-    departure = model.curve_departure(steps, weights, curves, lines, quiet, common) / parameters.lsb()
+    parameters = model.Parameters(weights["p"], weights["n"], vref=steps.quiet, temperature=conditions.temperature,
+                                  sampling_noise=False, common=steps.common, **top_plate.model_terms(curves))
 
     held = [first[0] - first[1] for first, *_ in plates]
     folder = conditions.folder / "model"
     folder.mkdir(exist_ok=True)
     codes = model.convert(folder, parameters, held, "agreement")
+
+    # FIT ON THE SEARCHES
+    # The same curve fitted to the steps of the searches that the row judges, at the VREF and
+    # common mode that the plates held at the first decision: a diagnostic, never a parameter.
+    quiet = float(numpy.mean([first[2] for first, *_ in plates]))
+    common = float(numpy.mean([(first[0] + first[1]) / 2 for first, *_ in plates]))
+    searched, lines, search_steps = {}, {}, {}
+    for index, half in enumerate(("p", "n")):
+        search_steps[half] = [(trial, first[index], later[index], later[2]) for result, (first, *rest) in zip(results, plates)
+                              for trial, later in zip(model.trial_codes(result.code)[1:], rest)]
+        searched[half] = model.fit_top_curve(search_steps[half], weights[half], half, quiet, common)
+        straight = model.fit_top_capacitance([(code, now - held, vref) for code, held, now, vref in search_steps[half]],
+                                             weights[half], half, quiet)
+        lines[half] = (straight, 0.0, 0.0)
+    block = {half: parameters.curve(half) for half in ("p", "n")}
     return {"agree_lsb": max(abs(modelled - result.code) for modelled, result in zip(codes, results)),
-            "codes": codes, "parameters": parameters, "plates": plates, "departure_lsb": departure}
+            "codes": codes, "parameters": parameters, "plates": plates, "curves": curves, "searched": searched,
+            "search_common": common, "search_vref": quiet,
+            "departure_lsb": model.curve_departure(search_steps, weights, searched, lines, quiet, common) / parameters.lsb(),
+            "block_departure_lsb": model.curve_departure(search_steps, weights, block, searched, quiet, steps.common,
+                                                         line_common=common) / parameters.lsb()}
 
 
 def main():
@@ -83,7 +89,10 @@ def main():
     inputs = [linearity.ideal_input(code, lsb) for code in CODES]
     saves = ["v(xadc.ready)", "v(xadc.topp)", "v(xadc.topn)", "v(xadc.xcomparator.clk)"]
     text = converter.deck(conditions, [linearity.ideal_input(DISCARDED, lsb), *inputs], "adc_dc", saves=saves)
-    waves = converter.run(conditions, text, "adc_dc")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=side_by_side(2)) as pool:
+        steps = pool.submit(top_plate.step_run, conditions)
+        waves = pool.submit(converter.run, conditions, text, "adc_dc")
+        steps, waves = steps.result(), waves.result()
     results = converter.conversions(waves, conditions.vddd)[1:]
 
     require(len(results) == len(CODES), f"{len(results)} conversions for {len(CODES)} inputs")
@@ -103,12 +112,15 @@ def main():
         droops += [abs(quiet - value_at(time, waves["v(vref)"], when)) for when in decisions if result.start < when <= result.end]
     require(len(droops) >= 10 * len(results), f"{len(droops)} decisions found in {len(results)} conversions")
 
-    agreement = model_agreement(conditions, waves, results)
-    parameters = agreement["parameters"]
+    agreement = model_agreement(conditions, waves, results, steps)
+    parameters, searched = agreement["parameters"], agreement["searched"]
+    print(f"ngspice analysis time {steps.seconds:.0f} s for the code steps ({steps.cpu_seconds:.1f} CPU s)")
+    print("\n".join(top_plate.curve_lines(steps, agreement["curves"])))
     print("model codes: " + " ".join(f"{got}->{modelled}" for got, modelled in zip(codes, agreement["codes"])))
-    print(f"top-plate curves: vc1 {parameters.vc1_p:.4g} and {parameters.vc1_n:.4g} /V, vc2 {parameters.vc2_p:.4g} and "
-          f"{parameters.vc2_n:.4g} /V2 (P and N) about {parameters.common:.4f} V, departing from straight lines by up to "
-          f"{agreement['departure_lsb']:.3f} LSB of residue")
+    print(f"fit on the searches (log only): vc1 {searched['p'][1]:.4g} and {searched['n'][1]:.4g} /V, vc2 {searched['p'][2]:.4g} "
+          f"and {searched['n'][2]:.4g} /V2 (P and N) about {agreement['search_common']:.4f} V at VREF "
+          f"{agreement['search_vref']:.5f} V, departing from straight lines by up to {agreement['departure_lsb']:.3f} LSB of "
+          f"residue and from the code-step run's curves by up to {agreement['block_departure_lsb']:.3f} LSB")
     transistor = [result.code for result in results]
     for got, modelled, decision, residue in model.parting_residues(transistor, agreement["codes"], agreement["plates"],
                                                                    parameters.lsb()):
@@ -118,6 +130,7 @@ def main():
     report({
         "agree_lsb": agreement["agree_lsb"],
         "model_full_scale_v": parameters.full_scale(),
+        **top_plate.curve_figures(steps, agreement["curves"]),
         "code_err_lsb": linearity.endpoint_error(inputs, codes),
         "conv_ns": max(result.time_ns for result in results),
         "vref_droop_lsb": max(droops) / (conditions.vref / 1024),

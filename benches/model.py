@@ -11,24 +11,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy  # noqa: E402
 
-from boule import converter, density, linearity, model, sampling  # noqa: E402
+from boule import converter, density, linearity, model, sampling, top_plate  # noqa: E402
 from boule.jobs import side_by_side  # noqa: E402
 from boule.cost import print_cpu_time  # noqa: E402
-from boule.converter import Conditions, RunError, crossings, report, require, value_at  # noqa: E402
+from boule.converter import Conditions, RunError, crossings, report, require  # noqa: E402
 from boule.weights import half_weights  # noqa: E402
 
 sys.path.insert(0, str(converter.ROOT / "design"))
 import cdac_geometry  # noqa: E402
 
 # RECORD PLAN
-# The records start before the bench has measured anything, so their level is planned on the
-# cdac bench's 1.913 V at tt. The ramp's code steps then give the full scale that the level is
-# judged against and that sets the LSB of the sampling rows.
-PLANNED_FULL_SCALE = 1.913
+# The code-step run goes first. Its full scale over the sampling network's gain is the input
+# span that fills the converter, on which the sine's level and the ramp are planned. The
+# sine's held amplitude is then judged against the full scale.
 LEVEL_DBFS = -0.5
 LEVEL_TOLERANCE_DB = 0.1
-AMPLITUDE = PLANNED_FULL_SCALE / 2 * 10 ** (LEVEL_DBFS / 20)
-COMMON = 0.75
+COMMON = top_plate.COMMON
 RATE = 1 / converter.PERIOD  # 2 MS/s
 TRACK = converter.TRACK
 EDGE = converter.EDGE
@@ -39,8 +37,6 @@ SINE_PARTS = 2
 RAMP_COUNT = 17
 READ_DELAY = 20e-9  # after the sampling edge, once the wells have returned to the rails
 CHECK_DELAY = 60e-9
-# A held sample must hold to about 0.1 LSB (0.2 mV), which the default reltol does not promise.
-OPTIONS = ".options reltol=1e-4 abstol=1e-11 klu"
 
 # SHORTENED HOLD
 # Every period tracks for 200 ns as at 2 MS/s, but holds only until just after the check. The
@@ -50,134 +46,26 @@ RECORD_CYCLES, PERIOD = sampling.record_period(FREQUENCY, COUNT, TRACK + CHECK_D
 # The ramp keeps the slope of one that crosses full scale in sixteen 2 MS/s periods, so each
 # sample tracks the input it tracked at 2 MS/s. The source steps on to the next sample's line
 # during the hold, after the check and before tracking starts.
-RAMP_SLOPE = PLANNED_FULL_SCALE / ((RAMP_COUNT - 1) * converter.PERIOD)
 RAMP_STEP_LEAD = 5e-9
-
-# CODE STEPS AFTER THE RAMP
-# Once the last ramp sample has been read, its held top plates are stepped to codes 0 and 1023
-# and read 40 ns after each step, which gives each half's whole top-plate capacitance.
-STEP_CODES = (0, 1023)
-STEP_START = CHECK_DELAY + 10e-9
-STEP_SPACING = 50e-9
-STEP_READ = 40e-9
 
 # MODEL RUNS
 SINE_SEED = 1
 DENSITY_SEED = 2
+# The quantization of 64 ideal samples folds onto the harmonics near -71 dBc, so the curve
+# alone also converts a long record of the same level and frequency, where straight plates
+# leave the harmonics below -90 dBc.
+LONG_COUNT = 4096
+LONG_CYCLES = 1983
 COMPARATOR_DECK = converter.ROOT / "benches" / "comparator.sp"
+
+
+def amplitude(span):
+    """Differential peak of the sine at LEVEL_DBFS of the input span."""
+    return span / 2 * 10 ** (LEVEL_DBFS / 20)
 
 
 def sampling_edge(index, period=PERIOD):
     return TRACK + index * period + EDGE / 2
-
-
-def held_levels(points):
-    """PWL text of a level that changes at each (time, level) after the first, with 100 ps edges."""
-    line = [points[0]]
-    for time, level in points[1:]:
-        line += [(time, line[-1][1]), (time + EDGE, level)]
-    return converter.pwl(line)
-
-
-def top_plate_load(vddd, steps=((0.0, 512),)):
-    """Both halves of the drawn CDAC, as sign-off simulates it, driven by kit buf_4 port cells on vddd.
-
-    steps is [(time, code)], starting at time zero.
-    """
-    lines = []
-    for bit in range(converter.BITS):
-        for name, complement in ((f"dac{bit}", False), (f"dacn{bit}", True)):
-            levels = [(time, vddd if (code >> bit & 1) != complement else 0) for time, code in steps]
-            lines.append(f"v{name} {name}_in 0 {held_levels(levels)}")
-            lines.append(f"x{name} {name}_in vssd vssd vddd vddd {name} sky130_fd_sc_hd__buf_4")
-    bits = " ".join(f"dac{bit}" for bit in range(converter.BITS))
-    complements = " ".join(f"dacn{bit}" for bit in range(converter.BITS))
-    lines.append(f"xcdac topp topn {bits} {complements} vref vssa boule_cdac")
-    return lines
-
-
-def sample_pulses(vddd, count=None):
-    """The sample pin's source: a pulse each period, or only count of them, after which it holds."""
-    if count is None:
-        return f"pulse({vddd} 0 {TRACK:.12g} {EDGE} {EDGE} {PERIOD - TRACK - EDGE:.12g} {PERIOD:.12g})"
-    points = [(0, vddd)]
-    for index in range(count):
-        fall = TRACK + index * PERIOD
-        points += [(fall, vddd), (fall + EDGE, 0)]
-        if index + 1 < count:
-            points += [((index + 1) * PERIOD, 0), ((index + 1) * PERIOD + EDGE, vddd)]
-    return "pwl(" + " ".join(f"{time:.12g} {value:.6g}" for time, value in points) + ")"
-
-
-def deck(conditions, title, positive, negative, stop, saves, steps=((0.0, 512),), sample=None):
-    vdda, vddd = conditions.vdda, conditions.vddd
-    lines = [
-        f"* {title}",
-        f'.include "{conditions.header}"',
-        f'.include "{conditions.netlist}"',
-        '.include "kit_cells.spice"',
-        OPTIONS,
-        "",
-        "* SUPPLIES",
-        f"vdda vdda 0 {vdda}",
-        f"vddd vddd 0 {vddd}",
-        "vssa vssa 0 0",
-        "vssd vssd 0 0",
-        "",
-        "* VREF THROUGH THE BOND WIRE",
-        f"vref vref_source 0 {conditions.vref}",
-        "rbond vref_source vref_wire 5",
-        "lbond vref_wire vref 2n",
-        "cpad vref 0 1p",
-        "xdecap vref vssa boule_vref_decap",
-        "",
-        "* INPUTS",
-        f"vinp_source vinp_source 0 {positive}",
-        "rinp vinp_source vinp 500",
-        "cinp vinp 0 0.5p",
-        f"vinn_source vinn_source 0 {negative}",
-        "rinn vinn_source vinn 500",
-        "cinn vinn 0 0.5p",
-        "",
-        "* SAMPLE",
-        f"vsample sample_source 0 {sample or sample_pulses(vddd)}",
-        "rsample sample_source sample 50",
-        "",
-        "* SAMPLE SWITCHES",
-        "xswitchp vinp topp sample vdda vssa boule_sample_switch",
-        "xswitchn vinn topn sample vdda vssa boule_sample_switch",
-        "",
-        "* TOP-PLATE LOAD",
-        *top_plate_load(vddd, steps),
-        "",
-        "* COMPARATOR IN RESET",
-        "rclock clkreq vssd 50",
-        "xcomparator topp topn clkreq ready decision vdda vssa vddd vssd vref boule_comparator",
-        "",
-        f".tran 0.1n {stop:.6g} 0 2n",
-        ".control",
-        "set num_threads=1",  # one thread a run, as in boule/converter.py
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(saves),
-        "run",
-        "wrdata waves.txt " + " ".join(saves),
-        "rusage all",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def run(conditions, name, text):
-    """One ngspice run in a folder of its own, returning its waveforms and analysis time."""
-    own = dataclasses.replace(conditions, folder=conditions.folder / name)
-    own.folder.mkdir(exist_ok=True)
-    deck_path = own.folder / f"{name}.sp"
-    deck_path.write_text(text)
-    converter.kit_cells(own.folder, [deck_path], conditions.netlist)
-    waves = converter.run(own, text, name)
-    return waves, converter.analysis_seconds(own, name)
 
 
 def held_samples(waves, vdd, count):
@@ -194,32 +82,37 @@ def held_samples(waves, vdd, count):
     return numpy.asarray(edges), held, float(numpy.max(numpy.abs(later - held)))
 
 
-def sine_record(conditions, part):
+def sine_record(conditions, part, peak):
     """One of the record's parts, each a run of its own that starts with a tracking period and is shifted on by whole periods."""
     count = COUNT // SINE_PARTS
     shift = part * count * PERIOD
     phase = 360 * FREQUENCY * shift % 360
-    positive = f"sin({COMMON} {AMPLITUDE / 2:.6g} {FREQUENCY:.9g} 0 0 {phase:.6g})"
-    negative = f"sin({COMMON} {-AMPLITUDE / 2:.6g} {FREQUENCY:.9g} 0 0 {phase:.6g})"
+    positive = f"sin({COMMON} {peak / 2:.6g} {FREQUENCY:.9g} 0 0 {phase:.6g})"
+    negative = f"sin({COMMON} {-peak / 2:.6g} {FREQUENCY:.9g} 0 0 {phase:.6g})"
     stop = sampling_edge(count) + CHECK_DELAY + 5e-9
-    text = deck(conditions, f"model: near-Nyquist record of the sampling network, part {part + 1} of {SINE_PARTS}",
-                positive, negative, stop, ["v(sample)", "v(topp)", "v(topn)"])
-    waves, seconds = run(conditions, f"sine{part + 1}", text)
+    text = top_plate.deck(conditions, f"model: near-Nyquist record of the sampling network, part {part + 1} of {SINE_PARTS}",
+                          positive, negative, stop, ["v(sample)", "v(topp)", "v(topn)"],
+                          top_plate.sample_pulses(conditions.vddd, PERIOD))
+    waves, seconds = top_plate.run(conditions, f"sine{part + 1}", text)
     edges, held, drift = held_samples(waves, conditions.vddd, count)
     edges = edges + shift
-    inputs = AMPLITUDE * numpy.sin(2 * math.pi * FREQUENCY * edges)
+    inputs = peak * numpy.sin(2 * math.pi * FREQUENCY * edges)
     return edges, inputs, held, drift, seconds
 
 
-def ramp_level(index):
+def ramp_slope(span):
+    return span / ((RAMP_COUNT - 1) * converter.PERIOD)
+
+
+def ramp_level(index, span):
     """The differential input that ramp sample index (1 to RAMP_COUNT) is taken at; sample 0 only starts the run."""
-    return -PLANNED_FULL_SCALE / 2 + (index - 1) * RAMP_SLOPE * converter.PERIOD
+    return -span / 2 + (index - 1) * ramp_slope(span) * converter.PERIOD
 
 
-def ramp_line(stop):
+def ramp_line(stop, span):
     """[(time, differential input)]: each sample's stretch of the ramp, stepping to the next one just before it tracks."""
     def level(index, time):
-        return ramp_level(index) + RAMP_SLOPE * (time - sampling_edge(index))
+        return ramp_level(index, span) + ramp_slope(span) * (time - sampling_edge(index))
 
     points = [(0.0, level(0, 0.0))]
     for index in range(1, RAMP_COUNT + 1):
@@ -228,33 +121,20 @@ def ramp_line(stop):
     return points + [(stop, level(RAMP_COUNT, stop))]
 
 
-def ramp_record(conditions):
-    last = sampling_edge(RAMP_COUNT)
-    step_times = [last + STEP_START + index * STEP_SPACING for index in range(len(STEP_CODES))]
-    stop = step_times[-1] + STEP_SPACING
-    line = ramp_line(stop)
+def ramp_record(conditions, span):
+    stop = sampling_edge(RAMP_COUNT) + CHECK_DELAY + 5e-9
+    line = ramp_line(stop, span)
 
     def source(sign):
         return "pwl(" + " ".join(f"{time:.12g} {COMMON + sign * value / 2:.9g}" for time, value in line) + ")"
 
-    text = deck(conditions, "model: slow ramp through the sampling network, then code steps", source(1), source(-1), stop,
-                ["v(sample)", "v(topp)", "v(topn)", "v(vref)"], steps=[(0.0, 512), *zip(step_times, STEP_CODES)],
-                sample=sample_pulses(conditions.vddd, RAMP_COUNT + 1))
-    waves, seconds = run(conditions, "ramp", text)
+    text = top_plate.deck(conditions, "model: slow ramp through the sampling network", source(1), source(-1), stop,
+                          ["v(sample)", "v(topp)", "v(topn)"], top_plate.sample_pulses(conditions.vddd, PERIOD, RAMP_COUNT + 1))
+    waves, seconds = top_plate.run(conditions, "ramp", text)
     edges, held, drift = held_samples(waves, conditions.vddd, RAMP_COUNT)
-    inputs = numpy.array([ramp_level(index) + RAMP_SLOPE * (edge - sampling_edge(index))
+    inputs = numpy.array([ramp_level(index, span) + ramp_slope(span) * (edge - sampling_edge(index))
                           for index, edge in enumerate(edges, start=1)])
-
-    # TOP-PLATE STEPS
-    time = waves["time"]
-    before = step_times[0] - 5e-9
-    steps = {}
-    for half in ("p", "n"):
-        top = waves[f"v(top{half})"]
-        steps[half] = [(code, value_at(time, top, when + STEP_READ) - value_at(time, top, before),
-                        value_at(time, waves["v(vref)"], when + STEP_READ)) for code, when in zip(STEP_CODES, step_times)]
-    quiet = value_at(time, waves["v(vref)"], before)
-    return edges, inputs, held, drift, seconds, steps, quiet
+    return edges, inputs, held, drift, seconds
 
 
 # COMPARATOR
@@ -278,15 +158,13 @@ def comparator_run(conditions):
 
 
 # MODEL
-def parameters(conditions, steps, quiet, comparator, seed):
-    halves = half_weights(conditions.netlist, "boule_cdac", cdac_geometry.ROW_UNITS)
-    weights = {half: [halves[half][bit] for bit in range(converter.BITS)] for half in halves}
-    capacitance = {half: model.fit_top_capacitance(steps[half], weights[half], half, quiet) for half in halves}
+def parameters(conditions, weights, steps, curves, comparator, seed):
+    """The model at the corner: the extracted weights, the code-step run's curves, VREF and common mode, and the comparator run."""
     require(conditions.temperature is not None, "SIGNOFF_TEMP is unset, so kT/C has no temperature")
     # The comparator decides up above its trip point, so the model's offset is the trip point negated.
-    return model.Parameters(weights["p"], weights["n"], capacitance["p"], capacitance["n"], conditions.vref,
-                            conditions.temperature, offset=-comparator["offset_mv"] * 1e-3,
-                            noise_rms=comparator["noise_uv"] * 1e-6, seed=seed)
+    return model.Parameters(weights["p"], weights["n"], vref=steps.quiet, temperature=conditions.temperature,
+                            offset=-comparator["offset_mv"] * 1e-3, noise_rms=comparator["noise_uv"] * 1e-6, seed=seed,
+                            common=steps.common, **top_plate.model_terms(curves))
 
 
 def extended(points, values, at):
@@ -317,25 +195,35 @@ def write_table(path, header, rows):
 
 def main():
     conditions = Conditions.from_environment()
+    halves = half_weights(conditions.netlist, "boule_cdac", cdac_geometry.ROW_UNITS)
+    weights = {half: [halves[half][bit] for bit in range(converter.BITS)] for half in halves}
+
+    # CODE STEPS, THEN THE RECORDS
+    # The comparator run needs nothing from the others, so it runs beside them throughout.
     with concurrent.futures.ThreadPoolExecutor(max_workers=side_by_side(SINE_PARTS + 2)) as pool:
-        parts = [pool.submit(sine_record, conditions, part) for part in range(SINE_PARTS)]
-        ramp = pool.submit(ramp_record, conditions)
-        comparator = pool.submit(comparator_run, conditions).result()
+        comparator = pool.submit(comparator_run, conditions)
+        steps = top_plate.step_run(conditions)
+        full_scale = steps.full_scale()
+        span = full_scale / steps.gain
+        peak = amplitude(span)
+        parts = [pool.submit(sine_record, conditions, part, peak) for part in range(SINE_PARTS)]
+        ramp = pool.submit(ramp_record, conditions, span)
+        comparator = comparator.result()
         parts, ramp = [part.result() for part in parts], ramp.result()
     edges, inputs, held = (numpy.concatenate([part[index] for part in parts]) for index in range(3))
     sine_drift, sine_seconds = max(part[3] for part in parts), sum(part[4] for part in parts)
-    ramp_edges, ramp_inputs, ramp_held, ramp_drift, ramp_seconds, steps, quiet = ramp
+    ramp_edges, ramp_inputs, ramp_held, ramp_drift, ramp_seconds = ramp
     print(f"sine record of {COUNT} samples at a {PERIOD * 1e9:.2f} ns period, {RECORD_CYCLES} cycles of {FREQUENCY / 1e3:.2f} kHz")
-    print(f"ngspice analysis time {sine_seconds:.0f} s for the sine record, {ramp_seconds:.0f} s for the ramp")
+    print(f"ngspice analysis time {steps.seconds:.0f} s for the code steps ({steps.cpu_seconds:.1f} CPU s), "
+          f"{sine_seconds:.0f} s for the sine record, {ramp_seconds:.0f} s for the ramp")
 
-    # FULL SCALE AND LEVEL
-    full_scale = sampling.full_scale_from_steps(steps, STEP_CODES)
-    lsb = full_scale / 2 ** converter.BITS
-    print(f"full scale {full_scale:.4f} V from the code steps, sine record at {sampling.level_dbfs(AMPLITUDE, full_scale):.3f} dBFS "
-          f"({2 * AMPLITUDE:.4f} V peak to peak, planned on {PLANNED_FULL_SCALE} V)")
-    level = sampling.checked_level(AMPLITUDE, full_scale, LEVEL_DBFS, LEVEL_TOLERANCE_DB)
-    drift = max(sine_drift, ramp_drift)
-    require(drift < 0.1 * lsb, f"the held top plates still move by {drift * 1e3:.3f} mV after the read")
+    # TOP-PLATE CURVES
+    curves = top_plate.fit_curves(steps, weights)
+    print("\n".join(top_plate.curve_lines(steps, curves)))
+    require(steps.drift_lsb() < top_plate.DRIFT_LIMIT, f"the top plates came back to the tracking code "
+            f"{steps.drift_lsb():.3f} LSB from where they were held")
+    residual_half, residual = top_plate.largest_residual(curves)
+    require(residual <= top_plate.RESIDUAL_LIMIT, f"the {residual_half} half's curve misses a step by {residual:.3f} LSB")
 
     # 2 MS/S ORDER
     # Put back in the order that 2 MS/s takes them, the samples make the record of 31 cycles.
@@ -346,11 +234,22 @@ def main():
                  for name, record in (("sine", (edges, inputs, held)), ("ramp", (ramp_edges, ramp_inputs, ramp_held)))
                  for index, (edge, value, sample) in enumerate(zip(*record))])
 
+    # LEVEL
+    # The sine was planned on the code steps' full scale, and its held samples must come out at that level.
+    lsb = full_scale / 2 ** converter.BITS
+    held_peak = sampling.fitted_amplitude(held, CYCLES)
+    print(f"full scale {full_scale:.4f} V from the code steps, {span:.4f} V at the inputs through the gain of {steps.gain:.5f}; "
+          f"sine of {2 * peak:.4f} V peak to peak at the inputs, held at {2 * held_peak:.4f} V, "
+          f"{sampling.level_dbfs(held_peak, full_scale):.3f} dBFS")
+    level = sampling.checked_level(held_peak, full_scale, LEVEL_DBFS, LEVEL_TOLERANCE_DB)
+    drift = max(sine_drift, ramp_drift)
+    require(drift < 0.1 * lsb, f"the held top plates still move by {drift * 1e3:.3f} mV after the read")
+
     # MODEL ON THE RECORDS
     folder = conditions.folder / "model"
     folder.mkdir(exist_ok=True)
     model.compile_model(folder)
-    sine_parameters = parameters(conditions, steps, quiet, comparator, SINE_SEED)
+    sine_parameters = parameters(conditions, weights, steps, curves, comparator, SINE_SEED)
     density_parameters = dataclasses.replace(sine_parameters, seed=DENSITY_SEED)
     model_full_scale = sine_parameters.full_scale()
     sine_codes = model.convert(folder, sine_parameters, held, "sine")
@@ -362,6 +261,21 @@ def main():
     write_table(conditions.folder / "model_density.csv", ["code", "hits", "dnl_lsb", "inl_lsb"],
                 [[code, hits[code], f"{dnl[code - 1]:.5f}", f"{inl[code - 1]:.5f}"] for code in range(1, 2 ** converter.BITS - 1)])
     sndr = sampling.sndr_db(sine_codes, CYCLES)
+
+    # CURVE ALONE
+    # The sine's ideal samples through the model with the curve and nothing else, beside straight plates.
+    quiet = dataclasses.replace(sine_parameters, offset=0.0, noise_rms=0.0, sampling_noise=False)
+    curve_codes = model.convert(folder, quiet, inputs, "curve")
+    straight = dataclasses.replace(quiet, vc1_p=0.0, vc2_p=0.0, vc1_n=0.0, vc2_n=0.0, table_p=(), table_n=())
+    straight_codes = model.convert(folder, straight, inputs, "straight")
+    long_inputs = peak * numpy.sin(2 * math.pi * LONG_CYCLES * numpy.arange(LONG_COUNT) / LONG_COUNT)
+    long_codes = model.convert(folder, quiet, long_inputs, "curve_long")
+    print(f"ideal samples of the sine through the model without noise or offset: SNDR "
+          f"{sampling.sndr_db(curve_codes, CYCLES):.2f} dB with the top-plate curves, {sampling.sndr_db(straight_codes, CYCLES):.2f} dB "
+          f"with straight plates; largest harmonic {sampling.largest_harmonic_dbc(curve_codes, CYCLES):.2f} and "
+          f"{sampling.largest_harmonic_dbc(straight_codes, CYCLES):.2f} dBc")
+    print(f"with the curves in {LONG_COUNT} samples of {LONG_CYCLES} cycles: SNDR {sampling.sndr_db(long_codes, LONG_CYCLES):.2f} dB, "
+          f"largest harmonic {sampling.largest_harmonic_dbc(long_codes, LONG_CYCLES):.2f} dBc")
 
     kelvin = conditions.temperature + 273.15
     ktc = math.sqrt(1.380649e-23 * kelvin * (1 / sine_parameters.ctop_p + 1 / sine_parameters.ctop_n))
@@ -382,6 +296,10 @@ def main():
         "model_full_scale_v": model_full_scale,
         "ctop_p_ff": sine_parameters.ctop_p * 1e15,
         "ctop_n_ff": sine_parameters.ctop_n * 1e15,
+        **top_plate.curve_figures(steps, curves),
+        "curve_sndr_db": sampling.sndr_db(curve_codes, CYCLES),
+        "curve_harmonic_dbc": sampling.largest_harmonic_dbc(curve_codes, CYCLES),
+        "curve_long_harmonic_dbc": sampling.largest_harmonic_dbc(long_codes, LONG_CYCLES),
         "comparator_offset_mv": comparator["offset_mv"],
         "comparator_noise_uv": comparator["noise_uv"],
         "ktc_uv": ktc * 1e6,

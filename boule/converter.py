@@ -243,16 +243,34 @@ def deck(conditions, differential, title, view="cosim", ripple=None, force_codes
     return "\n".join(lines) + "\n"
 
 
+CPU_LINE = re.compile(r"^ngspice cpu time \(seconds\) = (\S+)$", re.M)
+
+
 def run_deck(folder, text, name):
-    """Run one deck in batch mode in the folder, and return its log once it has passed every check."""
+    """Run one deck in batch mode in the folder, and return its log once it has passed every check.
+
+    The run's own CPU time goes on the last line of its log.
+    """
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with open(folder / f"{name}.log", "a") as log:
+        log.write(f"\nngspice cpu time (seconds) = {usage.ru_utime + usage.ru_stime:.2f}\n")
     output = (folder / f"{name}.log").read_text(errors="replace")
     fatal = _FATAL.search(output)
-    if done.returncode != 0 or fatal:
-        raise RunError(f"ngspice failed ({fatal[0].strip() if fatal else f'exit {done.returncode}'}); see {folder / (name + '.log')}")
+    if process.returncode != 0 or fatal:
+        raise RunError(f"ngspice failed ({fatal[0].strip() if fatal else f'exit {process.returncode}'}); see {folder / (name + '.log')}")
     return output
+
+
+def cpu_seconds(folder, name):
+    """The CPU time of a finished run in the folder, from the line that run_deck adds to its log."""
+    found = CPU_LINE.findall((Path(folder) / f"{name}.log").read_text(errors="replace"))
+    if not found:
+        raise RunError(f"{name}.log gives no CPU time")
+    return float(found[-1])
 
 
 def run(conditions, text, name="converter"):

@@ -40,6 +40,10 @@ class Parameters:
     vc1_n: float = 0.0
     vc2_n: float = 0.0
     common: float = 0.75  # held common mode of the top plates, V
+    # A table of (V from the common mode, charge) knots replaces a half's curve where three
+    # terms cannot follow it. Its vc1 and vc2 must then be zero; ctop stays for kT/C.
+    table_p: tuple = ()
+    table_n: tuple = ()
 
     def __post_init__(self):
         for name in ("weight_p", "weight_n"):
@@ -60,6 +64,10 @@ class Parameters:
             if not least_capacitance(*curve) > 0:
                 raise MeasurementError(f"the top-plate curve of the {half} half {curve} loses its capacitance within "
                                        f"{SWING} V of the common mode")
+            table = checked_table(getattr(self, f"table_{half}"), f"the {half} half's charge table")
+            if table and any(curve):
+                raise MeasurementError(f"the {half} half has both a charge table and vc1, vc2 {curve}")
+            setattr(self, f"table_{half}", table)
 
     def lines(self):
         lines = [f"weight_p{bit} {value:.9e}" for bit, value in enumerate(self.weight_p)]
@@ -67,7 +75,16 @@ class Parameters:
         lines += [f"{name} {getattr(self, name):.9e}" for name in ("ctop_p", "ctop_n", "vref", "temperature", "offset", "noise_rms")]
         lines += [f"sampling_noise {int(self.sampling_noise)}", f"seed {int(self.seed)}"]
         lines += [f"{name} {getattr(self, name):.9e}" for name in ("vc1_p", "vc2_p", "vc1_n", "vc2_n", "common")]
+        for half in ("p", "n"):
+            table = getattr(self, f"table_{half}")
+            lines.append(f"table_points_{half} {len(table)}")
+            for index, (delta, charge) in enumerate(table):
+                lines += [f"table_delta_{half}{index} {delta:.17e}", f"table_charge_{half}{index} {charge:.17e}"]
         return lines
+
+    def curve(self, half):
+        """(ctop, vc1, vc2, table) of one half, for top_charge and plate_voltage."""
+        return tuple(getattr(self, f"{name}_{half}") for name in ("ctop", "vc1", "vc2", "table"))
 
     def lsb(self):
         """Differential input step of one code at the common mode, from the binary weights' mean LSB over both halves."""
@@ -79,6 +96,9 @@ class Parameters:
 
 SWING = 1.0  # V each side of the common mode that a top plate's curve must cover
 NEWTON_STEPS = 6  # as in the model's top_voltage
+TABLE_SIZE = 64  # most knots of a charge table, as in the model
+SOLVE_STEPS = 60  # as in the model's table_solve
+SOLVE_TOLERANCE = 1e-13  # V
 
 
 def least_capacitance(vc1, vc2):
@@ -172,17 +192,141 @@ def trial_codes(code):
 
 
 # TOP-PLATE CHARGE CURVE
-def top_charge(delta, ctop, vc1, vc2):
-    """Charge on a top plate delta volts from the common mode, on the curve C = ctop (1 + vc1 delta + vc2 delta^2)."""
+def top_charge(delta, ctop, vc1, vc2, table=()):
+    """Charge on a top plate delta volts from the common mode, on the curve C = ctop (1 + vc1 delta + vc2 delta^2) or the table."""
+    if table:
+        return table_charge(delta, table)
     return ctop * (delta + vc1 * delta ** 2 / 2 + vc2 * delta ** 3 / 3)
 
 
-def plate_voltage(charge, ctop, vc1, vc2, common):
-    """The top-plate voltage whose charge on the curve is the given one, as the model's top_voltage finds it."""
+def plate_voltage(charge, ctop, vc1, vc2, common, table=()):
+    """The top-plate voltage whose charge on the curve or table is the given one, as the model's top_voltage finds it."""
+    if table:
+        return common + table_delta(charge, table)
     delta = charge / ctop
     for _ in range(NEWTON_STEPS):
         delta -= (top_charge(delta, ctop, vc1, vc2) - charge) / (ctop * (1 + vc1 * delta + vc2 * delta ** 2))
     return common + delta
+
+
+# CHARGE TABLE
+# The charge between knots is the monotone cubic through them (Fritsch and Butland's slopes),
+# carried on along the end secants beyond the ends. The model in boule_adc_model.sv does the
+# same sums in the same order, so that both find the same voltages.
+def checked_table(table, what="the charge table"):
+    """The table as a tuple of (delta, charge) floats, empty or strictly rising in both from 2 to TABLE_SIZE knots."""
+    try:
+        knots = [tuple(knot) for knot in table]
+    except TypeError:
+        raise MeasurementError(f"{what} is not a list of (delta, charge) knots: {table!r}") from None
+    if not knots:
+        return ()
+    if not 2 <= len(knots) <= TABLE_SIZE:
+        raise MeasurementError(f"{what} has {len(knots)} knots, not 2 to {TABLE_SIZE}")
+    for knot in knots:
+        if len(knot) != 2:
+            raise MeasurementError(f"{what} holds the knot {knot!r}, not (delta, charge)")
+    knots = tuple((_finite(delta, f"a delta of {what}"), _finite(charge, f"a charge of {what}")) for delta, charge in knots)
+    for index, (first, second) in enumerate(zip(knots, knots[1:])):
+        if not (second[0] > first[0] and second[1] > first[1]):
+            raise MeasurementError(f"{what} is not monotone: knot {index + 1} {second} does not rise above knot {index} {first}")
+    return knots
+
+
+def table_slopes(table):
+    """dQ/dv at each knot: weighted harmonic means of the secants inside, the end secants at the ends."""
+    secants = [(second[1] - first[1]) / (second[0] - first[0]) for first, second in zip(table, table[1:])]
+    slopes = [secants[0]]
+    for index in range(1, len(table) - 1):
+        below = table[index][0] - table[index - 1][0]
+        above = table[index + 1][0] - table[index][0]
+        weight_below = 2 * above + below
+        weight_above = above + 2 * below
+        slopes.append((weight_below + weight_above) / (weight_below / secants[index - 1] + weight_above / secants[index]))
+    slopes.append(secants[-1])
+    return slopes
+
+
+def table_segments(table):
+    """(delta, charge, slope, square, cube) of each segment's cubic in u = v - delta, and of the end knot with square and cube zero."""
+    slopes = table_slopes(table)
+    segments = []
+    for index, ((left, low), (right, high)) in enumerate(zip(table, table[1:])):
+        width = right - left
+        secant = (high - low) / width
+        square = (3 * secant - 2 * slopes[index] - slopes[index + 1]) / width
+        cube = (slopes[index] + slopes[index + 1] - 2 * secant) / (width * width)
+        segments.append((left, low, slopes[index], square, cube))
+    segments.append((table[-1][0], table[-1][1], slopes[-1], 0.0, 0.0))
+    return segments
+
+
+def _knot_below(values, value):
+    """Index of the last of the rising values at or below value (0 to len - 2), by bisection."""
+    low, high = 0, len(values) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if values[middle] <= value:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def _on_segment(segment, delta):
+    """(charge, dQ/dv) of a segment's cubic at delta."""
+    left, low, slope, square, cube = segment
+    u = delta - left
+    return low + u * (slope + u * (square + u * cube)), slope + u * (2 * square + 3 * cube * u)
+
+
+def table_charge(delta, table):
+    segments = table_segments(table)
+    if delta <= segments[0][0]:
+        return segments[0][1] + (delta - segments[0][0]) * segments[0][2]
+    if delta >= segments[-1][0]:
+        return segments[-1][1] + (delta - segments[-1][0]) * segments[-1][2]
+    return _on_segment(segments[_knot_below([segment[0] for segment in segments], delta)], delta)[0]
+
+
+def table_capacitance(delta, table):
+    """dQ/dv of the table at delta."""
+    segments = table_segments(table)
+    if delta <= segments[0][0]:
+        return segments[0][2]
+    if delta >= segments[-1][0]:
+        return segments[-1][2]
+    return _on_segment(segments[_knot_below([segment[0] for segment in segments], delta)], delta)[1]
+
+
+def table_delta(charge, table):
+    """The delta whose charge on the table is the given one: Newton's method kept inside its segment by bisection."""
+    segments = table_segments(table)
+    if charge <= segments[0][1]:
+        return segments[0][0] + (charge - segments[0][1]) / segments[0][2]
+    if charge >= segments[-1][1]:
+        return segments[-1][0] + (charge - segments[-1][1]) / segments[-1][2]
+    index = _knot_below([segment[1] for segment in segments], charge)
+    left, low = segments[index][:2]
+    right, high = segments[index + 1][:2]
+    delta = left + (charge - low) * (right - left) / (high - low)
+    for _ in range(SOLVE_STEPS):
+        found, capacitance = _on_segment(segments[index], delta)
+        error = found - charge
+        if error == 0:
+            break
+        if error > 0:
+            right = delta
+        else:
+            left = delta
+        trial = delta - error / capacitance if capacitance > 0 else left
+        if not left < trial < right:
+            trial = (left + right) / 2
+        if abs(trial - delta) <= SOLVE_TOLERANCE:
+            delta = trial
+            break
+        delta = trial
+    return delta
 
 
 def fit_top_curve(steps, weights, half, vref, common):
@@ -211,6 +355,32 @@ def fit_top_curve(steps, weights, half, vref, common):
     return ctop, vc1, vc2
 
 
+def step_residuals(steps, weights, half, vref, common, curve):
+    """Each step's top-plate voltage on the curve (ctop, vc1, vc2, table) less the one seen, in volts, for steps as fit_top_curve takes them."""
+    ctop, vc1, vc2, table = curve
+    table = checked_table(table)
+    reference = vref * bottom_sum(TRACKING_CODE, weights, half)
+    return [plate_voltage(top_charge(held - common, ctop, vc1, vc2, table) + now * bottom_sum(code, weights, half) - reference,
+                          ctop, vc1, vc2, common, table) - seen for code, held, seen, now in steps]
+
+
+def charge_table(steps, weights, half, vref, common):
+    """Knots (delta, charge) of a top plate at its held voltage and at each step of one held sample, charge counted from the held one.
+
+    steps are as fit_top_curve takes them, all from the same held voltage.
+    """
+    steps = list(steps)
+    held = {_finite(step[1], "a held top-plate voltage") for step in steps}
+    if len(held) != 1:
+        raise MeasurementError(f"a charge table needs the steps of one held sample, not of {len(held)}")
+    held = held.pop()
+    reference = vref * bottom_sum(TRACKING_CODE, weights, half)
+    knots = [(held - common, 0.0)]
+    knots += [(_finite(now, "a top-plate voltage") - common, _finite(vref_now, "VREF at a step") * bottom_sum(code, weights, half)
+               - reference) for code, _, now, vref_now in steps]
+    return checked_table(sorted(knots), f"the {half} half's charge table")
+
+
 def parting_step(first, second):
     """The first of the ten decisions at which the searches that ended in two codes part, or None for equal codes."""
     for code in (first, second):
@@ -221,19 +391,22 @@ def parting_step(first, second):
     return BITS - (int(first) ^ int(second)).bit_length()
 
 
-def curve_departure(steps, weights, curves, lines, vref, common):
+def curve_departure(steps, weights, curves, lines, vref, common, line_common=None):
     """The largest difference between the residues that two fits give for the same steps, in volts.
 
     steps is {half: [(code, held voltage, voltage, VREF then)]} with the halves' steps in the same
-    order, and curves and lines are {half: (ctop, vc1, vc2)}.
+    order, and curves and lines are {half: (ctop, vc1, vc2)} or {half: (ctop, vc1, vc2, table)},
+    about common and line_common (common where not given).
     """
     residues = []
-    for fit in (curves, lines):
+    for fit, common in ((curves, common), (lines, common if line_common is None else line_common)):
         tops = {}
         for half in ("p", "n"):
+            ctop, vc1, vc2, *rest = fit[half]
+            table = checked_table(rest[0] if rest else ())
             reference = vref * bottom_sum(TRACKING_CODE, weights[half], half)
-            tops[half] = [plate_voltage(top_charge(held - common, *fit[half]) + now * bottom_sum(code, weights[half], half)
-                                        - reference, *fit[half], common) for code, held, _, now in steps[half]]
+            tops[half] = [plate_voltage(top_charge(held - common, ctop, vc1, vc2, table) + now * bottom_sum(code, weights[half], half)
+                                        - reference, ctop, vc1, vc2, common, table) for code, held, _, now in steps[half]]
         if len(tops["p"]) != len(tops["n"]) or not tops["p"]:
             raise MeasurementError(f"{len(tops['p'])} P and {len(tops['n'])} N steps")
         residues.append(numpy.subtract(tops["p"], tops["n"]))

@@ -84,6 +84,12 @@ def sndr_db(samples, cycles):
     return 10 * math.log10(power[cycles] / rest)
 
 
+def fitted_amplitude(samples, cycles):
+    """Peak of the coherent sine of that many cycles that best fits the record."""
+    power = _record(samples, cycles)
+    return math.sqrt(2 * power[cycles]) / len(samples)
+
+
 def harmonic_bin(order, cycles, count):
     """Bin where the harmonic of that order lands after folding."""
     place = order * cycles % count

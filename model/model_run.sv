@@ -18,8 +18,68 @@ module model_run;
   boule_adc_model model (.*);
 
   // PARAMETER FILE
-  // One "name value" pair a line. A name the model lacks, or one left out, stops the run.
-  localparam integer PARAMETERS = 33;
+  // One "name value" pair a line. A name the model lacks, one given twice, or one left out
+  // stops the run. A half's table_points knots each take a table_delta and a table_charge.
+  localparam integer PARAMETERS = 35;
+  localparam integer TABLE_SIZE = 64;
+
+  logic [TABLE_SIZE - 1:0] given_delta_p, given_charge_p, given_delta_n, given_charge_n;
+
+  // Knot index of a table entry's name, or -1 where the name is not exactly prefix and index.
+  function automatic integer knot_index(input string name, input string prefix);
+    integer index;
+    string  head, tail;
+    if (name.len() <= prefix.len()) return -1;
+    head = name.substr(0, prefix.len() - 1);
+    if (head != prefix) return -1;
+    tail = name.substr(prefix.len(), name.len() - 1);
+    index = tail.atoi();
+    if (index < 0 || index >= TABLE_SIZE || name != $sformatf("%s%0d", prefix, index)) return -1;
+    return index;
+  endfunction
+
+  task automatic set_knot(input string name, input real value, output bit known);
+    integer delta_p, charge_p, delta_n, charge_n;
+    delta_p = knot_index(name, "table_delta_p");
+    charge_p = knot_index(name, "table_charge_p");
+    delta_n = knot_index(name, "table_delta_n");
+    charge_n = knot_index(name, "table_charge_n");
+    known = 1'b1;
+    if (delta_p >= 0) begin
+      if (given_delta_p[delta_p]) $fatal(1, "%s given twice", name);
+      model.table_delta_p[delta_p] = value;
+      given_delta_p[delta_p] = 1'b1;
+    end else if (charge_p >= 0) begin
+      if (given_charge_p[charge_p]) $fatal(1, "%s given twice", name);
+      model.table_charge_p[charge_p] = value;
+      given_charge_p[charge_p] = 1'b1;
+    end else if (delta_n >= 0) begin
+      if (given_delta_n[delta_n]) $fatal(1, "%s given twice", name);
+      model.table_delta_n[delta_n] = value;
+      given_delta_n[delta_n] = 1'b1;
+    end else if (charge_n >= 0) begin
+      if (given_charge_n[charge_n]) $fatal(1, "%s given twice", name);
+      model.table_charge_n[charge_n] = value;
+      given_charge_n[charge_n] = 1'b1;
+    end else known = 1'b0;
+  endtask
+
+  function automatic integer knot_count(input string name, input real value);
+    if (value != $itor($rtoi(value)) || value < 0.0 || value > TABLE_SIZE)
+      $fatal(1, "%s must be a whole number from 0 to %0d, not %g", name, TABLE_SIZE, value);
+    return $rtoi(value);
+  endfunction
+
+  // Every knot below the count given, and none above it.
+  task automatic check_knots(input string half, input integer points, input logic [TABLE_SIZE - 1:0] deltas,
+                             input logic [TABLE_SIZE - 1:0] charges);
+    for (int index = 0; index < TABLE_SIZE; index++) begin
+      if (index < points && !(deltas[index] && charges[index]))
+        $fatal(1, "the %s half's charge table of %0d knots leaves out knot %0d", half, points, index);
+      if (index >= points && (deltas[index] || charges[index]))
+        $fatal(1, "the %s half's charge table of %0d knots gives knot %0d", half, points, index);
+    end
+  endtask
 
   task automatic set_parameter(input string name, input real value, output integer slot);
     integer index;
@@ -69,6 +129,12 @@ module model_run;
     end else if (name == "common") begin
       model.common = value;
       slot = 32;
+    end else if (name == "table_points_p") begin
+      model.table_points_p = knot_count(name, value);
+      slot = 33;
+    end else if (name == "table_points_n") begin
+      model.table_points_n = knot_count(name, value);
+      slot = 34;
     end
   endtask
 
@@ -77,19 +143,30 @@ module model_run;
     string                   name;
     real                     value;
     logic [PARAMETERS - 1:0] given;
+    bit                      knot;
     given = '0;
+    given_delta_p = '0;
+    given_charge_p = '0;
+    given_delta_n = '0;
+    given_charge_n = '0;
     handle = $fopen(path, "r");
     if (handle == 0) $fatal(1, "cannot open %s", path);
     while (!$feof(handle)) begin
       count = $fscanf(handle, " %s %f ", name, value);
       if (count == -1) break;
       if (count != 2) $fatal(1, "unreadable line in %s", path);
+      set_knot(name, value, knot);
+      if (knot) continue;
       set_parameter(name, value, slot);
       if (slot < 0) $fatal(1, "unknown parameter %s in %s", name, path);
+      if (given[slot]) $fatal(1, "parameter %s given twice in %s", name, path);
       given[slot] = 1'b1;
     end
     $fclose(handle);
     if (!(&given)) $fatal(1, "%s leaves out parameters (given %b)", path, given);
+    check_knots("P", model.table_points_p, given_delta_p, given_charge_p);
+    check_knots("N", model.table_points_n, given_delta_n, given_charge_n);
+    model.prepare_tables();
   endtask
 
   // CONVERSIONS

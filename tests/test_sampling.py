@@ -4,8 +4,8 @@ import numpy
 import pytest
 
 from boule.linearity import MeasurementError
-from boule.sampling import (checked_level, coherent_cycles, full_scale_from_steps, harmonic_bin, largest_harmonic_dbc, level_dbfs, phase_order,
-                            record_period, sndr_db, static_nonlinearity_lsb)
+from boule.sampling import (checked_level, coherent_cycles, fitted_amplitude, full_scale_from_steps, harmonic_bin, largest_harmonic_dbc,
+                            level_dbfs, phase_order, record_period, sndr_db, static_nonlinearity_lsb)
 
 COUNT = 64
 CYCLES = 31
@@ -209,3 +209,15 @@ def test_level_off_its_plan_fails():
         checked_level(amplitude, 1.87, -0.5, 0.1)
     with pytest.raises(MeasurementError):
         checked_level(amplitude, 1.96, -0.5, 0.1)
+
+
+def test_fitted_amplitude_of_a_held_record():
+    peak = 1.913 / 2 * 10 ** (-0.5 / 20)
+    record = 0.75 + tone(CYCLES, peak, phase=1.3) + tone(3 * CYCLES, 0.01) + tone(5, 0.02)
+    assert fitted_amplitude(record, CYCLES) == pytest.approx(peak, rel=1e-12)
+    assert level_dbfs(fitted_amplitude(record, CYCLES), 1.913) == pytest.approx(-0.5, abs=1e-9)
+    assert fitted_amplitude(0.987 * record, CYCLES) == pytest.approx(0.987 * peak, rel=1e-12)
+    with pytest.raises(MeasurementError):
+        fitted_amplitude(record, 30)
+    with pytest.raises(MeasurementError):
+        fitted_amplitude(record[:10], CYCLES)
