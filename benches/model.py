@@ -201,8 +201,9 @@ def main():
     # CODE STEPS, THEN THE RECORDS
     # The comparator run needs nothing from the others, so it runs beside them throughout.
     with concurrent.futures.ThreadPoolExecutor(max_workers=side_by_side(SINE_PARTS + 2)) as pool:
+        steps = pool.submit(top_plate.step_run, conditions)
         comparator = pool.submit(comparator_run, conditions)
-        steps = top_plate.step_run(conditions)
+        steps = steps.result()
         full_scale = steps.full_scale()
         span = full_scale / steps.gain
         peak = amplitude(span)

@@ -127,16 +127,13 @@ def run(conditions, name, text):
 
 
 # CODE-STEP RUN
-# Two samples, each after a 200 ns tracking period: 0.78 V differential, then a differential
-# zero. Their difference gives the sampling network's gain. The halves are alike, so the held
-# transfer is odd about zero, and the secant to 0.78 V is the gain that the fundamental of a
-# -0.5 dBFS sine sees through a cubic bend, since 0.78 V is sqrt(3/4) of its 0.9 V peak.
-# After the last sampling edge the code steps from 0 to 1023, which
-# takes each top plate across the 0.27 to 1.23 V that a conversion reaches. The tracking code
-# itself is left out, because the held sample is already that point, and the last step
-# returns to it.
+# A sample at 0.78 V differential, then one at zero, each after a 200 ns tracking period, and
+# the code stepped from 0 to 1023 on the held zero, which takes each top plate across the
+# 0.27 to 1.23 V of a conversion. The first sample gives the sampling network's gain: 0.78 V
+# is sqrt(3/4) of a -0.5 dBFS peak, where the secant of an odd cubic bend is the gain that
+# the sine's fundamental sees.
 GAIN_INPUT = 0.78  # V differential
-STEP_CODES = (0, 64, 128, 192, 256, 320, 384, 448, 576, 640, 704, 768, 832, 896, 960, 1023)
+STEP_CODES = (0, 64, 128, 192, 256, 320, 384, 448, 576, 640, 704, 768, 832, 896, 960, 1023)  # 512 is the held point
 HOLD = 30e-9  # between the gain samples
 HELD_READ = 25e-9  # after each sampling edge, once the wells have returned to the rails
 INPUT_LEAD = 3e-9  # the input moves on this long before tracking starts again
@@ -308,7 +305,7 @@ def fit_curves(steps, weights):
 def table_check(curve, lsb):
     """The largest miss, in LSB, of an inner knot of the half's table left out and found from the others.
 
-    The knots then lie twice as far apart as in the table, so this bounds how far its cubic strays between them.
+    The knots then lie twice as far apart as in the table, so this overstates how far its cubic strays between them.
     """
     table = curve.table
     return max(abs(model.table_delta(table[index][1], table[:index] + table[index + 1:]) - table[index][0])
