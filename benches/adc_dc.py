@@ -52,6 +52,8 @@ def model_agreement(conditions, waves, results, steps):
     weights = {half: [halves[half][bit] for bit in range(converter.BITS)] for half in halves}
     plates = [decision_plates(waves, result, conditions.vdda) for result in results]
     curves = top_plate.fit_curves(steps, weights)
+    print("\n".join(top_plate.curve_lines(steps, curves)))
+    top_plate.check_curves(steps, curves)
     require(conditions.temperature is not None, "SIGNOFF_TEMP is unset")
     parameters = model.Parameters(weights["p"], weights["n"], vref=steps.quiet, temperature=conditions.temperature,
                                   sampling_noise=False, common=steps.common, **top_plate.model_terms(curves))
@@ -115,7 +117,6 @@ def main():
     agreement = model_agreement(conditions, waves, results, steps)
     parameters, searched = agreement["parameters"], agreement["searched"]
     print(f"ngspice analysis time {steps.seconds:.0f} s for the code steps ({steps.cpu_seconds:.1f} CPU s)")
-    print("\n".join(top_plate.curve_lines(steps, agreement["curves"])))
     print("model codes: " + " ".join(f"{got}->{modelled}" for got, modelled in zip(codes, agreement["codes"])))
     print(f"fit on the searches (log only): vc1 {searched['p'][1]:.4g} and {searched['n'][1]:.4g} /V, vc2 {searched['p'][2]:.4g} "
           f"and {searched['n'][2]:.4g} /V2 (P and N) about {agreement['search_common']:.4f} V at VREF "

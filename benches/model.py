@@ -221,10 +221,7 @@ def main():
     # TOP-PLATE CURVES
     curves = top_plate.fit_curves(steps, weights)
     print("\n".join(top_plate.curve_lines(steps, curves)))
-    require(steps.drift_lsb() < top_plate.DRIFT_LIMIT, f"the top plates came back to the tracking code "
-            f"{steps.drift_lsb():.3f} LSB from where they were held")
-    residual_half, residual = top_plate.largest_residual(curves)
-    require(residual <= top_plate.RESIDUAL_LIMIT, f"the {residual_half} half's curve misses a step by {residual:.3f} LSB")
+    top_plate.check_curves(steps, curves)
 
     # 2 MS/S ORDER
     # Put back in the order that 2 MS/s takes them, the samples make the record of 31 cycles.

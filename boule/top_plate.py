@@ -286,6 +286,14 @@ class Curve:
         return self.ctop, self.vc1, self.vc2, ()
 
 
+def check_curves(steps, curves):
+    """Stop unless the top plates came back to their held voltages and the model's form of each curve meets every step."""
+    require(steps.drift_lsb() < DRIFT_LIMIT, f"the top plates came back to the tracking code {steps.drift_lsb():.3f} LSB "
+            f"from where they were held")
+    half, residual = largest_residual(curves)
+    require(residual <= RESIDUAL_LIMIT, f"the {half} half's curve misses a step by {residual:.3f} LSB")
+
+
 def fit_curves(steps, weights):
     """{half: Curve} from CodeSteps and each half's weights, with residuals in LSB of the steps' own full scale."""
     lsb = steps.lsb()

@@ -578,8 +578,13 @@ def test_unequal_halves_pick_the_worse_one(bent):
 @pytest.mark.parametrize("moved", ["p", "n"])
 def test_drift_of_either_half(moved):
     steps = held_steps({half: cubic((DESIGN_CTOP, 0.0, 0.0)) for half in "pn"})
-    steps.returned[moved] += 0.1 * steps.lsb()
-    assert steps.drift_lsb() == pytest.approx(0.1)
+    steps.returned[moved] += 0.05 * steps.lsb()
+    assert steps.drift_lsb() == pytest.approx(0.05)
+    curves = top_plate.fit_curves(steps, design_weights())
+    top_plate.check_curves(steps, curves)
+    steps.returned[moved] -= 0.17 * steps.lsb()
+    with pytest.raises(MeasurementError, match="0.120 LSB from where they were held"):
+        top_plate.check_curves(steps, curves)
 
 
 def test_charge_that_falls_with_its_voltage_fails():
