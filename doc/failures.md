@@ -349,3 +349,62 @@ The eight-core run took more CPU time than the one of commit 41132b8, though eac
 The two levers left are the cost of a conversion and the comparator deck. A conversion's 2,278 accepted and 944 rejected time points are two thirds the loop clock stage, whose copy of the routed path must keep its delay at every corner (Cost of a conversion), and 77% of ngspice's analysis time goes into loading the matrix, that is into evaluating the kit transistors (adc_dc at tt in the eight-core run: 1,045 of 1,353 s, with 122.8 s of factoring and 31.9 s of solving). The comparator deck runs, for each of its 31 samples at tt, thirteen 9 ns bisection runs, a 32 ns loop run, a 20 ns residue run and a noise analysis, with the CDAC and its 304 drivers on the top plates and a 25 ps step ceiling, about 1.9 CPU minutes a sample. Neither was changed in this round: each change there moves a timing figure or the offset search's last decisions, and has to be shown to give the same figures at every corner and sample before it is taken.
 
 A first try on the comparator deck, after the final CI runs: each of the thirteen bisection runs ends at 6 ns instead of 9 ns, with the decision read at 5.99 ns (`signoff sim signoff/boule.toml comparator` on a copy of the final design, 30 samples at tt, compared with the two-core CI run's folders). The window holds the first decision, which comes about 3.3 ns after the first clock at 1 LSB, and stops before the second clock. The offsets of 20 of the 30 samples moved by 10 to 39 uV, one to four steps of the search, and the sigma from 5.790 to 5.795 mV: near the trip point a decision is not settled by 6 ns, and the deck then decides on the sign of the latch outputs, which the full window can reverse. Not taken.
+
+## The model's top-plate curve from a block run
+
+The model bench converted with straight top plates, although the junctions and the dummies' channels bend each top plate's charge, while adc_dc fitted that bend to the top-plate steps of the same sixteen searches whose codes its model_agreement row then judged. The model bench also took its full scale from steps to codes 0 and 1023 after the ramp's last sample, with the top plates at 1.70 and -0.19 V (Full scale of the model bench's code steps), and planned the sine's level on a typed 1.913 V.
+
+Both benches now run the same code-step run (`boule/top_plate.py`, which also holds the model bench's record deck). Its circuit is the record deck: the bench sources, VREF through its bond wire into the decap, both sample switches, the extracted CDAC driven by kit buf_4 cells on vddd, and the comparator in reset. The run takes a sample at 0.78 V differential and then one at zero, each after a 200 ns tracking period, and then steps the code through sixteen codes from 0 to 1023 (every 64th, without 512), 35 ns apart, and back to 512. Each step is read 30 ns after it. In one-off runs of the same deck with 50 ns steps, the top plates at 30 ns stayed within 10 uV (0.005 LSB) of their values at 40 ns at ss_cold and ff_hot, and that difference follows the ringing of VREF, whose value the fit takes at each read. The run gives:
+
+- the full scale, from codes 0 and 1023 on the held mid-scale sample, where each top plate crosses 0.27 to 1.23 V;
+- each half's three-term curve, C(v) = ctop (1 + vc1 (v - vcm) + vc2 (v - vcm)^2) about the held common mode, with its residual at each step in LSB, and the table of the held point and the sixteen steps;
+- VREF and the held common mode, which the model takes as well;
+- the sampling network's gain, from the two samples.
+
+The model takes a half's three terms where they meet every step within 0.05 LSB, and its table where they do not. The model joins the table's knots by a monotone cubic and finds the voltage by Newton's method kept inside a segment by bisection, in `model/boule_adc_model.sv` and in its Python mirror alike. A table that is short, garbled or not rising stops both. A bench stops if a top plate comes back to code 512 more than 0.1 LSB from where it was held.
+
+Three terms miss at every corner, by up to 0.20 LSB at tt, 0.09 LSB at ss_cold and 0.17 LSB at ff_hot, in the same pattern on both halves: negative at codes 0 and 1023 and positive between. The capacitance therefore bends more than a quadratic in v allows, and every half at every corner takes its table. To check the table between its knots, each inner knot was left out and found from the others, which doubles their spacing. The largest miss was 0.028 LSB. After the steps the top plates came back within 0.003 LSB of their held voltages.
+
+The full scale from the mid-scale sample reads 1.9128, 1.9145 and 1.9102 V at tt, ss_cold and ff_hot, the cdac bench's 1.913, 1.915 and 1.910 V, where the steps from the ramp's end read 0.2 to 0.6% low.
+
+A first run of the bench planned the sine on the full scale alone and stopped at tt: the held record came out at -0.611 dBFS of the full scale, outside the 0.1 dB tolerance. The sampling network's gain is 0.987 at tt (0.985 at ff_hot). The same gain is seen between the ramp's end samples, and it comes from the switched wells: when they return to the rails after the gate opens, their junctions pull each top plate by a share of its input. The sine's level and the ramp's span are therefore planned on the full scale over the gain measured in the code-step run. The 0.78 V sample is sqrt(3/4) of the sine's peak, so for an odd cubic bend its secant is the gain that the sine's fundamental sees. The level check now compares the held record's fitted amplitude with the full scale, and reads -0.501, -0.500 and -0.500 dBFS. The records thus span the converter's full scale at its inputs, about 1.3% more than before, which moves the sampling rows a little.
+
+The curve alone is the model on the sine record's ideal samples with the curve and without noise or offset. On those 64 samples the largest harmonic is set by the quantization, which folds onto the harmonic bins: with straight plates it reads -71.2, -64.6 and -68.3 dBc. The bench therefore also converts 4096 ideal samples of 1983 cycles at the same level, where straight plates leave every harmonic below -94 dBc (a one-off run of the compiled model on the parameters of an earlier tt run of this bench).
+
+In adc_dc the model takes its curves, VREF and common mode from its own code-step run, which runs beside the conversion transient. The curve fitted to the searches is printed beside it, for the log only. The two agree closely: the searches' vc2 is 0.025 and 0.021 /V2 at tt, 0.071 and 0.061 /V2 at ss_cold and -0.018 and -0.019 /V2 at ff_hot, and the residues of the two part by at most 0.090, 0.130 and 0.063 LSB. The searches held a common mode 0.7, 0.8 and 0.3 mV above the code-step run's. The codes that still differ are threshold straddles. At tt these are 202 against 203 and 828 against 827, as before, and at ss_cold 455 against 456, where the transistors' residue at decision 7 was +0.001 LSB.
+
+Runs of commit 5c872d4 (`signoff sim signoff/boule.toml model --corner C` and `signoff sim signoff/boule.toml adc_dc --corner C`, transistors with the extracted CDAC for the records and the conversions, the model in Icarus). The "before" columns are the CI run of commit 2be909c.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| sndr_db (model) | 58.9 | 60.70 | 54.1 | 56.49 | 60.1 | 60.22 |
+| dnl_lsb (model) | 0.11 | 0.115 | 0.09 | 0.105 | 0.13 | 0.142 |
+| missing_codes (model) | 0 | 0 | 0 | 0 | 0 | 0 |
+| agree_lsb (adc_dc) | 1 | 1 | 0 | 1 | 1 | 0 |
+| Full scale of the model bench | 1.908 V | 1.9128 V | 1.904 V | 1.9145 V | 1.910 V | 1.9102 V |
+| Level of the sine | -0.48 dBFS (input peak) | -0.501 dBFS (held) | -0.46 | -0.500 | -0.49 | -0.500 |
+| Curve in the model bench | straight | tables, 17 knots a half | straight | tables | straight | tables |
+| Curve in adc_dc | fitted to the searches | tables from the code steps | fitted to the searches | tables | fitted to the searches | tables |
+| Three-term fit vc1 (P, N) | | 0.036, 0.036 /V | | 0.023, 0.023 /V | | 0.036, 0.035 /V |
+| Three-term fit vc2 (P, N) | | 0.024, 0.021 /V2 | | 0.064, 0.061 /V2 | | -0.014, -0.017 /V2 |
+| Largest step residual, three terms | | 0.204 LSB | | 0.086 LSB | | 0.165 LSB |
+| Largest step residual, as the model takes it | | 0 (tables) | | 0 | | 0 |
+| Table knot left out | | 0.028 LSB | | 0.026 LSB | | 0.024 LSB |
+| Curve alone, 64 samples: SNDR, largest harmonic | | 60.53 dB, -71.0 dBc | | 56.96 dB, -58.5 dBc | | 62.02 dB, -73.8 dBc |
+| Curve alone, 4096 samples: SNDR, largest harmonic | | 60.67 dB, -68.7 dBc | | 57.04 dB, -59.0 dBc | | 61.07 dB, -71.0 dBc |
+| sampling_sndr_db (transistors) | 65.2 | 64.88 | 54.5 | 54.43 | 69.0 | 69.09 |
+| sampling_inl_lsb (transistors) | 0.54 | 0.585 | 1.21 | 1.234 | 0.27 | 0.262 |
+| Sampling network's gain | | 0.9874 | | 0.9871 | | 0.9852 |
+
+The locked sndr row is now met at ss_cold. That is 56.49 dB against 56 dB, and it rests in part on the curve and the held samples' charge error partly cancelling. The curve alone gives 57.0 dB there, and its largest harmonic of -59.0 dBc misses the plan's -65 dBc. At tt the curve alone meets -65 dBc but not the -70 dBc stretch, and at ff_hot it meets both.
+
+CPU time of the code-step run, from the line that `boule/converter.py` now adds to each ngspice log:
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model, code-step run | 21.0 s | 26.8 s | 22.9 s |
+| model, whole bench | 467.8 s | 476.4 s | 456.0 s |
+| adc_dc, code-step run | 29.9 s | 25.3 s | 24.7 s |
+| adc_dc, whole bench | 882.9 s | 894.3 s | 904.3 s |
+
+The runs were made on the shared eight-core machine, pinned to two cores. adc_dc at tt and ss_cold ran side by side with BOULE_JOBS=1, so each ran its code-step run first and its transient after it. adc_dc at ff_hot ran beside the model bench at tt and then at ss_cold, both with BOULE_JOBS=1. The model bench at ff_hot ran alone with two runs side by side. The model bench took 7.6 to 7.9 CPU minutes, against 10.1 to 11.0 in the two-core CI run of commit d7f44f3, although it now has one more run and the ramp no longer steps the code after its last sample. Costs on a shared machine differ from run to run (the ramp's analysis took 82 and 84 s in two earlier runs of this tree at tt and 44 s in the final one), so that is not a measured saving.
