@@ -7,6 +7,12 @@ boule_comparator sign-off: offset search, noise estimate, residue and loop timin
 
 .param vd=0
 
+* COMPARATOR
+* Every kit transistor draws its mismatch in instance order, so the comparator comes first,
+* the switches next, and the top-plate load last. A mismatch sample with the lumped load
+* then keeps the comparator's draws of the whole array.
+xcomp inp inn clkreq ready decision vdda 0 vddd 0 vref boule_comparator
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -17,8 +23,7 @@ crefpad vref 0 1p
 
 * INPUTS
 * The top plates track through the sample switches, which open after 0.2 ns,
-* then float on the CDAC's capacitance with every driver input at VREF, so every finger is
-* held at ground.
+* then float on the CDAC's capacitance.
 vinp sp 0 {0.75+vd/2}
 vinn sn 0 {0.75-vd/2}
 rsp sp sp1 500
@@ -29,18 +34,13 @@ vsample samplesrc 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0)
 rsample samplesrc sample 50
 xswitchp sp1 inp sample vdda 0 boule_sample_switch
 xswitchn sn1 inn sample vdda 0 boule_sample_switch
-xcdac inp inn vref vref vref vref vref vref vref vref vref vref
-+ vref vref vref vref vref vref vref vref vref vref vref 0 boule_cdac
 
 * CLOCK REQUEST
 vrequest requestsrc 0 pwl(0 0 0.3n 0 0.4n {vdd})
 rrequest requestsrc requestin 50
 xrequest requestin 0 0 vddd vddd clkreq sky130_fd_sc_hd__buf_1
 
-* COMPARATOR
-xcomp inp inn clkreq ready decision vdda 0 vddd 0 vref boule_comparator
-
-* control's input cells as load
+* CONTROL INPUT CELLS
 xreadyload ready 0 0 vddd vddd readyin sky130_fd_sc_hd__buf_1
 xdecisionload decision 0 0 vddd vddd decisionin sky130_fd_sc_hd__buf_1
 
@@ -61,15 +61,32 @@ xnoisepair sensep sensen gatep gaten noisetail noisesource 0 boule_comparator_pa
 hnoise noiseout 0 poly(2) vsensep vsensen 0 1k -1k
 rnoise noiseout 0 1g
 
+* TOP-PLATE LOAD
+* The held array, every driver input at VREF, so every finger is held at ground. A mismatch
+* sample takes the sum of the extracted capacitors on each top plate instead.
+xcdac inp inn vref vref vref vref vref vref vref vref vref vref
++ vref vref vref vref vref vref vref vref vref vref vref 0 boule_cdac
+
 .save v(noiseout) v(vdda) v(inp) v(inn) v(ready) v(decision) v(xcomp.clk) v(xcomp.outp) v(xcomp.outn)
 
-* The SR latch that holds the decision is bistable at DC. Without a starting state the
-* operating point of a mismatch sample near its trip point failed gmin and source stepping
-* and took 7 to 13 minutes of pseudo-transient; the decision is read only after ready.
+* The SR latch that holds the decision and the loop clock stage's register are bistable at DC.
+* Without a starting state the operating point of a mismatch sample near its trip point failed
+* gmin and source stepping and took 7 to 13 minutes of pseudo-transient. With the latch alone
+* set, the operating point of this instance order took about 1,700 Newton iterations of gmin
+* stepping and came out with the latch at its metastable point, so every node of the
+* comparator starts at its level in reset.
 .nodeset v(xcomp.held)=0 v(xcomp.heldb)={vdd}
++ v(xcomp.outp)={vdd} v(xcomp.outn)={vdd} v(xcomp.dip)={vdd} v(xcomp.din)={vdd} v(xcomp.tail)={vdd}
++ v(xcomp.one)=0 v(xcomp.zero)=0 v(xcomp.s1)={vdd} v(xcomp.s2)={vdd} v(xcomp.n1)={vdd} v(xcomp.neither)={vdd}
++ v(xcomp.a1)={vdd} v(xcomp.a2)=0 v(xcomp.differ)=0 v(xcomp.differb)={vdd} v(xcomp.readyint)=0
++ v(xcomp.readymid)=0 v(xcomp.arm)=0 v(xcomp.step)=0 v(xcomp.stepmid)=0 v(xcomp.steplate)=0
++ v(xcomp.treeroot)=0 v(xcomp.treeleaf)=0 v(xcomp.started)=0 v(xcomp.pick)={vdd} v(xcomp.drive)={vdd}
++ v(xcomp.finger)=0 v(xcomp.low)={vdd} v(xcomp.slow)=0 v(xcomp.late)={vdd} v(xcomp.settled)=0
++ v(xcomp.clkb)={vdd} v(xcomp.clk)=0
 .control
 set num_threads=1
-let lsb = 1.85m
+* benches/comparator.py writes the LSB of a code step of the load here
+let lsb = 0
 let low = -40m
 let high = 40m
 let mid = 0
@@ -127,6 +144,10 @@ print offset_mv
 * Input 1 LSB above the trip point, clock request held high for three cycles, which take
 * 26.5 ns at ss_cold.
 * The inp side output (outn) falls, and its 0.4 V drop ends the integration.
+if lsb <= 0
+  echo "error: no LSB"
+  quit 1
+end
 let mid = trip + lsb
 alterparam vd = $&mid
 reset
@@ -184,6 +205,29 @@ print resolve_ns
 print clock_delay_ns
 print kickback_lsb
 
+* INTEGRATION TIME
+* Only where the loop run is left out: the first decision 1 LSB above the trip point.
+if lsb <= 0
+  echo "error: no LSB"
+  quit 1
+end
+let mid = trip + lsb
+alterparam vd = $&mid
+reset
+tran 5p 9n 0 25p
+let half = v(vdda)[0]/2
+let drop = v(vdda)[0] - 0.4
+let tc1 = -1
+let tn = -1
+meas tran tc1 when v(xcomp.clk)=$&half rise=1
+meas tran tn when v(xcomp.outn)=$&drop fall=1
+if tc1 < 0 or tn < tc1
+  echo "error: integration run incomplete"
+  quit 1
+end
+let tint = tn - tc1
+let fint = 1/(2*tint)
+
 * RESIDUE
 * 0.05 LSB above the upper end of the trip bracket, so the sign is known. Ready
 * must rise once, after the decision is held, and stay low from its fall to
@@ -234,7 +278,7 @@ print noise_uv
 
 * ANALYSIS TIME
 * ngspice's count restarts at each reset, so each search run and the loop run printed their
-* own, and this one covers the residue run and the noise estimate.
+* own, and this one covers the residue or integration run and the noise estimate.
 rusage time
 .endc
 .end

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy  # noqa: E402
 
 from boule import converter, density, linearity, model, sampling  # noqa: E402
+from boule import comparator as comparator_deck  # noqa: E402
 from boule.jobs import side_by_side  # noqa: E402
 from boule.cost import print_cpu_time  # noqa: E402
 from boule.converter import Conditions, RunError, crossings, report, require, value_at  # noqa: E402
@@ -259,21 +260,10 @@ def ramp_record(conditions):
 
 # COMPARATOR
 def comparator_run(conditions):
-    """Offset and .noise estimate of the comparator at the corner, from its own sign-off deck run here."""
+    """Offset and .noise estimate of the comparator at the corner, on the lumped top-plate load of its sign-off deck."""
     folder = conditions.folder / "comparator"
     folder.mkdir(exist_ok=True)
-    lines = COMPARATOR_DECK.read_text().splitlines()
-    body = [line for line in lines[1:] if not line.lower().startswith((".lib ", ".include "))]
-    kit = converter.kit_cells(folder, [COMPARATOR_DECK], conditions.netlist)
-    text = "\n".join([lines[0], f'.include "{conditions.header}"', f'.include "{conditions.netlist}"', f'.include "{kit}"',
-                      *body]) + "\n"
-    log = converter.run_deck(folder, text, "comparator")
-    figures = {}
-    for name in ("offset_mv", "noise_uv"):
-        found = re.findall(rf"^{name} = (\S+)", log, re.M)
-        require(len(found) == 1, f"the comparator run printed {name} {len(found)} times")
-        figures[name] = float(found[0])
-    require(figures["noise_uv"] > 0, "the comparator run gives no noise")
+    figures, _ = comparator_deck.run(folder, conditions.header, conditions.netlist, "lumped", comparator_deck.OFFSET_AND_NOISE)
     return figures
 
 
