@@ -7,7 +7,7 @@ SYSTEM_PYTHON := $(shell command -v python3)
 # the sign-off command find them on PATH.
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: setup all netlists layout plots datasheet-plots cdac-table test pytest signoff convert memory weights-estimate sizing crossings mismatch profile comparator-memory clean
+.PHONY: setup all netlists layout plots datasheet-plots cdac-table test pytest signoff convert memory weights-estimate sizing crossings mismatch profile comparator-memory comparator-load clean
 
 all: netlists layout cosim synth delays flow
 
@@ -110,6 +110,11 @@ mismatch: all
 COMPARATOR_MEMORY_CORNERS ?= ff_hot,tt
 comparator-memory: netlists
 	signoff sim sweeps/boule_memory.toml comparator_memory --corner $(COMPARATOR_MEMORY_CORNERS)
+
+# COMPARATOR LOAD
+# The comparator's mismatch samples with the held array and with the lumped load, seed by seed.
+comparator-load: all
+	$(PYTHON) sweeps/comparator_load.py
 
 # TIME POINTS OF A CONVERSION
 # Reruns the deck of the last 'signoff sim signoff/boule.toml adc_dc --corner tt' in build/time_points.
