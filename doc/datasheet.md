@@ -113,4 +113,4 @@ No block contains a feedback amplifier, a bias network or a self-biased circuit.
 
 `model/boule_adc_model.sv` is a real-number model of the converter that instances the SAR control itself. At the sampling edge each top plate takes its held voltage plus a kT/C draw from a fixed seed, and from then on it keeps its charge, so its voltage is that charge plus VREF times the weights of the bottom plates at VREF, over its whole top-plate capacitance. The top-plate capacitance can follow a curve about the held common mode, C(v) = ctop (1 + vc1 (v - common) + vc2 (v - common)^2), for the junctions and the dummies' channels on the plate. The model then finds the voltage that holds the charge by Newton's method. The comparator decides on the difference of the top plates plus its offset and a Gaussian draw of its noise. The noise is the comparator's .noise estimate at the evaluation operating point, because ngspice has no periodic noise analysis and its devices are silent in a transient.
 
-At each corner the model bench takes the weights of both halves from the extracted finger capacitances, the top-plate capacitance of each half from code steps of a transistor run, the comparator's offset and noise from a run of the comparator deck at that corner, and the held samples of the sampling network from two transistor records. The near-Nyquist record gives SNDR. The slow ramp gives the static transfer, through which the model converts a ramp of 128 hits per code for DNL and INL. In adc_dc the model converts the held top plates of the sixteen transistor conversions, noiseless as the transient is, and its codes are compared with the transistors'. There each half's curve is fitted to the 160 top-plate steps of those searches, at the VREF and common mode of the first decision, while the model bench keeps straight top plates (`doc/failures.md`, Model against transistor codes at the end inputs).
+At each corner the model bench takes the weights of both halves from the extracted finger capacitances, the top-plate capacitance of each half from code steps of a transistor run, the comparator's offset and noise from the comparator deck at that corner, run with the sum of the extracted capacitors on each top plate in place of the held array, and the held samples of the sampling network from two transistor records. The near-Nyquist record gives SNDR. The slow ramp gives the static transfer, through which the model converts a ramp of 128 hits per code for DNL and INL. In adc_dc the model converts the held top plates of the sixteen transistor conversions, noiseless as the transient is, and its codes are compared with the transistors'. There each half's curve is fitted to the 160 top-plate steps of those searches, at the VREF and common mode of the first decision, while the model bench keeps straight top plates (`doc/failures.md`, Model against transistor codes at the end inputs).
