@@ -349,3 +349,118 @@ The eight-core run took more CPU time than the one of commit 41132b8, though eac
 The two levers left are the cost of a conversion and the comparator deck. A conversion's 2,278 accepted and 944 rejected time points are two thirds the loop clock stage, whose copy of the routed path must keep its delay at every corner (Cost of a conversion), and 77% of ngspice's analysis time goes into loading the matrix, that is into evaluating the kit transistors (adc_dc at tt in the eight-core run: 1,045 of 1,353 s, with 122.8 s of factoring and 31.9 s of solving). The comparator deck runs, for each of its 31 samples at tt, thirteen 9 ns bisection runs, a 32 ns loop run, a 20 ns residue run and a noise analysis, with the CDAC and its 304 drivers on the top plates and a 25 ps step ceiling, about 1.9 CPU minutes a sample. Neither was changed in this round: each change there moves a timing figure or the offset search's last decisions, and has to be shown to give the same figures at every corner and sample before it is taken.
 
 A first try on the comparator deck, after the final CI runs: each of the thirteen bisection runs ends at 6 ns instead of 9 ns, with the decision read at 5.99 ns (`signoff sim signoff/boule.toml comparator` on a copy of the final design, 30 samples at tt, compared with the two-core CI run's folders). The window holds the first decision, which comes about 3.3 ns after the first clock at 1 LSB, and stops before the second clock. The offsets of 20 of the 30 samples moved by 10 to 39 uV, one to four steps of the search, and the sigma from 5.790 to 5.795 mV: near the trip point a decision is not settled by 6 ns, and the deck then decides on the sign of the latch outputs, which the full window can reverse. Not taken.
+
+## Comparator deck with a lumped load
+
+The comparator bench is now a command bench, `benches/comparator.py`, which writes its decks from the text of `benches/comparator.sp` and the netlist that the sign-off command passes. The nominal run at each corner keeps the held array with its 304 drivers for the search, the loop, the residue and the noise runs. In a mismatch sample, which the bench knows from SIGNOFF_SEED and from `MC_MM_SWITCH=1` in the header (it stops where the two disagree), each top plate is loaded by one capacitor, the sum of every extracted capacitor on that plate (237.245 fF on topp and 237.240 fF on topn), and only the offset search runs. The row comparator_offset_sigma is the only one that reads the samples. A row without samples is judged on the nominal run alone: in a configuration kept outside the project, a row held at least 1 on a figure that the nominal run printed as 1 and the samples as 0 was met.
+
+### LSB
+
+The deck typed its LSB (1.85 mV) for the 1 LSB loop input, the 0.05 LSB residue and kickback_lsb. The bench now takes a 1024th of the full scale of a code step of the held array, run on its own before the nominal run with the switches holding and the comparator in reset, as in the cdac bench (code 512 while tracking, then 0 and 1023). It gives 1.8680, 1.8696 and 1.8654 mV at tt, ss_cold and ff_hot, against 1.913, 1.915 and 1.910 V of full scale in the cdac bench. The netlist's capacitors alone would give 2.057 mV at tt (166.58 fF of weights over 237.24 fF of top plate), 10% high, because they leave out the switches' and the comparator's capacitance on the top plates. The step costs 3,107 Newton iterations at tt, against 35,100 for the rest of the nominal run. Reading each code 9.9 ns after its step instead of 19.9 ns gave the same full scale (1.9128038 against 1.9128037 V) for 14% fewer iterations, and was taken.
+
+### Instance order and the operating point
+
+Every kit transistor draws its mismatch in instance order, so the comparator is now instanced first, the switches next and the array last, and the two loads give the comparator the same draws. With the latch's nodeset alone, the first operating point of that order failed direct Newton and dynamic gmin stepping and ended after true gmin stepping with the SR latch at its metastable point. Only the old order, with the array between the switches and the comparator, converged directly. The nodeset now sets every node of the comparator to its level in reset (first operating point at tt, nominal, vd = 0.5 mV):
+
+| Instance order | Nodeset | Newton iterations | held, heldb at t = 0 |
+|---|---|---|---|
+| Switches, array, clock request, comparator (old) | latch | 66 | 0, 1.80 V |
+| Comparator, switches, clock request, loads, array | latch | 1,715 | 0.863, 0.863 V |
+| The same with the lumped load | latch | 1,674 | 0.863, 0.863 V |
+| Comparator first, array after the switches | latch | 1,597 | 0.863, 0.863 V |
+| Comparator, switches, clock request, loads, array | every comparator node | 36 | 0, 1.80 V |
+| The same with the lumped load | every comparator node | 36 | 0, 1.80 V |
+
+With the nodeset, the operating point equals the old one to 1e-10 V on the latch and the register output.
+
+### Array against lumped load
+
+`make comparator-load` (`sweeps/comparator_load.py`, outside CI) runs the 30 samples at tt with the new order through `sweeps/boule_comparator_load.toml`, once with the held array and once with the lumped load, every run of the nominal deck in both, each sample taking the LSB of a code step of its own load. The lumped load steps its weights' share (166.58 fF a half, from the netlist) on a node of its own. Commit 8fe521d, transistors with the CDAC extracted:
+
+| Seed | Offset, array (mV) | Offset, lumped (mV) | Difference (uV) | Noise, array (uV) | Noise, lumped (uV) | Residue, array | Residue, lumped |
+|---|---|---|---|---|---|---|---|
+| 1 | -7.4170 | -7.4072 | 9.8 | 204.20 | 204.20 | 1 | 1 |
+| 2 | 2.3291 | 2.3193 | -9.8 | 202.32 | 202.32 | 1 | 1 |
+| 3 | -1.4209 | -1.4014 | 19.5 | 202.59 | 202.59 | 1 | 1 |
+| 4 | 8.0420 | 8.0420 | 0.0 | 198.96 | 198.96 | 1 | 1 |
+| 5 | 2.2705 | 2.2119 | -58.6 | 202.48 | 202.48 | 1 | 1 |
+| 6 | 0.9424 | 0.9521 | 9.8 | 202.28 | 202.28 | 1 | 1 |
+| 7 | -1.3721 | -1.3623 | 9.8 | 200.58 | 200.58 | 1 | 1 |
+| 8 | -2.2510 | -2.2705 | -19.5 | 200.35 | 200.35 | 1 | 1 |
+| 9 | 9.0381 | 9.0283 | -9.8 | 200.38 | 200.38 | 1 | 1 |
+| 10 | -4.1162 | -4.1162 | 0.0 | 204.75 | 204.75 | 1 | 1 |
+| 11 | -3.1201 | -3.1104 | 9.8 | 199.64 | 199.64 | 1 | 1 |
+| 12 | -1.0205 | -1.0205 | 0.0 | 201.52 | 201.52 | 1 | 1 |
+| 13 | 6.1865 | 6.1768 | -9.8 | 198.30 | 198.30 | 1 | 1 |
+| 14 | -2.7783 | -2.7686 | 9.8 | 200.63 | 200.63 | 1 | 1 |
+| 15 | -1.0889 | -1.1182 | -29.3 | 200.45 | 200.45 | 1 | 1 |
+| 16 | 5.6104 | 5.5908 | -19.5 | 193.71 | 205.07 | 1 | 1 |
+| 17 | -2.6514 | -2.6611 | -9.8 | 200.24 | 200.24 | 1 | 1 |
+| 18 | -4.9756 | -4.9854 | -9.8 | 198.15 | 198.15 | 1 | 1 |
+| 19 | -2.3584 | -2.3486 | 9.8 | 200.31 | 200.31 | 1 | 1 |
+| 20 | 0.2588 | 0.2588 | 0.0 | 199.77 | 199.77 | 1 | 1 |
+| 21 | 1.9971 | 1.9775 | -19.5 | 198.21 | 198.21 | 1 | 1 |
+| 22 | -2.9248 | -2.9053 | 19.5 | 201.06 | 201.06 | 1 | 1 |
+| 23 | 0.0439 | 0.0342 | -9.8 | 200.43 | 200.43 | 1 | 1 |
+| 24 | -1.8213 | -1.8213 | 0.0 | 202.56 | 202.56 | 1 | 1 |
+| 25 | -3.4033 | -3.3740 | 29.3 | 201.78 | 201.78 | 1 | 1 |
+| 26 | -8.8916 | -8.8916 | 0.0 | 199.68 | 199.68 | 1 | 1 |
+| 27 | -10.3369 | -10.3369 | 0.0 | 202.04 | 202.04 | 1 | 1 |
+| 28 | 1.9287 | 1.9287 | 0.0 | 200.34 | 200.34 | 1 | 1 |
+| 29 | 6.6260 | 6.6455 | 19.5 | 200.35 | 200.35 | 1 | 1 |
+| 30 | -0.8838 | -0.9131 | -29.3 | 200.42 | 200.42 | 1 | 1 |
+
+| Load | Offset mean | Offset sigma | Noise mean | Residue right | LSB mean | CPU a sample | ngspice analysis a sample |
+|---|---|---|---|---|---|---|---|
+| Array, every run | -0.585 mV | 4.613 mV | 200.62 uV | 30 of 30 | 1.8680 mV | 81.3 s | 71.0 s |
+| Lumped, every run | -0.588 mV | 4.609 mV | 200.99 uV | 30 of 30 | 1.8680 mV | 22.6 s | 18.3 s |
+| Lumped, search alone (the bench) | -0.588 mV | 4.609 mV | | | | 17.9 s | 14.3 s |
+
+Eight offsets are the same, 21 moved by one to three steps of the search (10 to 29 uV), and seed 5 by six steps (59 uV). Seed 5 with half the step ceiling gave 2.2607 mV with the array and 2.2217 mV lumped, so its difference is the load's and not the solver's. noise_uv is the same in 29 samples. In seed 16 the integration time crossed a point of the noise analysis's frequency grid (20 a decade), which moved noise_uv by one grid step, from 193.71 to 205.07 uV. The offsets of the bench's samples are those of the lumped run to the last digit.
+
+The reported sigma is now 4.61 mV (`signoff sim signoff/boule.toml comparator --corner tt`, commit 63b19ff, lumped load), from a new fixed-seed sample set. The old 5.79 mV came from the old order, where the array's 304 drivers drew ahead of the comparator, so the two sets share no draws. The same seeds give 4.613 mV with the array.
+
+### CPU
+
+One sample of the old deck (array, every run) took 68.6, 93.5, 78.9 and 70.0 CPU s for seeds 1 to 4 on this machine, against 71 s in the two-core CI run. A sample now takes 17.9 s (14.5 to 23.6 s). The model bench's comparator run (below) fell from 86, 116 and 96 CPU s to 21, 16 and 21 s at tt, ss_cold and ff_hot. The nominal runs cost as before: at tt the old deck took 37,290 Newton iterations and the new bench 38,207 (35,100 and 3,107 for the code step), and side by side on two cores the old deck took 63, 89 and 87 CPU s and the bench 89, 72 and 77 s at tt, ss_cold and ff_hot, a spread that is the machine's.
+
+### Nominal figures
+
+Before is the deck of commit 890ba06, after the bench of commit 63b19ff (`signoff sim signoff/boule.toml comparator --corner tt,ss_cold,ff_hot`, one corner at a time), and the noise reference the deck of commit 890ba06 rerun at reltol 1e-5:
+
+| Figure | tt before, after, reltol 1e-5 | ss_cold before, after, reltol 1e-5 | ff_hot before, after, reltol 1e-5 |
+|---|---|---|---|
+| offset_mv | -0.0049, -0.0049, -0.0049 | 0.0049, -0.0049, 0.0049 | -0.0049, -0.0049, -0.0049 |
+| resolve_ns | 3.3002, 3.3008, 3.2874 | 4.3188, 4.3200, 4.3093 | 2.5737, 2.5735, 2.5630 |
+| clock_delay_ns | 3.2393, 3.2389, 3.2270 | 4.6918, 4.6923, 4.6853 | 2.2759, 2.2760, 2.2621 |
+| kickback_lsb | 5.41e-5, 5.35e-5, 5.41e-5 | 3.78e-4, 2.67e-4, 6.0e-14 | 1.62e-4, 2.68e-4, 5.41e-5 |
+| residue_ok | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| residue_delay_ns | 3.5360, 3.5349, 3.5287 | 4.5938, 4.5994, 4.5833 | 2.8098, 2.8097, 2.8009 |
+| noise_uv | 201.31, 201.31, 201.31 | 160.35, 160.35, 160.35 | 246.36, 246.36, 246.36 |
+| LSB (mV) | 1.85 typed, 1.8680, 1.85 typed | 1.85 typed, 1.8696, 1.85 typed | 1.85 typed, 1.8654, 1.85 typed |
+
+Every change lies inside the band that reltol 1e-5 opens (up to 14 ps on the times, 4e-4 LSB on the kickback). The offset at ss_cold moved by one step of the search. kickback_lsb at tt fell by 1% because the LSB is now 1.868 mV.
+
+### Model bench
+
+The model bench needs the comparator's offset and noise alone. Its run now takes the lumped load and, in place of the loop and residue runs, one 9 ns decision 1 LSB above the trip point for the integration time of the noise estimate, with the LSB of a code step of the lumped load. The parameters are unchanged (before from the deck of commit 890ba06 as the model bench ran it, after from the model bench's comparator run of commit ad45c9a, each at its corner):
+
+| Corner | Offset before, after | Noise before, after | CPU before, after |
+|---|---|---|---|
+| tt | -0.0049, -0.0049 mV | 201.31, 201.31 uV | 86.3, 20.7 s |
+| ss_cold | 0.0049, -0.0049 mV | 160.35, 160.35 uV | 116.2, 15.6 s |
+| ff_hot | -0.0049, -0.0049 mV | 246.36, 246.36 uV | 95.5, 21.4 s |
+
+### Levers
+
+| Lever | Run | Result | Taken |
+|---|---|---|---|
+| Lumped load in the samples | 30 samples, above | sigma 4.613 to 4.609 mV, 81.3 to 22.6 CPU s a sample | yes |
+| Search alone in the samples | the bench's 30 samples against the lumped run with every run | same offsets, 22.6 to 17.9 CPU s a sample | yes |
+| Nodeset of every comparator node | first operating point at tt | 36 Newton iterations instead of 1,715, no metastable latch | yes, needed by the order |
+| Code step read after 9.9 ns | nominal at tt | same full scale, 14% fewer iterations | yes |
+| `alter` of vinp and vinn in place of `alterparam` and `reset` | seeds 1 to 4, lumped, search alone | same offsets, 24,490 to 24,952 iterations against 24,485 to 24,907, no CPU gain | no |
+| Step ceiling 50 ps | seeds 1 to 4, lumped, search alone | 26,029 to 26,835 iterations (more rejected steps), seeds 1 and 4 moved one step | no |
+| Step ceiling 12.5 ps, as a reference | seeds 1 to 4, lumped, search alone | 33,233 to 33,315 iterations, seed 4 moved one step | |
+
+Once the operating point takes 36 iterations, a reset costs little, and the search's transients are what is left (about 1,900 iterations each).
