@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed, a second reading of it added three cases on the
 test inputs and the loop timing, the first landing was then reviewed together with the revised
-plan, and the landing that completed the specification was reviewed with the plan's third revision
-(sampling network, drawn front end, CPU time). Each failing case below is kept with its severity, the fix that the design carries, and the
+plan, the landing that completed the specification was reviewed with the plan's third revision
+(sampling network, drawn front end, CPU time), and the landing of the CPU work was reviewed with the
+plan's fourth revision (the model's top plate, the cost of CI). Each failing case below is kept with its severity, the fix that the design carries, and the
 test or run that covers it. Where no test covers a case yet, the line says so and names the row of
 ``signoff/pending`` that holds it open.
 
@@ -473,3 +474,145 @@ clean CI run.
      - Every deck prints ngspice's analysis time of each run, and every command bench prints the
        CPU time of its child processes. ``sweeps/bench_times.py`` reads both.
      - ``tests/test_cost.py``; the README's CPU table.
+
+Findings of the fourth review
+-----------------------------
+
+Findings 29 to 44 come from a review of the landing that brought the earlier repairs and the CPU
+work (the model and its benches, the comparator deck, the CPU records) and of the plan's revision
+for the next two steps. Findings 31, 33, 38, 40, 41 and 43 guard the revised sampling network and
+the drawn front end, which are not built yet. Their lines stay open, and their rows stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 29
+     - adc_dc fitted the top plate's charge curve to the steps of the same sixteen searches that
+       model_agreement judges, so a smooth error could not fail the row, while the model bench,
+       which sets sndr, dnl and missing_codes, converted with straight top plates. With the curve
+       the model's SNDR moved from 54.1 to 56.4 dB at ss_cold in a trial on the landed records.
+     - the locked sndr figure 2.3 dB off where it misses; model_agreement blind to smooth errors
+     - Both benches take each half's curve from a code-step run of their own on a held mid-scale
+       sample (``boule/top_plate.py``). adc_dc prints its fit on the searches as a diagnostic only.
+     - ``model`` bench (curve printed, used by the sine and density runs, the curve alone on ideal
+       samples printed) and ``adc_dc`` row model_agreement at every corner;
+       ``tests/test_model.py`` recovers a known curve and table.
+   * - 30
+     - CI did not fit a two-core machine (146.1 minutes and 283 CPU minutes in the landing's pinned
+       run against CI's 120 minutes), and the comparator's 31 runs carried the held array and its
+       304 drivers where a mismatch sample needs only the top plate's capacitance.
+     - CI refused on a two-core machine
+     - The comparator's mismatch samples are loaded by the extracted top-plate capacitance, the
+       nominal run at every corner keeps the array, the bench-side cells leave the whole-converter
+       view, and the port cells' parallel fingers are merged.
+     - Seed-by-seed comparison of the two loads (``doc/failures.md``); the README's CPU table with
+       the pinned two-core run of the landed tree and of this one.
+   * - 31
+     - Dummies whose bodies follow the top plate added about 6.7 fF of well junction, so the 9 fF
+       budget of the switch is nearly spent before wiring, and the junctions grow the curve.
+     - risks full_scale at fs_hot and sndr
+     - The switch's hold capacitance is measured at 0.27, 0.75 and 1.23 V at ss_cold and fs_hot
+       before any switch attempt is recorded, and the switch is judged by the model's SNDR with
+       the curve.
+     - Open: the hold-capacitance bench comes with the revised switch (pending row
+       ``sampling_network_revision``). The model bench's SNDR already carries the curve.
+   * - 32
+     - The model bench's steps to codes 0 and 1023 started from a held sample at +FS/2 and drove
+       the top plates to 1.70 and -0.19 V, and the sine level was planned on a typed 1.913 V.
+     - breaks the device-voltage row and the level check by construction
+     - Code steps from a held mid-scale sample give the full scale, and a short code-step run at
+       the start of the model bench plans the sine's level.
+     - ``model`` bench (full_scale_v and level_dbfs at every corner). The device-voltage figures
+       and the hold-then-track period in single-track benches come with the boost (pending rows
+       ``switch_device_voltage`` and ``sampling_network_revision``).
+   * - 33
+     - The comparator's offset sigma is 5.79 mV with the pair alone at 3.9 mV, so the cause of the
+       rest is untested, and the planned layout fault on an input wire moves the offset below the
+       0.45 mV row.
+     - the offset budget rests on an untested cause; the layout fault would not be caught
+     - A 30-seed diagnostic run with mismatch on one device group at a time before the layout, and
+       the layout fault on a latch or integration node.
+     - Open until the comparator is drawn (pending rows ``drawn_comparator`` and
+       ``comparator_offset_budget``).
+   * - 34
+     - The comparator deck typed its LSB (1.85 mV against 1.868 mV measured at tt), which sets the
+       1 LSB loop input, the 0.05 LSB residue and kickback_lsb.
+     - minor
+     - The LSB comes from the corner's netlist.
+     - ``comparator`` bench at every corner.
+   * - 35
+     - The loop clock stage's settle-margin inverters run on vdda, and its tree, port and settle
+       loads are MIM, which follows the cap corner while the routed metal does not.
+     - minor
+     - Noted, and carried by the crossings.
+     - ``make crossings`` (``doc/crossings.md``), and every whole-converter row at every corner.
+   * - 36
+     - The records gave 160 curve steps a half where adc_dc fitted 144, and the model bench's 25
+       CPU-minute target was missed (31.8 minutes on two cores) without a line.
+     - minor
+     - Records corrected.
+     - None needed.
+   * - 37
+     - The draft budget asked for 65% of the landed tree's user time where the named levers reach
+       about 70%, the next steps still carried old budgets, and the plan credited one delay cell
+       into a MIM with 18% of the steps where the record shows 3.6% of the steps and 4.9% of the
+       iterations.
+     - contradictory budget, unreachable target
+     - One budget: 70% of the landed tree's user time on the same machine and 100 minutes pinned
+       to two cores, with the next steps' work booked in the CPU table before they start.
+     - The README's CPU table, with both pinned runs and the booked work.
+   * - 38
+     - A device-voltage figure over gate-source, gate-drain and gate-body only misses a bootstrap's
+       gate pull-down, which sees the input plus vdda across drain and source.
+     - the device-voltage row would pass a device over its rating
+     - All six terminal pairs of every device in the switch's subcircuit, naming the device.
+     - Open: comes with the bootstrapped gate (pending row ``switch_device_voltage``).
+   * - 39
+     - A three-term C(v) cannot follow a curve with a step, which the dummies' channels make inside
+       the range at ss_cold, and a seven-step fit then reports HD3 1.5 dB low and no HD5.
+     - the locked sndr figure 0.5 to 1 dB off where it decides pass or fail
+     - The fit's residual is printed at every step and held within 0.05 LSB, or the model takes
+       the charge as a monotone table. The curve is judged by its harmonics alone on ideal
+       samples.
+     - ``model`` and ``adc_dc`` benches print the residuals and the curve-alone figures;
+       ``tests/test_model.py`` known-answer cases for the three-term curve and the table.
+   * - 40
+     - A boost capacitor floats at DC, so an AC run of the hold capacitance and every deck that
+       starts from its operating point meet an undefined boost.
+     - wrong hold capacitance; undefined first samples
+     - Hold capacitance by transient charge after a real cycle, boost nodes set by ``.ic``, and
+       one deck compared with a full hold-then-track period.
+     - Open: comes with the bootstrapped gate (pending row ``sampling_network_revision``).
+   * - 41
+     - The cheaper loop clock stage (one delay cell into a MIM) lost 5 to 7% of its allowance at
+       four Liberty files and tracked temperature unlike the cells it replaces.
+     - weakens the race check of finding 5
+     - The loop clock stage stays as it is. Its 6 fF finger load becomes a drawn finger with the
+       drawn comparator.
+     - ``flow`` bench and the crossings for the stage. The drawn finger is open (pending row
+       ``drawn_comparator``).
+   * - 42
+     - The SNDR budget was not summed again with the curve (56.9 dB with the curve at -65 dBc).
+     - minor
+     - Budget restated.
+     - None needed.
+   * - 43
+     - The extracted view would replace the top-plate wells' kit diodes with Magic's linear well
+       capacitance, so the extracted curve would read smaller for the wrong reason.
+     - minor
+     - For wells tied to the top plate, the kit diodes with the layout's areas.
+     - Open until the sample switch is drawn (pending row ``drawn_sample_switch``).
+   * - 44
+     - The kit's nfet_01v8 is a subcircuit, so a multiplier may not merge a buf_4's parallel
+       fingers.
+     - minor
+     - A one-cell run of the merged against the kit's buf_4 at three corners, and vref_droop at
+       ff_hot within its noise.
+     - That run and the adc_dc runs at three corners, recorded in ``doc/failures.md``.

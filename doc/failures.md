@@ -229,7 +229,7 @@ At code 14 the last decision saw -0.19 LSB, so the straight model's 0.24 LSB too
 
 The bend comes from the top plate's nonlinear charge. In a one-off AC run at tt of one sample switch while it holds, and of the comparator in reset, the switch loads the top plate with 16.3 fF at 0.25 V, 18.6 fF at 0.75 V and 23.0 fF at 1.25 V, and the comparator with 5.4, 4.8 and 4.4 fF (schematic). The switch's capacitance rises fastest between 0.6 and 1.0 V, where the half-size pfet dummy, which is on while the switch holds, forms its channel. The drain and well junctions add the rest.
 
-Fix: the model carries each top plate's curve, C(v) = ctop (1 + vc1 (v - common) + vc2 (v - common)^2), about the held common mode, and finds the top-plate voltage from the kept charge by Newton's method. adc_dc fits ctop, vc1 and vc2 of each half to its 160 steps, and runs the model at the VREF and common mode of the first decision. It prints how far the curves move the residues from straight lines, and the transistors' residue at the first decision where the two searches part, for every input whose codes still differ. The new parameters default to a straight plate at 0.75 V, so the model bench is unchanged. The runs after the fix (`signoff sim signoff/boule.toml adc_dc`, one corner each, with the bench of commit 8bf5ce5 on the same design):
+Fix: the model carries each top plate's curve, C(v) = ctop (1 + vc1 (v - common) + vc2 (v - common)^2), about the held common mode, and finds the top-plate voltage from the kept charge by Newton's method. adc_dc fits ctop, vc1 and vc2 of each half to its 144 steps (nine a search after the first decision; an earlier version of this note said 160), and runs the model at the VREF and common mode of the first decision. It prints how far the curves move the residues from straight lines, and the transistors' residue at the first decision where the two searches part, for every input whose codes still differ. The new parameters default to a straight plate at 0.75 V, so the model bench is unchanged. The runs after the fix (`signoff sim signoff/boule.toml adc_dc`, one corner each, with the bench of commit 8bf5ce5 on the same design):
 
 | Corner | vc1 (P, N) | vc2 (P, N) | Departure from lines | agree_lsb before | agree_lsb after | Codes that still differ (transistors, model) | Transistors' residue where they part |
 |---|---|---|---|---|---|---|---|
@@ -342,7 +342,7 @@ The changes of this round that cost nothing in any figure were all taken: the we
 | Commit 2be909c, eight cores | 53.0 min | 370 CPU min | 46.1 min | 30 min and 170 CPU min |
 | Commit d7f44f3 (documents only changed), `taskset -c 0,1` | 146.1 min | 283 CPU min | 137.4 min | 110 min, and CI's 120 min on a two-core machine |
 
-Both runs were green and both miss the budget. The two-core run is the one that counts for a machine of this kind, and it shows where the time goes, since there the CPU time of a run is close to its time alone on a core. Of its 283 CPU minutes, the nine whole-converter runs of adc_dc and adc_ripple took 143 (17 conversions each, 57 CPU s a conversion at tt), the comparator's 33 runs about 63, the model bench 32, the weights bench 17, adc_power 7, weight_dnl 3, and the builds, pytest and planted faults about 17. To finish within 110 minutes on two cores the whole of CI must come to about 200 CPU minutes.
+Both runs were green and both miss the budget. The two-core run is the one that counts for a machine of this kind, and it shows where the time goes, since there the CPU time of a run is close to its time alone on a core. Of its 283 CPU minutes, the nine whole-converter runs of adc_dc and adc_ripple took 143 (17 conversions each, 57 CPU s a conversion at tt), the comparator's 33 runs about 63, the model bench 32, the weights bench 17, adc_power 7, weight_dnl 3, and the builds, pytest and planted faults about 17. To finish within 110 minutes on two cores the whole of CI must come to about 200 CPU minutes. The model bench also missed its own target of 25 CPU minutes over the three corners, at 31.8 CPU minutes in the two-core run.
 
 The eight-core run took more CPU time than the one of commit 41132b8, though each run now has one thread and the weights and model benches less work. Its whole-converter runs took 20.7 to 26.3 CPU minutes each, against 14.1 to 18.8 in the two-core run, because the sign-off command starts a job a core and the weights, model and comparator benches then ran together with up to eight runs each, a load of 17 on the eight cores. That is the sign-off command's own scheduling, which the benches do not change.
 
