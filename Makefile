@@ -7,7 +7,7 @@ SYSTEM_PYTHON := $(shell command -v python3)
 # the sign-off command find them on PATH.
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: setup all netlists layout plots datasheet-plots cdac-table test pytest signoff convert memory weights-estimate sizing crossings mismatch profile comparator-memory clean
+.PHONY: setup all netlists layout plots datasheet-plots cdac-table test pytest signoff convert memory weights-estimate sizing crossings mismatch profile comparator-memory port-cells clean
 
 all: netlists layout cosim synth delays flow
 
@@ -116,6 +116,12 @@ comparator-memory: netlists
 profile:
 	mkdir -p build/time_points
 	set -o pipefail; $(PYTHON) sweeps/time_points.py | tee build/time_points/table.txt
+
+# MERGED PORT CELLS
+# One kit cell against its merged copy at tt, ss_cold and ff_hot: delays, edges and supply charge.
+port-cells: rtl/boule_port_cells.spice
+	mkdir -p build/port_cells
+	set -o pipefail; $(PYTHON) sweeps/port_cells.py | tee build/port_cells/table.txt
 
 clean:
 	rm -rf build

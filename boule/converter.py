@@ -10,11 +10,11 @@ from pathlib import Path
 import numpy
 
 from .linearity import MeasurementError
+from .pin_cells import EDGE, LOAD as PIN_LOAD, OHMS as PIN_OHMS
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 500e-9  # 2 MS/s
 TRACK = 200e-9  # sample high, leaving 300 ns to convert
-EDGE = 100e-12
 RESET_END = 20e-9
 BITS = 10
 
@@ -76,6 +76,18 @@ def control_view(kind):
     if not path.exists():
         raise RunError(f"{path.relative_to(ROOT)} is missing: run 'make cosim synth'")
     return path
+
+
+PORT_CELLS = ROOT / "rtl" / "boule_port_cells.spice"
+
+
+def view_files(kind):
+    """Files that define the control's view: the co-simulated view also needs the merged port cells."""
+    if kind != "cosim":
+        return [control_view(kind)]
+    if not PORT_CELLS.exists():
+        raise RunError(f"{PORT_CELLS.relative_to(ROOT)} is missing: run 'python3 rtl/gen_port_cells.py'")
+    return [PORT_CELLS, control_view(kind)]
 
 
 def link_vvp(folder):
@@ -174,7 +186,7 @@ def deck(conditions, differential, title, view="cosim", ripple=None, force_codes
         f'.include "{conditions.header}"',
         f'.include "{conditions.netlist}"',
         f'.include "{extra}"',
-        f'.include "{control_view(view)}"',
+        *(f'.include "{path}"' for path in view_files(view)),
         *(f'.include "{path}"' for path in top_netlists(conditions.folder, cdac)),
         f'.include "{delays_file(conditions.corner)}"',
         f".param vddd_level={vddd}",
@@ -207,23 +219,23 @@ def deck(conditions, differential, title, view="cosim", ripple=None, force_codes
         "",
         "* LOGIC PINS",
         f"vsample sample_source 0 pulse({vddd} 0 {track:.6g} {EDGE} {EDGE} {period - track - EDGE:.6g} {period:.6g})",
-        "rsample sample_source sample 50",
+        f"rsample sample_source sample {PIN_OHMS}",
         f"vrst rst_source 0 pwl(0 0 {RESET_END:.6g} 0 {RESET_END + EDGE:.6g} {vddd})",
-        "rrst rst_source rst_n 50",
+        f"rrst rst_source rst_n {PIN_OHMS}",
         f"vtest test_source 0 {vddd if test else 0}",
-        "rtest test_source test 50",
+        f"rtest test_source test {PIN_OHMS}",
     ]
     for bit in range(BITS):
         levels = [vddd if code >> bit & 1 else 0 for code in force_codes]
-        lines += [f"vforce{bit} force{bit}_source 0 {logic_steps(levels, period)}", f"rforce{bit} force{bit}_source force{bit} 50"]
+        lines += [f"vforce{bit} force{bit}_source 0 {logic_steps(levels, period)}", f"rforce{bit} force{bit}_source force{bit} {PIN_OHMS}"]
     pins = " ".join(f"force{bit}" for bit in range(BITS)) + " " + " ".join(f"data{bit}" for bit in range(BITS))
     lines += [
         "",
         "* CONVERTER",
         f"xadc vinp vinn vref vdda vssa vddd vssd sample rst_n test {pins} eoc decision boule_adc",
-        *(f"cdata{bit} data{bit} 0 20f" for bit in range(BITS)),
-        "ceoc eoc 0 20f",
-        "cdecision decision 0 20f",
+        *(f"cdata{bit} data{bit} 0 {PIN_LOAD:g}" for bit in range(BITS)),
+        f"ceoc eoc 0 {PIN_LOAD:g}",
+        f"cdecision decision 0 {PIN_LOAD:g}",
         "",
         # A 20 ns ceiling lets the quiet time after each conversion pass in long steps.
         f".tran 0.1n {stop:.6g} 0 20n",

@@ -16,7 +16,8 @@ decision's lead over ready, and the start time from clkreq rising to the first r
 It runs with the kit cells as transistors at the process, supply and temperature of each
 Liberty file. The port cells of the co-simulated control (buf_1 on ready, buf_4 on a dac
 line, buf_2 on clkreq) are measured in ngspice at the co-simulation corners, for the
-comparison of the bridge delays with the routed timing.
+comparison of the bridge delays with the routed timing. So are the kit cells of the pins that
+only the bench sees, whose delays the control's view carries on its bridges instead.
 
 Writes build/flow/allowance.tcl for the constraints and build/flow/allowance.json.
 """
@@ -31,6 +32,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from boule import pin_cells  # noqa: E402
+from boule.jobs import side_by_side  # noqa: E402
+
 OUT = ROOT / "build" / "flow"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 MODELS = KIT / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -238,6 +244,7 @@ def ports_deck(section, volts, degrees):
         f"xrequest dac_drive {CELL} clkreq sky130_fd_sc_hd__buf_2",
         f"xarm vssd clkreq {CELL} arm sky130_fd_sc_hd__and2b_1",
         "crequest clkreq 0 3f",
+        *pin_cells.lines(volts),
         "",
         ".tran 2p 9n",
         f".meas tran in_rise trig v(ready) val={half} rise=1 targ v(ready_cell) val={half} rise=1",
@@ -308,9 +315,9 @@ def simulate(job):
             for line in log.splitlines():
                 name, _, rest = line.partition("=")
                 if name.strip() in ("in_rise", "in_fall", "out_rise", "out_fall",
-                                    "request_rise", "request_fall"):
+                                    "request_rise", "request_fall", *pin_cells.NAMES):
                     values[name.strip()] = float(rest.split()[0])
-            if len(values) != 6:
+            if len(values) != 6 + len(pin_cells.NAMES):
                 raise RuntimeError(f"a measure failed on the {kind} deck at {corner}:\n{log[-2000:]}")
     for name, value in values.items():
         # The decision and ready cross within picoseconds of each other, so a lead may be negative.
@@ -324,7 +331,7 @@ def main():
     jobs += [("ports", corner, *pvt) for corner, pvt in COSIM.items()]
     try:
         allowance = replica_timing(replica_chain())
-        with ThreadPoolExecutor(max_workers=5) as pool:
+        with ThreadPoolExecutor(max_workers=min(5, side_by_side(len(jobs)))) as pool:
             results = list(pool.map(simulate, jobs))
     except (RuntimeError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         sys.exit(f"allowance: {error}")

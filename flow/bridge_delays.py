@@ -16,7 +16,9 @@ Liberty file nearest that corner, with the flow's parasitics and its 5% late der
 
 so the bridge from ready to each port, input cell, bridge, gate, output delay and port cell,
 is no shorter than the routed arrival at any port; the flow bench prints the least cover.
-The port cells' delays are ngspice runs at the co-simulation corner (flow/allowance.py).
+The port cells' delays are ngspice runs at the co-simulation corner (flow/allowance.py), and
+so are the delays of the kit cells that the view leaves out on the pins that only the bench
+drives or loads (buf_1 in, buf_2 out), which it carries on those pins' bridges.
 The nearest file for ss_cold (ss, 1.62 V, -20 C) is ss_n40C_1v60, colder and lower, so its
 bridge is slower than the control at that corner; for ff_hot (ff, 1.98 V, 85 C) it is
 ff_100C_1v95.
@@ -36,6 +38,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from boule import pin_cells  # noqa: E402
+
 FLOW = ROOT / "build" / "flow"
 RESULTS = FLOW / "results" / "sky130hd" / "boule_sar_ctrl" / "base"
 OUTPUT = ROOT / "build" / "cosim"
@@ -102,9 +108,12 @@ def main():
             f".param ctrl_out_fall={fall}e-12\n"
             f".param ctrl_in_delay={INPUT_DELAY * 1000:.0f}e-12\n"
         )
+        text += "\n".join(pin_cells.params({name: cell[name] * 1e-9 for name in pin_cells.NAMES},
+                                           f"from ngspice runs of the kit cells at {corner} in flow/allowance.py")) + "\n"
         (OUTPUT / f"delays_{corner}.spice").write_text(text)
         print(f"{corner} from {liberty}: clock latency {latency * 1000:.0f} ps, ctrl_gate_delay {gate} ps, "
-              f"ctrl_out_rise {rise} ps, ctrl_out_fall {fall} ps")
+              f"ctrl_out_rise {rise} ps, ctrl_out_fall {fall} ps; bench pins "
+              + ", ".join(f"{name} {cell[name] * 1000:.1f} ps" for name in pin_cells.NAMES))
 
 
 if __name__ == "__main__":

@@ -4,28 +4,21 @@
 + data2 data3 data4 data5 data6 data7 data8 data9 eoc decision vddd vssd
 
 * INPUT CELLS
-Xin_sample sample vssd vssd vddd vddd sample_cell sky130_fd_sc_hd__buf_1
-Xin_rst_n rst_n vssd vssd vddd vddd rst_n_cell sky130_fd_sc_hd__buf_1
-Xin_test test vssd vssd vddd vddd test_cell sky130_fd_sc_hd__buf_1
-Xin_force0 force0 vssd vssd vddd vddd force0_cell sky130_fd_sc_hd__buf_1
-Xin_force1 force1 vssd vssd vddd vddd force1_cell sky130_fd_sc_hd__buf_1
-Xin_force2 force2 vssd vssd vddd vddd force2_cell sky130_fd_sc_hd__buf_1
-Xin_force3 force3 vssd vssd vddd vddd force3_cell sky130_fd_sc_hd__buf_1
-Xin_force4 force4 vssd vssd vddd vddd force4_cell sky130_fd_sc_hd__buf_1
-Xin_force5 force5 vssd vssd vddd vddd force5_cell sky130_fd_sc_hd__buf_1
-Xin_force6 force6 vssd vssd vddd vddd force6_cell sky130_fd_sc_hd__buf_1
-Xin_force7 force7 vssd vssd vddd vddd force7_cell sky130_fd_sc_hd__buf_1
-Xin_force8 force8 vssd vssd vddd vddd force8_cell sky130_fd_sc_hd__buf_1
-Xin_force9 force9 vssd vssd vddd vddd force9_cell sky130_fd_sc_hd__buf_1
+* Ready and comp load the comparator, so they keep their kit cells. The pins that only the
+* bench drives have none here, and their buf_1 delays sit on the bench pins' bridge.
 Xin_ready ready vssd vssd vddd vddd ready_cell sky130_fd_sc_hd__buf_1
 Xin_comp comp vssd vssd vddd vddd comp_cell sky130_fd_sc_hd__buf_1
 
 * ANALOG TO LOGIC
-Ain [sample_cell rst_n_cell test_cell force9_cell force8_cell force7_cell force6_cell
-+ force5_cell force4_cell force3_cell force2_cell force1_cell force0_cell comp_cell ]
+Apins [sample rst_n test force9 force8 force7 force6 force5 force4 force3 force2 force1
++ force0 ]
 + [sample_logic rst_n_logic test_logic force9_logic force8_logic force7_logic
 + force6_logic force5_logic force4_logic force3_logic force2_logic force1_logic
-+ force0_logic comp_logic ] ctrl_in
++ force0_logic ] ctrl_pin_in
+.model ctrl_pin_in adc_bridge in_low={vddd_level/2} in_high={vddd_level/2}
++ rise_delay={ctrl_in_delay+ctrl_pin_in_rise} fall_delay={ctrl_in_delay+ctrl_pin_in_fall}
+
+Acomp [comp_cell] [comp_logic] ctrl_in
 .model ctrl_in adc_bridge in_low={vddd_level/2} in_high={vddd_level/2}
 + rise_delay={ctrl_in_delay} fall_delay={ctrl_in_delay}
 
@@ -71,20 +64,24 @@ Adelay_dacn7 dacn7_code dacn7_late ctrl_out
 Adelay_dacn8 dacn8_code dacn8_late ctrl_out
 Adelay_dacn9 dacn9_code dacn9_late ctrl_out
 Adelay_clkreq clkreq_code clkreq_late ctrl_out
-Adelay_data0 data0_code data0_late ctrl_out
-Adelay_data1 data1_code data1_late ctrl_out
-Adelay_data2 data2_code data2_late ctrl_out
-Adelay_data3 data3_code data3_late ctrl_out
-Adelay_data4 data4_code data4_late ctrl_out
-Adelay_data5 data5_code data5_late ctrl_out
-Adelay_data6 data6_code data6_late ctrl_out
-Adelay_data7 data7_code data7_late ctrl_out
-Adelay_data8 data8_code data8_late ctrl_out
-Adelay_data9 data9_code data9_late ctrl_out
-Adelay_eoc eoc_code eoc_late ctrl_out
-Adelay_decision decision_code decision_late ctrl_out
+Adelay_data0 data0_code data0_late ctrl_pin_out
+Adelay_data1 data1_code data1_late ctrl_pin_out
+Adelay_data2 data2_code data2_late ctrl_pin_out
+Adelay_data3 data3_code data3_late ctrl_pin_out
+Adelay_data4 data4_code data4_late ctrl_pin_out
+Adelay_data5 data5_code data5_late ctrl_pin_out
+Adelay_data6 data6_code data6_late ctrl_pin_out
+Adelay_data7 data7_code data7_late ctrl_pin_out
+Adelay_data8 data8_code data8_late ctrl_pin_out
+Adelay_data9 data9_code data9_late ctrl_pin_out
+Adelay_eoc eoc_code eoc_late ctrl_pin_out
+Adelay_decision decision_code decision_late ctrl_pin_out
 .model ctrl_out d_buffer rise_delay={ctrl_out_rise-2.5e-11} fall_delay={ctrl_out_fall-2.5e-11}
 + input_load=0
+* The outputs that only the bench loads have no buf_2 here, and its delay into the bench's
+* 20 fF sits on their buffers.
+.model ctrl_pin_out d_buffer rise_delay={ctrl_out_rise+ctrl_pin_out_rise-2.5e-11}
++ fall_delay={ctrl_out_fall+ctrl_pin_out_fall-2.5e-11} input_load=0
 
 * LOGIC TO ANALOG
 Aout [dac0_late dac1_late dac2_late dac3_late dac4_late dac5_late dac6_late dac7_late
@@ -95,47 +92,35 @@ Aout [dac0_late dac1_late dac2_late dac3_late dac4_late dac5_late dac6_late dac7
 + [dac0_drive dac1_drive dac2_drive dac3_drive dac4_drive dac5_drive dac6_drive
 + dac7_drive dac8_drive dac9_drive dacn0_drive dacn1_drive dacn2_drive dacn3_drive
 + dacn4_drive dacn5_drive dacn6_drive dacn7_drive dacn8_drive dacn9_drive clkreq_drive
-+ data0_drive data1_drive data2_drive data3_drive data4_drive data5_drive data6_drive
-+ data7_drive data8_drive data9_drive eoc_drive decision_drive ] ctrl_drive
++ data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 eoc decision ] ctrl_drive
 .model ctrl_drive dac_bridge out_low=0 out_high={vddd_level} t_rise=50p t_fall=50p
 + input_load=0
 
 * PORT CELLS
 * The dac lines carry about 120 fF of driver gates and bus wiring each in the drawn array, and
 * a buf_2 edge there let the VREF drivers conduct from rail to rail long enough to pull VREF
-* 0.27 LSB at ff_hot. The dac ports are buf_4.
-Xout_dac0 dac0_drive vssd vssd vddd vddd dac0 sky130_fd_sc_hd__buf_4
-Xout_dac1 dac1_drive vssd vssd vddd vddd dac1 sky130_fd_sc_hd__buf_4
-Xout_dac2 dac2_drive vssd vssd vddd vddd dac2 sky130_fd_sc_hd__buf_4
-Xout_dac3 dac3_drive vssd vssd vddd vddd dac3 sky130_fd_sc_hd__buf_4
-Xout_dac4 dac4_drive vssd vssd vddd vddd dac4 sky130_fd_sc_hd__buf_4
-Xout_dac5 dac5_drive vssd vssd vddd vddd dac5 sky130_fd_sc_hd__buf_4
-Xout_dac6 dac6_drive vssd vssd vddd vddd dac6 sky130_fd_sc_hd__buf_4
-Xout_dac7 dac7_drive vssd vssd vddd vddd dac7 sky130_fd_sc_hd__buf_4
-Xout_dac8 dac8_drive vssd vssd vddd vddd dac8 sky130_fd_sc_hd__buf_4
-Xout_dac9 dac9_drive vssd vssd vddd vddd dac9 sky130_fd_sc_hd__buf_4
-Xout_dacn0 dacn0_drive vssd vssd vddd vddd dacn0 sky130_fd_sc_hd__buf_4
-Xout_dacn1 dacn1_drive vssd vssd vddd vddd dacn1 sky130_fd_sc_hd__buf_4
-Xout_dacn2 dacn2_drive vssd vssd vddd vddd dacn2 sky130_fd_sc_hd__buf_4
-Xout_dacn3 dacn3_drive vssd vssd vddd vddd dacn3 sky130_fd_sc_hd__buf_4
-Xout_dacn4 dacn4_drive vssd vssd vddd vddd dacn4 sky130_fd_sc_hd__buf_4
-Xout_dacn5 dacn5_drive vssd vssd vddd vddd dacn5 sky130_fd_sc_hd__buf_4
-Xout_dacn6 dacn6_drive vssd vssd vddd vddd dacn6 sky130_fd_sc_hd__buf_4
-Xout_dacn7 dacn7_drive vssd vssd vddd vddd dacn7 sky130_fd_sc_hd__buf_4
-Xout_dacn8 dacn8_drive vssd vssd vddd vddd dacn8 sky130_fd_sc_hd__buf_4
-Xout_dacn9 dacn9_drive vssd vssd vddd vddd dacn9 sky130_fd_sc_hd__buf_4
-Xout_clkreq clkreq_drive vssd vssd vddd vddd clkreq sky130_fd_sc_hd__buf_2
-Xout_data0 data0_drive vssd vssd vddd vddd data0 sky130_fd_sc_hd__buf_2
-Xout_data1 data1_drive vssd vssd vddd vddd data1 sky130_fd_sc_hd__buf_2
-Xout_data2 data2_drive vssd vssd vddd vddd data2 sky130_fd_sc_hd__buf_2
-Xout_data3 data3_drive vssd vssd vddd vddd data3 sky130_fd_sc_hd__buf_2
-Xout_data4 data4_drive vssd vssd vddd vddd data4 sky130_fd_sc_hd__buf_2
-Xout_data5 data5_drive vssd vssd vddd vddd data5 sky130_fd_sc_hd__buf_2
-Xout_data6 data6_drive vssd vssd vddd vddd data6 sky130_fd_sc_hd__buf_2
-Xout_data7 data7_drive vssd vssd vddd vddd data7 sky130_fd_sc_hd__buf_2
-Xout_data8 data8_drive vssd vssd vddd vddd data8 sky130_fd_sc_hd__buf_2
-Xout_data9 data9_drive vssd vssd vddd vddd data9 sky130_fd_sc_hd__buf_2
-Xout_eoc eoc_drive vssd vssd vddd vddd eoc sky130_fd_sc_hd__buf_2
-Xout_decision decision_drive vssd vssd vddd vddd decision sky130_fd_sc_hd__buf_2
+* 0.27 LSB at ff_hot. The dac ports are buf_4. Both cells are the kit's with their parallel
+* fingers merged (rtl/boule_port_cells.spice), which is the same circuit for fewer devices.
+Xout_dac0 dac0_drive vssd vssd vddd vddd dac0 boule_buf_4_merged
+Xout_dac1 dac1_drive vssd vssd vddd vddd dac1 boule_buf_4_merged
+Xout_dac2 dac2_drive vssd vssd vddd vddd dac2 boule_buf_4_merged
+Xout_dac3 dac3_drive vssd vssd vddd vddd dac3 boule_buf_4_merged
+Xout_dac4 dac4_drive vssd vssd vddd vddd dac4 boule_buf_4_merged
+Xout_dac5 dac5_drive vssd vssd vddd vddd dac5 boule_buf_4_merged
+Xout_dac6 dac6_drive vssd vssd vddd vddd dac6 boule_buf_4_merged
+Xout_dac7 dac7_drive vssd vssd vddd vddd dac7 boule_buf_4_merged
+Xout_dac8 dac8_drive vssd vssd vddd vddd dac8 boule_buf_4_merged
+Xout_dac9 dac9_drive vssd vssd vddd vddd dac9 boule_buf_4_merged
+Xout_dacn0 dacn0_drive vssd vssd vddd vddd dacn0 boule_buf_4_merged
+Xout_dacn1 dacn1_drive vssd vssd vddd vddd dacn1 boule_buf_4_merged
+Xout_dacn2 dacn2_drive vssd vssd vddd vddd dacn2 boule_buf_4_merged
+Xout_dacn3 dacn3_drive vssd vssd vddd vddd dacn3 boule_buf_4_merged
+Xout_dacn4 dacn4_drive vssd vssd vddd vddd dacn4 boule_buf_4_merged
+Xout_dacn5 dacn5_drive vssd vssd vddd vddd dacn5 boule_buf_4_merged
+Xout_dacn6 dacn6_drive vssd vssd vddd vddd dacn6 boule_buf_4_merged
+Xout_dacn7 dacn7_drive vssd vssd vddd vddd dacn7 boule_buf_4_merged
+Xout_dacn8 dacn8_drive vssd vssd vddd vddd dacn8 boule_buf_4_merged
+Xout_dacn9 dacn9_drive vssd vssd vddd vddd dacn9 boule_buf_4_merged
+Xout_clkreq clkreq_drive vssd vssd vddd vddd clkreq boule_buf_2_merged
 
 .ends boule_sar_ctrl_view

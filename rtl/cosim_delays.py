@@ -8,6 +8,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from boule import pin_cells  # noqa: E402
+
 OUTPUT = ROOT / "build" / "cosim"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -75,6 +79,8 @@ def deck(section, supply, temperature):
         "xcomplement out vssd vssd vddd vddd port_n sky130_fd_sc_hd__inv_1",
         f"cout out 0 {2 * WIRE_PER_SINK}",
         "",
+        *pin_cells.lines(supply),
+        "",
         ".tran 2p 16n",
         f".meas tran out_rise trig v(ready_cell) val={supply / 2} rise=1 targ v(out) val={supply / 2} rise=1",
         f".meas tran out_fall trig v(ready_cell) val={supply / 2} rise=2 targ v(out) val={supply / 2} fall=1",
@@ -98,7 +104,7 @@ def measure(corner):
         raise RuntimeError(f"ngspice failed at {corner}:\n{log[-3000:]}")
 
     figures = {}
-    for name in ("out_rise", "out_fall", "gate"):
+    for name in ("out_rise", "out_fall", "gate", *pin_cells.NAMES):
         found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
         if len(found) != 1:
             raise RuntimeError(f"measurement {name} missing at {corner}:\n{log[-3000:]}")
@@ -119,6 +125,7 @@ def write(corner, figures):
         f".param ctrl_out_fall={figures['out_fall'] - figures['gate']:.4e}\n"
         f".param ctrl_in_delay={INPUT_DELAY:.4e}\n"
     )
+    text += "\n".join(pin_cells.params(figures, "from the same run")) + "\n"
     (OUTPUT / f"delays_{corner}.spice").write_text(text)
 
 

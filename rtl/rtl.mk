@@ -5,17 +5,21 @@ CTRL_CORNERS := tt ss_cold ff_hot
 .PHONY: cosim synth delays logic-test
 
 # CO-SIMULATION
-cosim: build/cosim/boule_sar_ctrl.vvp
+cosim: build/cosim/boule_sar_ctrl.vvp rtl/boule_port_cells.spice
 
 build/cosim/boule_sar_ctrl.vvp: $(CTRL_SOURCE)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# The control's port cells with their parallel fingers merged, committed with the script
+rtl/boule_port_cells.spice: rtl/gen_port_cells.py
+	$(PYTHON) rtl/gen_port_cells.py
+
 delays: $(CTRL_CORNERS:%=build/cosim/delays_%.spice)
 
 # The sign-off corners take theirs from the routed control (flow/flow.mk); the crossings outside
 # CI, which have no Liberty file of their own, take the estimate of rtl/cosim_delays.py.
-build/cosim/delays_%.spice: rtl/cosim_delays.py
+build/cosim/delays_%.spice: rtl/cosim_delays.py boule/pin_cells.py
 	$(PYTHON) rtl/cosim_delays.py $*
 
 # GATE NETLIST
