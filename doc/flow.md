@@ -80,6 +80,16 @@ The stock flow's own repair, with both files loaded and the slow corner's constr
 | ss_cold | ss_n40C_1v60 | 1,023 ps | 962 ps | 1,875 ps | 2,039 ps |
 | ff_hot | ff_100C_1v95 | 365 ps | 329 ps | 520 ps | 562 ps |
 
+The co-simulated view has no kit cells on the pins that only the bench drives or loads (sample, rst_n, test, force0 to force9 in, data0 to data9, eoc and decision out). Each of those bridges carries the delay of the cell that it stands for instead: buf_1 driven through the bench's 50 ohm source with its 100 ps edge, and buf_2 from the output bridge's 50 ps ramp into the bench's 20 fF, rise and fall. `flow/allowance.py` runs both cells in ngspice at each co-simulation corner beside the port cells, and `rtl/cosim_delays.py` in the same deck as its register path at the crossing corners (`boule/pin_cells.py`).
+
+| Corner | buf_1 in, rise | buf_1 in, fall | buf_2 out, rise | buf_2 out, fall |
+|---|---|---|---|---|
+| tt | 44.4 ps | 61.8 ps | 135.7 ps | 137.1 ps |
+| ss_cold | 64.2 ps | 93.1 ps | 217.4 ps | 216.0 ps |
+| ff_hot | 31.9 ps | 45.4 ps | 112.0 ps | 103.5 ps |
+
+These are from `make all` on commit cdaf94b (ngspice, kit cells as transistors).
+
 ## Last run
 
 The flow bench in the final CI run (`signoff run signoff/boule.toml` in `.ci/run` on a clean clone of commit 41132b8):
