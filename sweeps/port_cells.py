@@ -10,6 +10,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from boule.jobs import side_by_side  # noqa: E402
+
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 MODELS = KIT / "libs.tech" / "combined" / "sky130.lib.spice"
 CELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
@@ -81,7 +85,7 @@ def run(corner):
 
 
 def main():
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=side_by_side(len(CORNERS))) as pool:
         results = list(pool.map(run, CORNERS))
     print("| corner | cell | device m, kit and merged | figure | kit | merged | difference |")
     print("|---|---|---|---|---|---|---|")

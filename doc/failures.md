@@ -349,3 +349,51 @@ The eight-core run took more CPU time than the one of commit 41132b8, though eac
 The two levers left are the cost of a conversion and the comparator deck. A conversion's 2,278 accepted and 944 rejected time points are two thirds the loop clock stage, whose copy of the routed path must keep its delay at every corner (Cost of a conversion), and 77% of ngspice's analysis time goes into loading the matrix, that is into evaluating the kit transistors (adc_dc at tt in the eight-core run: 1,045 of 1,353 s, with 122.8 s of factoring and 31.9 s of solving). The comparator deck runs, for each of its 31 samples at tt, thirteen 9 ns bisection runs, a 32 ns loop run, a 20 ns residue run and a noise analysis, with the CDAC and its 304 drivers on the top plates and a 25 ps step ceiling, about 1.9 CPU minutes a sample. Neither was changed in this round: each change there moves a timing figure or the offset search's last decisions, and has to be shown to give the same figures at every corner and sample before it is taken.
 
 A first try on the comparator deck, after the final CI runs: each of the thirteen bisection runs ends at 6 ns instead of 9 ns, with the decision read at 5.99 ns (`signoff sim signoff/boule.toml comparator` on a copy of the final design, 30 samples at tt, compared with the two-core CI run's folders). The window holds the first decision, which comes about 3.3 ns after the first clock at 1 LSB, and stops before the second clock. The offsets of 20 of the 30 samples moved by 10 to 39 uV, one to four steps of the search, and the sigma from 5.790 to 5.795 mV: near the trip point a decision is not settled by 6 ns, and the deck then decides on the sign of the latch outputs, which the full window can reverse. Not taken.
+
+## Bench-only cells and merged fingers in the control's view
+
+A conversion's CPU time follows the number of transistors evaluated at each step, about 0.04 to 0.05 CPU s a MOSFET a conversion, and the flattened converter held 876 MOSFETs. Two changes of the control's co-simulated view take 246 of them out, and neither is a change of the circuit.
+
+- The pins that only the bench drives (sample, rst_n, test, force0 to force9) lose their buf_1 cells, and the outputs that only the bench loads (data0 to data9, eoc, decision) lose their buf_2 cells: 52 and 72 MOSFETs. Each bridge carries the removed cell's delay at its corner instead, from ngspice runs of the kit cells as the bench drives and loads the pins (`boule/pin_cells.py`, run by `flow/allowance.py` for the sign-off corners and by `rtl/cosim_delays.py` for the crossings). ready and comp keep their buf_1, which load the comparator, and the dac lines and clkreq keep their port cells.
+- The twenty dac-line buf_4 and the clkreq buf_2 are the kit's cells with their identical parallel fingers as one device with m (`rtl/boule_port_cells.spice`, written by `rtl/gen_port_cells.py` from the kit's netlist): 10 devices become 4 in a buf_4 and 6 become 4 in a buf_2, 122 MOSFETs in all. The kit's transistor is a subcircuit whose mult parameter only scales its mismatch term, so the merged lines carry both m and mult. They are exact where no mismatch is drawn, which holds in every whole-converter run of sign-off. A mismatch run (`make mismatch`) gets other draws for these cells than before, and as the control is the last instance of boule_adc, no other block's draws move.
+
+The flattened converter now holds 630 MOSFETs, and the circuit equations of the adc_dc deck went from 4,851 to 3,571.
+
+### Merged cells against the kit's
+
+`make port-cells` (`sweeps/port_cells.py`) runs a kit cell and its merged copy side by side in one deck at tt, ss_cold and ff_hot (kit models through `.lib`, reltol 1e-5, 1 ps step ceiling): buf_4 into 120 fF and buf_2 into clkreq's and2b_1 and 3 fF, from the output bridge's 50 ps ramp. Delays, 10 to 90% edges and the charge drawn from each cell's own supply came out identical to the last of ten printed digits at all three corners (commit cdaf94b):
+
+| Corner | Cell | Delay rise, fall | Edge rise, fall | Supply charge |
+|---|---|---|---|---|
+| tt | buf_4 | 291.154, 225.278 ps | 472.195, 201.249 ps | 241.693 fC |
+| tt | buf_2 | 73.868, 100.746 ps | 46.689, 34.243 ps | 26.139 fC |
+| ss_cold | buf_4 | 477.826, 325.277 ps | 763.393, 254.122 ps | 216.143 fC |
+| ss_cold | buf_2 | 111.083, 167.528 ps | 70.772, 47.348 ps | 22.640 fC |
+| ff_hot | buf_4 | 247.062, 186.962 ps | 396.983, 173.818 ps | 267.556 fC |
+| ff_hot | buf_2 | 59.068, 73.420 ps | 40.747, 29.642 ps | 30.938 fC |
+
+The run prints the output nfet's m (1 in the kit's cell, 4 in the merged one). The same deck with m taken off the merged lines gave a 921 ps rising delay for the buf_4 at tt, so ngspice does apply the m on the kit's subcircuit.
+
+### Whole converter
+
+`signoff sim signoff/boule.toml adc_dc --corner C` on the landed tree (commit 890ba06) and on the new view, each pair of tt and ff_hot started side by side under `taskset -c 5,6,7` on the shared eight-core machine. The numerical noise comes from the landed tree with half the 20 ns step ceiling (10 ns, a one-line change not committed). CPU is the bench's child-process time, which is ngspice's analysis time within a second.
+
+| Run | Corner | Commit | Codes | conv_ns | code_err_lsb | vref_droop_lsb | agree_lsb | offset_lsb | CPU s | CPU s a conversion |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Landed | tt | 890ba06 | reference | 73.726 | 0.54038 | 0.015071 | 1 | 0 | 1,145 | 67.2 |
+| New view | tt | cdaf94b | same | 73.730 | 0.54038 | 0.015140 | 1 | 0 | 750 | 44.0 |
+| Landed, 10 ns ceiling | tt | 890ba06 | two differ | 73.734 | 0.54038 | 0.014012 | 1 | 0 | 797 | 46.8 |
+| Landed | ss_cold | 890ba06 | reference | 103.33 | 0.56331 | 0.0098351 | 0 | 0 | 1,171 | 68.8 |
+| New view | ss_cold | 14b5677 | same | 102.84 | 0.56331 | 0.010313 | 0 | 0 | 710 | 41.7 |
+| Landed, 10 ns ceiling | ss_cold | 890ba06 | same | 102.83 | 0.56331 | 0.010153 | 0 | 0 | 817 | 48.0 |
+| Landed | ff_hot | 890ba06 | reference | 54.474 | 0.51545 | 0.029694 | 1 | 0 | 780 | 45.7 |
+| New view | ff_hot | 2c5684c | same | 54.481 | 0.51545 | 0.029802 | 1 | 0 | 581 | 34.1 |
+| Landed, 10 ns ceiling | ff_hot | 890ba06 | two differ | 54.480 | 0.51545 | 0.029984 | 1 | 0 | 951 | 55.9 |
+
+The simulated files are the same in commits cdaf94b, 14b5677 and 2c5684c. The new view gave the landed tree's sixteen codes at all three corners. The inputs at codes 200 and 830 are the two that move with the solver: at tt the landed tree gives 202 and 828 and its 10 ns run 203 and 827, and at ff_hot the other way round. model_full_scale_v was the same to its printed digits (1.9174, 1.9252 and 1.9091 V). conv_ns moved by 0.004, -0.49 and 0.007 ns, and the 10 ns run moved it by 0.008, -0.50 and 0.006 ns. The ss_cold figure is the longest of sixteen conversions between 99.5 and 102.8 ns, and it moves with the solver as much as with the view. vref_droop moved by 0.00007, 0.00048 and 0.00011 LSB at tt, ss_cold and ff_hot, and the 10 ns run moved it by 0.00106, 0.00032 and 0.00029 LSB.
+
+The pair started together at tt took 750 against 1,145 CPU s (34% less), and the pair at ff_hot 581 against 780 CPU s (26% less). The load from other runs on the machine changed while they ran, so these shares carry several percent of spread. The per-conversion figures are far above the 36 to 38 CPU s of an idle machine for the same reason.
+
+The first 1.5 us of the same tt deck (reset and three conversions), in both forms, run twice as a pair side by side (ngspice alone, outside the sign-off command): the landed view took 158.2 and 165.0 s of analysis, the new one 105.9 and 85.3 s, with 6,777 and 6,866 accepted steps. The same deck thus varies by up to a fifth from one run to the next on this machine, and every comparison here is between runs that shared their load.
+
+`signoff sim signoff/boule.toml adc_ripple --corner tt` on the new view (commit 2c5684c) converted mid-scale to 512 quietly and in all sixteen conversions under ripple at both 1.68 V and 1.92 V (ripple_dev_lsb 0, as in CI), in 555 and 604 CPU s for eighteen conversions each.
