@@ -20,7 +20,7 @@ def kit_cell(text, name):
 
 def merged(lines, name):
     """The cell with each group of identical parallel devices as one device with m and mult."""
-    header, *devices, end = lines
+    header, *devices, _ = lines
     groups = {}
     for line in devices:
         fields = line.split()
