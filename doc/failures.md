@@ -398,6 +398,6 @@ The first 1.5 us of the same tt deck (reset and three conversions), in both form
 
 `signoff sim signoff/boule.toml adc_ripple --corner tt` on the new view (commit 2c5684c) converted mid-scale to 512 quietly and in all sixteen conversions under ripple at both 1.68 V and 1.92 V (ripple_dev_lsb 0, as in CI), in 555 and 604 CPU s for eighteen conversions each.
 
-`signoff sim signoff/boule.toml weights --corner tt` gave weight_err_lsb 0.046319 on the new view (commit 2c5684c, 566 CPU s) against 0.046047 on the landed tree (commit 890ba06, 999 CPU s, beside the model and comparator runs of other work). Eight of the nine thresholds came out the same within 0.5 uV. The threshold at code 528 moved by one search step, 0.082 mV, because its estimate moved by 6.4 uV: the bisection's first test conversion sits on the estimate, and the true threshold lay between the two estimates. Bit 4's test-pin weight therefore reads 15.992 instead of 16.035 LSB. Rerun alone from the bench's decks, the landed tree's second estimate run at code 528 moves its residue by 8.5 uV at reltol 1e-5, and at reltol 1e-5 the two views give residues 0.07 uV apart (-4.42 and -4.35 uV), so the move is within the bench's numerical noise. The first bisection runs keep their decisions at reltol 1e-5 on both views. The landed tree with reltol 1e-5 in every weights run (estimates and bisection) and the 10 ns ceiling stopped with the threshold of code 992 outside its window, so no whole tighter run of this bench exists.
+`signoff sim signoff/boule.toml weights --corner tt` gave weight_err_lsb 0.046319 on the new view (commit 2c5684c, 566 CPU s) against 0.046047 on the landed tree (commit 890ba06, 999 CPU s, one run at a time and not beside the other, so the CPU figures do not compare). Eight of the nine thresholds came out the same within 0.7 uV. The threshold at code 528 moved by one search step, 0.082 mV, because its estimate moved by 6.4 uV: the bisection's first test conversion sits on the estimate, and the true threshold lay between the two estimates. Bit 4's test-pin weight therefore reads 15.992 instead of 16.035 LSB. Rerun alone from the bench's decks, the landed tree's second estimate run at code 528 moves its residue by 8.5 uV at reltol 1e-5, and at reltol 1e-5 the two views give residues 0.07 uV apart (-4.42 and -4.35 uV), so the move is within the bench's numerical noise. The first bisection runs keep their decisions at reltol 1e-5 on both views. The landed tree with reltol 1e-5 in every weights run (estimates and bisection) and the 10 ns ceiling stopped with the threshold of code 992 outside its window, so no whole tighter run of this bench exists.
 
 No third lever was taken. Device bypass, the one solver setting that skips transistor evaluations, had already lost more in time points than it saved (Cost of a conversion), and the remaining devices are in design blocks, the loop clock stage and the two input cells that load the comparator.
