@@ -523,3 +523,55 @@ The model bench needs the comparator's offset and noise alone. Its run now takes
 | Step ceiling 12.5 ps, as a reference | seeds 1 to 4, lumped, search alone | 33,233 to 33,315 iterations, seed 4 moved one step | |
 
 Once the operating point takes 36 iterations, a reset costs little, and the search's transients are what is left (about 1,900 iterations each).
+
+## Bench-only cells and merged fingers in the control's view
+
+A conversion's CPU time follows the number of transistors evaluated at each step, about 0.04 to 0.05 CPU s a MOSFET a conversion, and the flattened converter held 876 MOSFETs. Two changes of the control's co-simulated view take 246 of them out, and neither is a change of the circuit.
+
+- The pins that only the bench drives (sample, rst_n, test, force0 to force9) lose their buf_1 cells, and the outputs that only the bench loads (data0 to data9, eoc, decision) lose their buf_2 cells: 52 and 72 MOSFETs. Each bridge carries the removed cell's delay at its corner instead, from ngspice runs of the kit cells as the bench drives and loads the pins (`boule/pin_cells.py`, run by `flow/allowance.py` for the sign-off corners and by `rtl/cosim_delays.py` for the crossings). ready and comp keep their buf_1, which load the comparator, and the dac lines and clkreq keep their port cells.
+- The twenty dac-line buf_4 and the clkreq buf_2 are the kit's cells with their identical parallel fingers as one device with m (`rtl/boule_port_cells.spice`, written by `rtl/gen_port_cells.py` from the kit's netlist): 10 devices become 4 in a buf_4 and 6 become 4 in a buf_2, 122 MOSFETs in all. The kit's transistor is a subcircuit whose mult parameter only scales its mismatch term, so the merged lines carry both m and mult. They are exact where no mismatch is drawn, which holds in every whole-converter run of sign-off. A mismatch run (`make mismatch`) gets other draws for these cells than before, and as the control is the last instance of boule_adc, no other block's draws move.
+
+The flattened converter now holds 630 MOSFETs, and the circuit equations of the adc_dc deck went from 4,851 to 3,571.
+
+### Merged cells against the kit's
+
+`make port-cells` (`sweeps/port_cells.py`) runs a kit cell and its merged copy side by side in one deck at tt, ss_cold and ff_hot (kit models through `.lib`, reltol 1e-5, 1 ps step ceiling): buf_4 into 120 fF and buf_2 into clkreq's and2b_1 and 3 fF, from the output bridge's 50 ps ramp. Delays, 10 to 90% edges and the charge drawn from each cell's own supply came out identical to the last of ten printed digits at all three corners (commit cdaf94b):
+
+| Corner | Cell | Delay rise, fall | Edge rise, fall | Supply charge |
+|---|---|---|---|---|
+| tt | buf_4 | 291.154, 225.278 ps | 472.195, 201.249 ps | 241.693 fC |
+| tt | buf_2 | 73.868, 100.746 ps | 46.689, 34.243 ps | 26.139 fC |
+| ss_cold | buf_4 | 477.826, 325.277 ps | 763.393, 254.122 ps | 216.143 fC |
+| ss_cold | buf_2 | 111.083, 167.528 ps | 70.772, 47.348 ps | 22.640 fC |
+| ff_hot | buf_4 | 247.062, 186.962 ps | 396.983, 173.818 ps | 267.556 fC |
+| ff_hot | buf_2 | 59.068, 73.420 ps | 40.747, 29.642 ps | 30.938 fC |
+
+The run prints the output nfet's m (1 in the kit's cell, 4 in the merged one). The same deck with m taken off the merged lines gave a 921 ps rising delay for the buf_4 at tt, so ngspice does apply the m on the kit's subcircuit.
+
+### Whole converter
+
+`signoff sim signoff/boule.toml adc_dc --corner C` on the landed tree (commit 890ba06) and on the new view, each pair of tt and ff_hot started side by side under `taskset -c 5,6,7` on the shared eight-core machine. The numerical noise comes from the landed tree with half the 20 ns step ceiling (10 ns, a one-line change not committed). CPU is the bench's child-process time, which is ngspice's analysis time within a second.
+
+| Run | Corner | Commit | Codes | conv_ns | code_err_lsb | vref_droop_lsb | agree_lsb | offset_lsb | CPU s | CPU s a conversion |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Landed | tt | 890ba06 | reference | 73.726 | 0.54038 | 0.015071 | 1 | 0 | 1,145 | 67.2 |
+| New view | tt | cdaf94b | same | 73.730 | 0.54038 | 0.015140 | 1 | 0 | 750 | 44.0 |
+| Landed, 10 ns ceiling | tt | 890ba06 | two differ | 73.734 | 0.54038 | 0.014012 | 1 | 0 | 797 | 46.8 |
+| Landed | ss_cold | 890ba06 | reference | 103.33 | 0.56331 | 0.0098351 | 0 | 0 | 1,171 | 68.8 |
+| New view | ss_cold | 14b5677 | same | 102.84 | 0.56331 | 0.010313 | 0 | 0 | 710 | 41.7 |
+| Landed, 10 ns ceiling | ss_cold | 890ba06 | same | 102.83 | 0.56331 | 0.010153 | 0 | 0 | 817 | 48.0 |
+| Landed | ff_hot | 890ba06 | reference | 54.474 | 0.51545 | 0.029694 | 1 | 0 | 780 | 45.7 |
+| New view | ff_hot | 2c5684c | same | 54.481 | 0.51545 | 0.029802 | 1 | 0 | 581 | 34.1 |
+| Landed, 10 ns ceiling | ff_hot | 890ba06 | two differ | 54.480 | 0.51545 | 0.029984 | 1 | 0 | 951 | 55.9 |
+
+The simulated files are the same in commits cdaf94b, 14b5677 and 2c5684c. The new view gave the landed tree's sixteen codes at all three corners. The inputs at codes 200 and 830 are the two that move with the solver: at tt the landed tree gives 202 and 828 and its 10 ns run 203 and 827, and at ff_hot the other way round. model_full_scale_v was the same to its printed digits (1.9174, 1.9252 and 1.9091 V). conv_ns moved by 0.004, -0.49 and 0.007 ns, and the 10 ns run moved it by 0.008, -0.50 and 0.006 ns. The ss_cold figure is the longest of sixteen conversions between 99.5 and 102.8 ns, and it moves with the solver as much as with the view. vref_droop moved by 0.00007, 0.00048 and 0.00011 LSB at tt, ss_cold and ff_hot, and the 10 ns run moved it by 0.00106, 0.00032 and 0.00029 LSB.
+
+The pair started together at tt took 750 against 1,145 CPU s (34% less), and the pair at ff_hot 581 against 780 CPU s (26% less). The load from other runs on the machine changed while they ran, so these shares carry several percent of spread. The per-conversion figures are far above the 36 to 38 CPU s of an idle machine for the same reason.
+
+The first 1.5 us of the same tt deck (reset and three conversions), in both forms, run twice as a pair side by side (ngspice alone, outside the sign-off command): the landed view took 158.2 and 165.0 s of analysis, the new one 105.9 and 85.3 s, with 6,777 and 6,866 accepted steps. The same deck thus varies by up to a fifth from one run to the next on this machine, and every comparison here is between runs that shared their load.
+
+`signoff sim signoff/boule.toml adc_ripple --corner tt` on the new view (commit 2c5684c) converted mid-scale to 512 quietly and in all sixteen conversions under ripple at both 1.68 V and 1.92 V (ripple_dev_lsb 0, as in CI), in 555 and 604 CPU s for eighteen conversions each.
+
+`signoff sim signoff/boule.toml weights --corner tt` gave weight_err_lsb 0.046319 on the new view (commit 2c5684c, 566 CPU s) against 0.046047 on the landed tree (commit 890ba06, 999 CPU s, one run at a time and not beside the other, so the CPU figures do not compare). Eight of the nine thresholds came out the same within 0.7 uV. The threshold at code 528 moved by one search step, 0.082 mV, because its estimate moved by 6.4 uV: the bisection's first test conversion sits on the estimate, and the true threshold lay between the two estimates. Bit 4's test-pin weight therefore reads 15.992 instead of 16.035 LSB. Rerun alone from the bench's decks, the landed tree's second estimate run at code 528 moves its residue by 8.5 uV at reltol 1e-5, and at reltol 1e-5 the two views give residues 0.07 uV apart (-4.42 and -4.35 uV), so the move is within the bench's numerical noise. The first bisection runs keep their decisions at reltol 1e-5 on both views. The landed tree with reltol 1e-5 in every weights run (estimates and bisection) and the 10 ns ceiling stopped with the threshold of code 992 outside its window, so no whole tighter run of this bench exists.
+
+No third lever was taken. Device bypass, the one solver setting that skips transistor evaluations, had already lost more in time points than it saved (Cost of a conversion), and the remaining devices are in design blocks, the loop clock stage and the two input cells that load the comparator.
