@@ -25,7 +25,10 @@ def held_levels(points):
 
 
 def top_plate_load(vddd, steps=((0.0, 512),)):
-    """Both halves of the drawn CDAC, as sign-off simulates it, driven by kit buf_4 port cells on vddd.
+    """Both halves of the drawn CDAC, as sign-off simulates it, driven by buf_4 port cells on vddd.
+
+    The port cells are the kit's buf_4 with their parallel fingers merged, exact here since the
+    records carry no mismatch.
 
     steps is [(time, code)], starting at time zero.
     """
@@ -34,7 +37,7 @@ def top_plate_load(vddd, steps=((0.0, 512),)):
         for name, complement in ((f"dac{bit}", False), (f"dacn{bit}", True)):
             levels = [(time, vddd if (code >> bit & 1) != complement else 0) for time, code in steps]
             lines.append(f"v{name} {name}_in 0 {held_levels(levels)}")
-            lines.append(f"x{name} {name}_in vssd vssd vddd vddd {name} sky130_fd_sc_hd__buf_4")
+            lines.append(f"x{name} {name}_in vssd vssd vddd vddd {name} boule_buf_4_merged")
     bits = " ".join(f"dac{bit}" for bit in range(converter.BITS))
     complements = " ".join(f"dacn{bit}" for bit in range(converter.BITS))
     lines.append(f"xcdac topp topn {bits} {complements} vref vssa boule_cdac")
@@ -62,6 +65,7 @@ def deck(conditions, title, positive, negative, stop, saves, sample, steps=((0.0
         f'.include "{conditions.header}"',
         f'.include "{conditions.netlist}"',
         '.include "kit_cells.spice"',
+        f'.include "{converter.PORT_CELLS}"',
         OPTIONS,
         "",
         "* SUPPLIES",
