@@ -55,6 +55,8 @@ The plan budgets 5 mV of comparator offset sigma. The attempts, each over the 30
 
 The third attempt gained 0.09 mV for three times the output load of the second, so the latch is no longer the main term. The pair's input capacitance already stands at 4.9 fF against the 4 fF line of the top-plate table (Comparator noise and input capacitance, above), so the pair cannot grow. The design keeps the second attempt. The row is a report and gates nothing, and the offset is removed by the endpoint fit, but it costs range; `signoff/pending` keeps the plan's budget with the best figure.
 
+The comparator and the switches are now instanced ahead of the CDAC in the comparator bench, which gives every sample other draws for the same design (Comparator deck with a lumped load). The 30 samples of that order give 4.61 mV. Together with the 5.79 mV of the former order, 60 samples of the same design give about 5.2 mV, so the budget is not shown to hold and the pending row stays.
+
 The larger latch made the comparator bench's own windows too short at ss_cold, where three loop cycles take 26.5 ns against a 26 ns run and the residue run's second clock edge came after its 16 ns end in 10 of 30 mismatch samples. The runs are now 32 and 20 ns. One mismatch sample at tt also needed 7 to 13 minutes to find its operating point, because the SR latch that holds the decision is bistable at DC; a nodeset on the latch brought that sample to under a minute with the same figures.
 
 ## Loop clock too early
@@ -354,7 +356,7 @@ A first try on the comparator deck, after the final CI runs: each of the thirtee
 
 The model bench converted with straight top plates, although the junctions and the dummies' channels bend each top plate's charge, while adc_dc fitted that bend to the top-plate steps of the same sixteen searches whose codes its model_agreement row then judged. The model bench also took its full scale from steps to codes 0 and 1023 after the ramp's last sample, with the top plates at 1.70 and -0.19 V (Full scale of the model bench's code steps), and planned the sine's level on a typed 1.913 V.
 
-Both benches now run the same code-step run (`boule/top_plate.py`, which also holds the model bench's record deck). Its circuit is the record deck: the bench sources, VREF through its bond wire into the decap, both sample switches, the extracted CDAC driven by kit buf_4 cells on vddd, and the comparator in reset. The run takes a sample at 0.78 V differential and then one at zero, each after a 200 ns tracking period, and then steps the code through sixteen codes from 0 to 1023 (every 64th, without 512), 35 ns apart, and back to 512. Each step is read 30 ns after it. In one-off runs of the same deck with 50 ns steps, the top plates at 30 ns stayed within 10 uV (0.005 LSB) of their values at 40 ns at ss_cold and ff_hot, and that difference follows the ringing of VREF, whose value the fit takes at each read. The run gives:
+Both benches now run the same code-step run (`boule/top_plate.py`, which also holds the model bench's record deck). Its circuit is the record deck: the bench sources, VREF through its bond wire into the decap, both sample switches, the extracted CDAC driven by buf_4 cells on vddd, and the comparator in reset. The buf_4 cells are the kit's with their parallel fingers merged (Bench-only cells and merged fingers in the control's view), and the runs of this section were made with the kit's cells as they are. The run takes a sample at 0.78 V differential and then one at zero, each after a 200 ns tracking period, and then steps the code through sixteen codes from 0 to 1023 (every 64th, without 512), 35 ns apart, and back to 512. Each step is read 30 ns after it. In one-off runs of the same deck with 50 ns steps, the top plates at 30 ns stayed within 10 uV (0.005 LSB) of their values at 40 ns at ss_cold and ff_hot, and that difference follows the ringing of VREF, whose value the fit takes at each read. The run gives:
 
 - the full scale, from codes 0 and 1023 on the held mid-scale sample, where each top plate crosses 0.27 to 1.23 V;
 - each half's three-term curve, C(v) = ctop (1 + vc1 (v - vcm) + vc2 (v - vcm)^2) about the held common mode, with its residual at each step in LSB, and the table of the held point and the sixteen steps;
@@ -411,7 +413,7 @@ The runs were made on the shared eight-core machine, pinned to two cores. adc_dc
 
 ## Comparator deck with a lumped load
 
-The comparator bench is now a command bench, `benches/comparator.py`, which writes its decks from the text of `benches/comparator.sp` and the netlist that the sign-off command passes. The nominal run at each corner keeps the held array with its 304 drivers for the search, the loop, the residue and the noise runs. In a mismatch sample, which the bench knows from SIGNOFF_SEED and from `MC_MM_SWITCH=1` in the header (it stops where the two disagree), each top plate is loaded by one capacitor, the sum of every extracted capacitor on that plate (237.245 fF on topp and 237.240 fF on topn), and only the offset search runs. The row comparator_offset_sigma is the only one that reads the samples. A row without samples is judged on the nominal run alone: in a configuration kept outside the project, a row held at least 1 on a figure that the nominal run printed as 1 and the samples as 0 was met.
+The comparator bench is now a command bench, `benches/comparator.py`, which writes its decks from the text of `benches/comparator.sp` and the netlist that the sign-off command passes. The nominal run at each corner keeps the held array with its 304 drivers for the search, the loop, the residue and the noise runs. In a mismatch sample, which the bench knows from SIGNOFF_SEED and from `MC_MM_SWITCH=1` in the header (it stops where the two disagree), each top plate is loaded by one capacitor, the sum of every extracted capacitor on that plate (237.245 fF on topp and 237.240 fF on topn), and only the offset search runs. The row comparator_offset_sigma is the only one with samples. The residue and noise rows are judged on the nominal run at each corner, which still runs every part of the deck.
 
 ### LSB
 
