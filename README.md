@@ -15,37 +15,38 @@ Boule is a 10-bit, 2 MS/s fully differential SAR ADC in SKY130 at 1.8 V, meant f
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone on eight cores (commit 2be909c, 26 December 2026), read from the bench logs and the table that it leaves. The CDAC is the drawn core, extracted by Magic with nominal metal. The switch, comparator and VREF decap are schematics with junction areas. The control is co-simulated in Icarus through its kit port cells, with the delays of the routed control, except in the power bench, which simulates its synthesized kit-cell netlist. The model is `model/boule_adc_model.sv` in Icarus with the extracted weights and the block runs of the same corner. "tt" is tt, 1.8 V, 27 C; "ss_cold" is ss, 1.62 V, -20 C with high resistance and capacitance; "ff_hot" is ff, 1.98 V, 85 C with low resistance and capacitance.
+Every figure in this table comes from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone with an empty HOME, pinned to two cores of the eight-core development machine (commit bc7f5b6, 26 December 2026), read from the bench logs and the table that it leaves. The CDAC is the drawn core, extracted by Magic with nominal metal. The switch, comparator and VREF decap are schematics with junction areas. The control is co-simulated in Icarus through its kit port cells, with the delays of the routed control and of the pin cells that only the bench sees, except in the power bench, which simulates its synthesized kit-cell netlist. The model is `model/boule_adc_model.sv` in Icarus with the extracted weights, each top plate's charge curve and the other block runs of the same corner. "tt" is tt, 1.8 V, 27 C; "ss_cold" is ss, 1.62 V, -20 C with high resistance and capacitance; "ff_hot" is ff, 1.98 V, 85 C with low resistance and capacitance.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
 | Code error of sixteen DC inputs after endpoint fit | adc_dc | at most 2 LSB | 0.54 LSB | 0.56 LSB | 0.52 LSB | transistors, extracted CDAC |
-| Conversion time from the sampling edge | adc_dc | at most 300 ns (stretch 200 ns) | 73.7 ns | 103.3 ns | 54.5 ns | transistors, extracted CDAC |
+| Conversion time from the sampling edge | adc_dc | at most 300 ns (stretch 200 ns) | 73.7 ns | 102.8 ns | 54.5 ns | transistors, extracted CDAC |
 | VREF droop at the decisions | adc_dc | at most 0.25 LSB | 0.015 LSB | 0.010 LSB | 0.030 LSB | transistors, extracted CDAC |
-| Model against transistor codes, sixteen DC inputs | adc_dc | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | model and transistors |
+| Model against transistor codes, sixteen DC inputs | adc_dc | at most 1 LSB | 1 LSB | 1 LSB | 0 LSB | model and transistors |
 | Converter offset, untrimmed | adc_dc | reported | 0 LSB | 0 LSB | 0 LSB | transistors, extracted CDAC |
 | Mid-scale code under 50 mV, 1.37 MHz supply ripple, at 1.68 V and 1.92 V | adc_ripple | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | transistors, extracted CDAC |
 | Differential full scale | cdac | at least 1.8 V | 1.913 V | 1.915 V | 1.910 V | transistors, extracted CDAC |
 | Sampled capacitance per side, metered between switch and top plate | cdac | at least 200 fF | 241.7 fF | 242.2 fF | 241.4 fF | transistors, extracted CDAC |
 | Test-pin weights against the extracted weights | weights | at most 0.25 LSB | 0.046 LSB | | | transistors, extracted CDAC |
 | Power with VREF at 2 MS/s | adc_power | at most 100 uW | 50.7 uW | | | transistors, gate-level control |
-| SNDR, -0.5 dBFS at 31/64 of fs | model | at least 56 dB (stretch 59 dB) | 58.9 dB | 54.1 dB, missed | 60.1 dB | model |
-| Largest DNL | model | at most 0.5 LSB | 0.11 LSB | 0.09 LSB | 0.13 LSB | model |
+| SNDR, -0.5 dBFS at 31/64 of fs, with the top plate's curve | model | at least 56 dB (stretch 59 dB) | 60.7 dB | 56.5 dB | 60.2 dB | model |
+| Largest DNL | model | at most 0.5 LSB | 0.12 LSB | 0.11 LSB | 0.14 LSB | model |
 | Missing codes | model | none | 0 | 0 | 0 | model |
-| Sampling network SNDR, held samples | model | at least 62 dB (project row) | 65.2 dB | 54.5 dB, missed | 69.0 dB | transistors, extracted CDAC |
-| Sampling network static transfer after endpoint fit | model | at most 0.5 LSB (project row) | 0.54 LSB, missed | 1.21 LSB, missed | 0.27 LSB | transistors, extracted CDAC |
-| Full scale from the model bench's own code steps, and the sine's level against it | model | level within 0.1 dB of -0.5 dBFS (the bench stops otherwise) | 1.908 V, -0.48 dBFS | 1.904 V, -0.46 dBFS | 1.910 V, -0.49 dBFS | transistors, extracted CDAC |
+| Sampling network SNDR, held samples | model | at least 62 dB (project row) | 64.9 dB | 54.4 dB, missed | 69.1 dB | transistors, extracted CDAC |
+| Sampling network static transfer after endpoint fit | model | at most 0.5 LSB (project row) | 0.58 LSB, missed | 1.23 LSB, missed | 0.26 LSB | transistors, extracted CDAC |
+| Full scale from the model bench's code-step run on a held mid-scale sample, and the held sine's level against it | model | level within 0.1 dB of -0.5 dBFS (the bench stops otherwise) | 1.913 V, -0.50 dBFS | 1.915 V, -0.50 dBFS | 1.910 V, -0.50 dBFS | transistors, extracted CDAC |
+| Top plate's curve alone, largest harmonic of 4096 ideal samples | model | at most -65 dBc, stretch -70 dBc (plan figures) | -68.7 dBc | -59.0 dBc, missed | -71.0 dBc | model, curve from transistors |
 | Largest DNL of the code-density test on the extracted weights, straight sampled transfer | weight_dnl | at most 0.5 LSB (project row) | 0.023 LSB | | | model |
 | Comparator input noise (.noise estimate) | comparator | at most 300 uV (project row) | 201 uV | 160 uV | 246 uV | transistors |
 | Comparator decision on a 0.05 LSB residue, one ready | comparator | right (project row) | right | right | right | transistors |
-| Comparator offset sigma, 30 fixed-seed samples | comparator | reported | 5.79 mV | | | transistors |
+| Comparator offset sigma, 30 fixed-seed samples | comparator | reported | 4.61 mV | | | transistors |
 | Outputs unknown after reset | logic | none | 0 | | | Icarus |
 | Failures of the control's bench around the model | logic | none | 0, one listed miss | | | Icarus, model |
 | Routing, antenna, slew and capacitance violations | flow | none | 0 | | | routed control, five Liberty files |
 | Worst setup slack, 5% derate | flow | at least 0 ns | 0.062 ns | | | routed control, five Liberty files |
 | Worst hold slack, 5% derate | flow | at least 0 ns | 0.298 ns | | | routed control, five Liberty files |
 
-`signoff run signoff/boule.toml` ended SIGNOFF OPEN in that run, with every failing row on the pending list and the three planted faults of this configuration caught: the CDAC halves alike, a unary length typed wrong in the geometry table (caught by the weight_dnl row), and the control's hold without reset. `signoff run signoff/boule_cdac.toml` ended SIGNOFF PASS: zero DRC errors in KLayout and Magic, LVS matched with 304 devices and every finger as a net, the full scale of the drawn core alone at 1.913, 1.915 and 1.910 V, and the planted layout fault caught by LVS. The open rows are SNDR at ss_cold, held there by the sampling network, and the two sampling rows after three recorded attempts. `signoff/pending` lists them with their best figures.
+`signoff run signoff/boule.toml` ended SIGNOFF OPEN in that run, with every failing row on the pending list and the three planted faults of this configuration caught: the CDAC halves alike, a unary length typed wrong in the geometry table (caught by the weight_dnl row), and the control's hold without reset. `signoff run signoff/boule_cdac.toml` ended SIGNOFF PASS: zero DRC errors in KLayout and Magic, LVS matched with 304 devices and every finger as a net, the full scale of the drawn core alone at 1.913, 1.915 and 1.910 V, and the planted layout fault caught by LVS. The open rows are the two sampling rows, after three recorded attempts. `signoff/pending` lists them with their best figures, together with the plan figures not met yet and the parts of the plan not built yet. SNDR at ss_cold is met with 0.5 dB to spare, in part because the top plate's curve and the held samples' charge error cancel there (below).
 
 The control's bench around the model ran 491 conversions, 56 test conversions and 4 special cases with no failure. Its one listed miss is a ready that arrives across the next sampling edge: the gated register clock then stores the stale decision as the next MSB. In the circuit a rising sample resets the comparator, so its ready cannot come that late, and the case stays in the bench as a printed miss (`doc/logic_bench.md`, Known miss).
 
@@ -53,11 +54,15 @@ The power splits into 12.1 uW from vdda, 33.7 uW from vddd and 4.9 uW from VREF.
 
 The test-pin weights of bits 0 to 5 came out within 0.046 LSB of the extracted finger capacitances, at a search resolution of 0.047 LSB, in 36 bisection runs (two steps of 0.09375 LSB each side of each estimate). The known-answer runs on the estimate netlist, whose weights are exact, gave the same weights within 0.05 LSB with 36 runs as with 45 (`doc/weights.md`).
 
-The model bench measures the full scale from its own steps to codes 0 and 1023 and takes the sampling rows' LSB from it. It reads 0.2 to 0.3% below the cdac bench, because the steps are taken while the top plates hold the positive end of full scale, where the switch's junctions add capacitance (`doc/failures.md`, Full scale of the model bench's code steps). The weight_dnl row runs the model's code-density test alone on the extracted weights, with no noise, no offset and a straight sampled transfer; it is the row that the planted unary-length fault breaks (0.99 LSB with the fault, in a one-off `signoff sim` on a patched copy), so the fault no longer reruns the model bench.
+The model bench starts with a code-step run of its own (`boule/top_plate.py`): the sampling network with the extracted CDAC and the comparator in reset takes a sample at 0.78 V and then one at mid-scale, and the code is stepped through sixteen codes from 0 to 1023, which takes each top plate across the 0.27 to 1.23 V that a conversion reaches. That run gives the full scale where the converter works (1.913, 1.915 and 1.910 V, as the cdac bench), the sampling network's gain (0.985 to 0.987), and each top plate's charge curve about the held common mode. The sine's level and the ramp's span are planned on the full scale over the gain, and the held record's fitted amplitude must then lie within 0.1 dB of -0.5 dBFS. A three-term curve, C(v) = ctop (1 + vc1 (v - vcm) + vc2 (v - vcm)^2), misses the steps by 0.20, 0.09 and 0.17 LSB at tt, ss_cold and ff_hot, more than the 0.05 LSB that the bench allows, so the model takes each half's charge as a monotone table of 17 knots, and an inner knot left out is found from the others within 0.028 LSB. The sine and density runs carry the curve. The curve alone, on 4096 ideal samples of the same sine, gives 60.7, 57.0 and 61.1 dB with a largest harmonic of -68.7, -59.0 and -71.0 dBc, so at ss_cold it misses the plan's -65 dBc, and the 56.5 dB of the sndr row rests in part on the curve and the held samples' charge error cancelling (`doc/failures.md`, The model's top-plate curve from a block run).
 
-The model carries each top plate's charge curve, which adc_dc fits to the top-plate steps of its own searches (vc1 about 0.035 /V at tt and ff_hot and 0.022 /V at ss_cold). With it the end inputs agree at every corner. The codes that still differ are threshold straddles, which adc_dc prints with the transistors' residue where the two searches part: at tt 202 against 203 (residue -0.028 LSB at the last decision) and 827 against 828 (-0.020 LSB at decision 8), at ff_hot 202 against 203 (+0.016 LSB at the last decision), and none at ss_cold (`doc/failures.md`, Model against transistor codes at the end inputs).
+The weight_dnl row runs the model's code-density test alone on the extracted weights, with no noise, no offset and a straight sampled transfer; it is the row that the planted unary-length fault breaks (0.99 LSB with the fault, in a one-off `signoff sim` on a patched copy), so the fault no longer reruns the model bench.
+
+adc_dc runs the same code-step run of its own beside its conversions, and its model takes the curves, VREF and common mode from there, never from the searches that its agreement row judges. The curve fitted to those searches is printed beside it for the log only, and departs from the code-step run's by at most 0.09, 0.13 and 0.06 LSB of residue. The codes that still differ are threshold straddles, which adc_dc prints with the transistors' residue where the two searches part: at tt 202 against 203 (residue -0.027 LSB at the last decision) and 828 against 827 (-0.021 LSB at decision 8), and at ss_cold 455 against 456 (-0.003 LSB at decision 7).
 
 The converter offset reads 0 LSB at all three corners without mismatch, at the 0.5 LSB resolution of the endpoint fit. Over five fixed-seed mismatch samples of the whole converter at tt (`make mismatch` on the design of commit 8fee31e) it spans -5.0 to 4.5 LSB, with a standard deviation of 3.4 LSB, and the code error after endpoint fit stays at 0.63 to 0.91 LSB. The model agreement row holds for devices without mismatch: in these samples the model, which runs adc_dc's held top plates without the comparator's offset, differs from the transistor codes by 1 to 6 LSB. The table is in `doc/mismatch.md`.
+
+The comparator's offset sigma is 4.61 mV over 30 fixed-seed samples at tt. The comparator bench instances the comparator and the switches ahead of the CDAC, and in a mismatch sample it loads each top plate with the sum of the extracted capacitors on it, while the nominal run at each corner keeps the whole array. Over the same 30 seeds the whole array gave 4.613 mV, the offsets moving by one to three steps of the search and one by 59 uV. The former instance order, in which the array's drivers drew their random numbers first, gave 5.79 mV over 30 other samples of the same design, so the plan's 5 mV budget is not shown to hold (`doc/failures.md`, Comparator deck with a lumped load).
 
 Each step of the search waits for a copy of the routed control's path from ready to a dac line, with 10% of margin at the slow Liberty corner (`doc/flow.md`).
 
@@ -92,7 +97,7 @@ The switch's well junctions use the kit's parasitic diode models from its ngspic
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench outside CI at the corners of `sweeps/boule_crossings.toml` (sf and fs at both temperature ends, ss hot and ff cold at 1.62 V, ss cold at 1.98 V and with split supplies, and the res and cap corners against typical transistors), and runs the drawn CDAC extracted with Magic's low- and high-capacitance metal styles. `doc/crossings.md` holds the figures of its last run, made on the design of commit c961de1 (the circuit of this README, with the 20 ns step ceiling). The comparator and the CDAC meet their rows at every crossing, and so do the whole converter's rows in adc_dc at ss, -20 C with both supplies at 1.98 V and with either supply alone at 1.98 V (largest code error 1.02 LSB, longest conversion 96.2 ns). The full scale of the drawn core stays at 1.950 V or more with low-capacitance metal and 1.917 V or more with high-capacitance metal, and at 1.900 V or more at every crossing with nominal metal (fs_hot). The sampling rows miss at every crossing at 1.62 V, as above, and the model's SNDR falls to 53.9 to 55.3 dB at four of them (ss_cold_vddd_high, fs_cold, ff_cold, sf_cold). The crossings take the estimated bridge delays of `rtl/cosim_delays.py`, since the kit has no Liberty file of the routed control at most of their conditions.
+`make crossings` runs each block's shortest bench outside CI at the corners of `sweeps/boule_crossings.toml` (sf and fs at both temperature ends, ss hot and ff cold at 1.62 V, ss cold at 1.98 V and with split supplies, and the res and cap corners against typical transistors), and runs the drawn CDAC extracted with Magic's low- and high-capacitance metal styles. `doc/crossings.md` holds the figures of its last run, made on the design of commit c961de1 (the circuit of this README, with the 20 ns step ceiling). The comparator and the CDAC meet their rows at every crossing, and so do the whole converter's rows in adc_dc at ss, -20 C with both supplies at 1.98 V and with either supply alone at 1.98 V (largest code error 1.02 LSB, longest conversion 96.2 ns). The full scale of the drawn core stays at 1.950 V or more with low-capacitance metal and 1.917 V or more with high-capacitance metal, and at 1.900 V or more at every crossing with nominal metal (fs_hot). The sampling rows miss at every crossing at 1.62 V, as above, and the model's SNDR falls to 53.9 to 55.3 dB at four of them (ss_cold_vddd_high, fs_cold, ff_cold, sf_cold). Those model runs had straight top plates; the crossings have not been run again since the model took the top plate's curve. The crossings take the estimated bridge delays of `rtl/cosim_delays.py`, since the kit has no Liberty file of the routed control at most of their conditions.
 
 ## Blocks
 
@@ -109,7 +114,7 @@ The switch's well junctions use the kit's parasitic diode models from its ngspic
 
 Sizes are taken from the gm/ID and inverter-delay tables in `doc/sizing/`, which `make sizing` writes from ngspice sweeps of nfet_01v8, pfet_01v8 and nfet_01v8_lvt.
 
-The control's dac and dacn port cells are buf_4, its other outputs buf_2, and its inputs buf_1, in both the co-simulated view and the synthesized netlist. The co-simulated view's delays from ready to its ports are taken from the routed control (`flow/bridge_delays.py`), so its dac edges come no sooner than the routed ones.
+The control's dac and dacn port cells are buf_4, its other outputs buf_2, and its inputs buf_1, in the synthesized netlist. The co-simulated view's delays from ready to its ports are taken from the routed control (`flow/bridge_delays.py`), so its dac edges come no sooner than the routed ones. The co-simulated view keeps as transistors only the cells that drive or load the analog blocks: buf_1 on ready and comp, buf_4 on the dac lines and buf_2 on clkreq. The cells of the pins that only the bench drives or loads (sample, rst_n, test, force_code, data, eoc and decision) are left out, and their delays at each corner, from ngspice runs of the kit cells as the bench drives and loads them, sit on the bridges. The port cells are the kit's with their identical parallel fingers merged into one device with m (`rtl/boule_port_cells.spice`, written by `rtl/gen_port_cells.py`), which is exact where no mismatch is drawn; `make port-cells` runs each merged cell beside the kit's at three corners, and the delays, edges and supply charge agree to ten digits (`doc/failures.md`, Bench-only cells and merged fingers in the control's view). The flattened converter holds 630 MOSFETs against 876 before.
 
 ## Pins
 
@@ -140,6 +145,8 @@ make crossings         # crossing corners and metal styles, writes doc/crossings
 make mismatch          # five mismatch samples of adc_dc at tt, writes doc/mismatch.md (outside CI)
 make comparator-memory # the comparator's trip point after a large decision of each sign, at ff_hot and tt (outside CI)
 make profile           # a conversion's time points by block, from the last adc_dc run at tt (outside CI)
+make comparator-load   # the comparator's 30 mismatch samples with the held array and with the lumped load (outside CI)
+make port-cells        # the merged port cells beside the kit's at tt, ss_cold and ff_hot (outside CI)
 make weights-estimate  # the weight search on the estimate netlist, whose weights are known
 make memory            # back-to-back test conversions against lone ones, after a weights run at tt
 make cdac-table plots  # estimate against extraction, and the layout plot (needs PYTHON_EXE with klayout)
