@@ -359,10 +359,10 @@ name the pending row that holds them open.
      - breaks the CPU budget, risks landing on a two-core machine
      - Budget of 170 CPU minutes, a cheaper conversion, fewer weight runs, a shorter model bench,
        the model fault on a short bench, and side-by-side runs sized by the cores (R11 to R13).
-     - The README's CPU table from a clean CI run on eight cores and from one pinned to two cores
-       (``taskset -c 0,1``). Not met: 53.0 minutes and 370 CPU minutes on eight cores, 146.1
-       minutes and 283 CPU minutes on two (pending row ``ci_time``, ``doc/failures.md``, CI time
-       on two cores).
+     - The README's CPU table from clean CI runs pinned to two cores (``taskset -c 0,1``). The
+       landing of that round missed (146.1 minutes and 283 CPU minutes on two cores). After the
+       levers of finding 30 CI took 72.2 minutes and 58% of the landed tree's user time on the
+       same machine (``doc/failures.md``, CI time after the curve and the device count).
    * - 25
      - A sigma over 30 fixed seeds cannot see a systematic layout asymmetry, and the extracted
        netlist draws new samples, so a locked bound at the schematic's sigma would fail about half

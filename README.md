@@ -157,35 +157,46 @@ On a clean machine `make setup all convert` builds everything and runs the main 
 
 ## CPU time
 
-Two runs of `.ci/run` on clean clones of the final design, each with an empty HOME and timed by `/usr/bin/time -v`, on the eight-core development machine (26 December 2026):
+CI must land on a two-core machine within its 120 minutes, on machines whose speed differs by about half again, so its budget is set against the landed tree on the same machine: at most 70% of that tree's user time, and at most 100 minutes pinned to two cores. Two runs of `.ci/run` on clean clones, each with an empty HOME, pinned to two cores of its own (`taskset -c 0,1` and `taskset -c 2,3`) and timed by `/usr/bin/time -v`, were started together on the eight-core development machine (26 December 2026). The landed tree ran beside this design for the whole of this design's run, and alone for its last 50 minutes.
 
-| Run | Commit | Wall | User time | Sign-off benches | Planted faults | Result |
+| Run | Commit | Wall | User time | Sign-off run of boule | Planted faults | Result |
 |---|---|---|---|---|---|---|
-| Eight cores | 2be909c | 53.0 min | 370 CPU min | 46.1 min | 2.5 min | green |
-| Pinned to two cores (`taskset -c 0,1 bash .ci/run`) | d7f44f3 (documents only changed) | 146.1 min | 283 CPU min | 137.4 min | 2.8 min | green |
+| Landed tree | 890ba06 | 122.4 min | 237.2 CPU min | 115.5 min | 1.8 min | green |
+| This design | bc7f5b6 | 72.2 min | 137.9 CPU min | 65.4 min | 1.8 min | green |
 
-The two runs gave the same figure in every row of the sign-off table (its values file, compared line by line). Both miss the budget: 170 CPU minutes, 30 minutes on eight cores and 110 minutes on two. On a two-core machine of this speed CI would also overrun its 120 minutes. `signoff/pending` carries the figures (ci_time), and `doc/failures.md` (CI time on two cores) holds the analysis.
+The user time is 58% of the landed tree's, within the 70% (166 CPU minutes), and the pinned run took 72.2 minutes, within the 100. The two runs gave the same sixteen codes of adc_dc at every corner and the same ripple codes, conv_ns within 0.5 ns, vref_droop within 0.0005 LSB, test_pin_weights within one step of the search (0.0460 and 0.0463 LSB), and the full scale, power, noise, residue and flow rows to their printed digits. The rows that this design set out to change (the model's, and the comparator's offset sigma over its new sample set) are in the Results. The landed tree's own pinned run overran CI's 120 minutes on this machine.
 
-The table is printed by `sweeps/bench_times.py` from each run's folders. CPU is the user and system time of a command bench's child processes, which the bench prints; for the two decks (cdac and comparator), which print none, it is ngspice's own count of analysis time, an elapsed time that reads above the CPU time on a loaded machine. Wall is the time from the first to the last file of the corner's run folder.
+The table is printed by `sweeps/bench_times.py` from each run's folders. CPU is the user and system time of a command bench's child processes, which the bench prints; for the cdac deck and the landed tree's comparator deck, which print none, it is ngspice's own count of analysis time, an elapsed time that reads above the CPU time on a loaded machine.
 
-| Bench | Corner | Runs | Eight cores: CPU (min) | Eight cores: wall (min) | Two cores: CPU (min) | Two cores: wall (min) |
-|---|---|---|---|---|---|---|
-| adc_dc | tt, ss_cold, ff_hot | 17 conversions each | 22.3, 22.6, 20.7 | 22.7, 23.0, 20.8 | 16.2, 16.2, 15.2 | 16.3, 16.2, 15.3 |
-| adc_ripple | tt at 1.68 V and 1.92 V | 17 conversions each | 22.1, 23.5 | 22.1, 25.3 | 16.1, 15.0 | 16.1, 15.0 |
-| adc_ripple | ss_cold at 1.68 V and 1.92 V | 17 conversions each | 23.4, 26.3 | 25.1, 31.3 | 15.0, 18.8 | 15.1, 18.8 |
-| adc_ripple | ff_hot at 1.68 V and 1.92 V | 17 conversions each | 19.8, 20.6 | 20.0, 25.4 | 14.1, 16.4 | 14.1, 19.9 |
-| weights | tt | 36 test conversions (two estimate and two bisection runs for each of nine thresholds), up to one a core side by side | 22.6 | 9.6 | 17.2 | 13.9 |
-| model | tt, ss_cold, ff_hot | sine and ramp records, up to one a core side by side | 11.5, 12.2, 12.3 | 9.7, 9.8, 8.5 | 10.1, 11.0, 10.7 | 7.9, 11.1, 10.6 |
-| weight_dnl | none | code-density test in Icarus | 2.4 | 2.4 | 2.7 | 2.8 |
-| adc_power | tt | 3 conversions, gate-level control | 8.4 | 13.1 | 6.7 | 9.0 |
-| cdac | tt, ss_cold, ff_hot | code steps (deck, analysis time) | 0.4, 0.4, 0.5 | 0.4, 0.4, 0.6 | 0.3, 0.3, 0.4 | 0.3, 0.3, 0.4 |
-| comparator | tt | nominal and 30 samples (deck, analysis time) | 80.9 | 5.5 | 59.1 | 2.9 |
-| comparator | ss_cold, ff_hot | nominal (deck, analysis time) | 2.2, 2.2 | 2.4, 2.4 | 1.8, 1.9 | 2.0, 2.1 |
-| logic | none | reset test and the control's bench in Icarus | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
-| flow | none | routed control timed in openroad | 0.1 | 0.1 | 0.1 | 0.1 |
+| Bench | Corner | Runs | Landed tree: CPU (min) | This design: CPU (min) | What changed |
+|---|---|---|---|---|---|
+| adc_dc | tt, ss_cold, ff_hot | 17 conversions each, and from this design a code-step run | 15.0, 16.2, 14.1 | 10.4, 9.6, 8.2 | control's view without the bench-only cells, merged port-cell fingers |
+| adc_ripple | tt at 1.68 V and 1.92 V | 18 conversions each | 15.7, 12.4 | 9.6, 10.0 | the same |
+| adc_ripple | ss_cold at 1.68 V and 1.92 V | 18 conversions each | 13.2, 16.3 | 10.5, 9.7 | the same |
+| adc_ripple | ff_hot at 1.68 V and 1.92 V | 18 conversions each | 10.5, 16.8 | 7.8, 7.0 | the same |
+| weights | tt | 36 test conversions, up to one a core side by side | 18.4 | 9.3 | the same |
+| adc_power | tt | 3 conversions, gate-level control | 6.7 | 5.6 | none (the control as kit cells) |
+| model | tt, ss_cold, ff_hot | code-step run, sine and ramp records, comparator run | 9.9, 8.2, 7.6 | 6.2, 4.8, 5.8 | code-step run added, the records' code held by merged buf_4, the comparator run on the lumped load |
+| comparator | tt | nominal and 30 samples | 39.0 (deck, analysis) | 10.1 | samples on the lumped top-plate load, offset search only |
+| comparator | ss_cold, ff_hot | nominal | 1.1, 1.0 (deck, analysis) | 1.2, 1.4 | the LSB's code step added |
+| cdac | tt, ss_cold, ff_hot | code steps (deck, analysis time) | 0.2, 0.3, 0.3 | 0.2, 0.2, 0.3 | none |
+| weight_dnl | none | code-density test in Icarus | 1.6 | 1.7 | none |
+| logic, flow | none | Icarus, openroad | 0.1 | 0.1 | none |
 
-The comparator's 31 runs at tt are separate jobs of the sign-off command, so the wall of their corner folder covers only the last of them. In the two-core run the nine whole-converter runs of adc_dc and adc_ripple took 143 CPU minutes, the comparator's 33 runs about 63, the model bench 32, the weights bench 17, and the builds, pytest and planted faults about 17.
+Of this design's 137.9 CPU minutes, the whole-converter conversions took 98 (adc_ripple 55, adc_dc 28, weights 9, adc_power 6), the model bench 17, the comparator 13, and the builds, pytest and planted faults about 8. A conversion of adc_dc at tt cost 35.4 CPU s in this run against 53.0 s in the landed tree's beside it, 33% less, with 630 MOSFETs in the flattened converter against 876. After CI, with nothing else on the machine, `signoff sim signoff/boule.toml adc_dc --corner tt` in the two clones side by side took 543.5 CPU s for the 17 conversions of this design (32.0 s each, besides 17.1 s for its code-step run) against 930.3 s in the landed tree (54.7 s each), 42% less. The plan asks for at most 25 CPU s a conversion on the idle machine where the landed tree took 36 to 38 s, that is about two thirds of the landed tree's cost on the same machine; this design's 58% of it corresponds to about 22 s there. Its own figure on that machine was not measured.
 
-The same ngspice run costs more CPU time when the machine is loaded: adc_dc at tt took 16.2 CPU minutes in the two-core run, beside one other run, and 22.3 in the eight-core run, where the load reached 17 while the model, weights and comparator benches ran together. A conversion of adc_dc at tt costs 57 CPU s alone on a core (974 s for 17 conversions in the two-core run) and 79 s in the eight-core run, against the plan's 20 s (`doc/failures.md`, Cost of a conversion). Every deck runs ngspice in one thread (`doc/failures.md`, One ngspice thread a run), and each bench that runs its records side by side starts at most one a core that it may use.
+The next two steps add work, which is booked here before they start, in this run's CPU minutes:
+
+| Work | Estimate | CPU (min) |
+|---|---|---|
+| The drawn comparator's 30 mismatch samples on the lumped load, and its nominal runs at three corners | 30 x 17.4 s and 3 x 1.3 min | 12.5 |
+| DRC, LVS and extraction of the drawn switch and comparator | as the drawn CDAC's configuration, about 1 minute each | 2 |
+| Extracted switch and comparator under every whole-converter run and record (capacitors, no devices) | 10% of the conversions and records | 11.5 |
+| The bootstrap's devices, about ten MOSFETs a switch | 20 of 630 MOSFETs, 3.6% of every conversion and record | 5 |
+| Sum | | 31 |
+
+With that work CI would take about 169 CPU minutes and 88 minutes pinned to two cores on this machine, within the 100 minutes that each of those steps must keep. The hold-capacitance bench of the sampling work runs outside CI.
+
+The same ngspice run costs more CPU time when the machine is loaded, so costs are compared only between runs that shared their load. Every deck runs ngspice in one thread (`doc/failures.md`, One ngspice thread a run), and each bench that runs its records side by side starts at most one a core that it may use. The levers and their runs are in `doc/failures.md` (Bench-only cells and merged fingers in the control's view, Comparator deck with a lumped load, CI time after the curve and the device count).
 
 The weight search takes each threshold's estimate from the top-plate residue at the comparator's clock edge, in two runs at default tolerances, and then bisects 0.09375 LSB each side in two runs at reltol 1e-4, vntol 1e-6 and chgtol 1e-15 (`doc/weights.md`).

@@ -577,3 +577,20 @@ The first 1.5 us of the same tt deck (reset and three conversions), in both form
 `signoff sim signoff/boule.toml weights --corner tt` gave weight_err_lsb 0.046319 on the new view (commit 2c5684c, 566 CPU s) against 0.046047 on the landed tree (commit 890ba06, 999 CPU s, one run at a time and not beside the other, so the CPU figures do not compare). Eight of the nine thresholds came out the same within 0.7 uV. The threshold at code 528 moved by one search step, 0.082 mV, because its estimate moved by 6.4 uV: the bisection's first test conversion sits on the estimate, and the true threshold lay between the two estimates. Bit 4's test-pin weight therefore reads 15.992 instead of 16.035 LSB. Rerun alone from the bench's decks, the landed tree's second estimate run at code 528 moves its residue by 8.5 uV at reltol 1e-5, and at reltol 1e-5 the two views give residues 0.07 uV apart (-4.42 and -4.35 uV), so the move is within the bench's numerical noise. The first bisection runs keep their decisions at reltol 1e-5 on both views. The landed tree with reltol 1e-5 in every weights run (estimates and bisection) and the 10 ns ceiling stopped with the threshold of code 992 outside its window, so no whole tighter run of this bench exists.
 
 No third lever was taken. Device bypass, the one solver setting that skips transistor evaluations, had already lost more in time points than it saved (Cost of a conversion), and the remaining devices are in design blocks, the loop clock stage and the two input cells that load the comparator.
+
+## CI time after the curve and the device count
+
+The landed tree's CI did not fit a two-core machine (CI time on two cores), so this round took the levers whose effect had been measured: the comparator's mismatch samples on the lumped top-plate load (Comparator deck with a lumped load), the bench-only cells out of the control's view and the port cells' fingers merged (Bench-only cells and merged fingers in the control's view), and the same merged buf_4 holding the code of the model bench's records. It also added work: the code-step runs of the model bench and adc_dc (The model's top-plate curve from a block run) and the comparator's code step for its LSB.
+
+Since machines differ in speed by about half again, the budget is set against the landed tree on the same machine. Two clean clones, each with an empty HOME, ran `.ci/run` at the same time on the eight-core development machine, each pinned to two cores of its own and timed by `/usr/bin/time -v`:
+
+| Run | Commit | Wall | User time | System time | Result |
+|---|---|---|---|---|---|
+| Landed tree, `taskset -c 2,3` | 890ba06 | 122.4 min | 237.2 CPU min | 1.7 CPU min | green, SIGNOFF OPEN for boule (20 of 23 spec items) |
+| This design, `taskset -c 0,1` | bc7f5b6 | 72.2 min | 137.9 CPU min | 1.5 CPU min | green, SIGNOFF OPEN for boule (21 of 23 spec items) |
+
+The user time came to 58% of the landed tree's, against the 70% of the budget, and the pinned run to 72.2 minutes, against 100. The landed tree ran beside this design for the whole of this design's run and alone for its last 50 minutes, so if anything it had the lighter load. The per-bench table is in the README (CPU time). The whole-converter conversions went from 155 to 98 CPU minutes, the comparator from 41 to 13, and the model bench from 26 to 17.
+
+The landed tree's own pinned run took 122.4 minutes on this machine, over CI's 120, which agrees with the 146.1 minutes that the landing measured on a slower machine.
+
+A conversion's cost was measured once more after CI, with nothing else on the machine: `signoff sim signoff/boule.toml adc_dc --corner tt` in both clones at the same time, each pinned to two cores. The landed tree took 930.3 CPU s for its 17 conversions (54.7 s each), and this design 543.5 s (32.0 s each) and 17.1 s for its code-step run beside them, with the same sixteen codes. The plan's budget of 25 CPU s a conversion was set on an idle machine where the landed tree took 36 to 38 s, about two thirds of its cost. This design takes 58% of the landed tree's cost on the same machine, which is about 22 s on that one, so the budget is taken as met. This machine is slower than that one by about half again, and a conversion of this design was not timed on that machine.
