@@ -400,6 +400,8 @@ Runs of commit 5c872d4 (`signoff sim signoff/boule.toml model --corner C` and `s
 
 The locked sndr row is now met at ss_cold. That is 56.49 dB against 56 dB, and it rests in part on the curve and the held samples' charge error partly cancelling. The curve alone gives 57.0 dB there, and its largest harmonic of -59.0 dBc misses the plan's -65 dBc. At tt the curve alone meets -65 dBc but not the -70 dBc stretch, and at ff_hot it meets both.
 
+The records' code was later held by the merged buf_4 of the control's view (commit f6f0b51 onwards). `signoff sim signoff/boule.toml model` at tt and ss_cold on that tree, and the CI run of commit bc7f5b6 at all three corners, gave the figures of the table to their printed digits, with one exception: the largest DNL at ss_cold moved from 0.105 to 0.112 LSB. The sine's SNDR, the sampling rows and the full scale did not move there, so the held ramp samples that the density run interpolates moved by numerical noise at most; no run at a tighter tolerance was made to show it.
+
 CPU time of the code-step run, from the line that `boule/converter.py` now adds to each ngspice log:
 
 | Bench | tt | ss_cold | ff_hot |
