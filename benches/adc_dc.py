@@ -41,6 +41,11 @@ def decision_plates(waves, result, vdd):
             for edge in edges]
 
 
+def droops_at(waves, results, vdd):
+    """[[VREF just before each of the ten comparator clock edges] for each conversion]."""
+    return [[vref for _, _, vref in decision_plates(waves, result, vdd)] for result in results]
+
+
 def model_agreement(conditions, waves, results, steps):
     """The model on the held top plates of these conversions, against their codes.
 
@@ -106,13 +111,19 @@ def main():
     print(f"ngspice analysis time {seconds:.0f} s for {len(CODES) + 1} conversions, {seconds / (len(CODES) + 1):.1f} s each")
 
     # VREF AT THE DECISIONS
+    # The comparator starts to evaluate the top plates at each rising edge of its clock, so VREF,
+    # which the bottom plates follow, is read just before each of those edges, against VREF at
+    # the sampling edge of the same conversion. Ready rises only once the latch holds its decision.
     time = waves["time"]
-    decisions = crossings(time, waves["v(xadc.ready)"], conditions.vdda / 2)
-    droops = []
-    for result in results:
-        quiet = value_at(time, waves["v(vref)"], result.start - 1e-9)
-        droops += [abs(quiet - value_at(time, waves["v(vref)"], when)) for when in decisions if result.start < when <= result.end]
-    require(len(droops) >= 10 * len(results), f"{len(droops)} decisions found in {len(results)} conversions")
+    droops = [abs(value_at(time, waves["v(vref)"], result.start) - vref)
+              for result, plates in zip(results, droops_at(waves, results, conditions.vdda)) for vref in plates]
+    readies = crossings(time, waves["v(xadc.ready)"], conditions.vdda / 2)
+    late = [abs(value_at(time, waves["v(vref)"], result.start - 1e-9) - value_at(time, waves["v(vref)"], when))
+            for result in results for when in readies if result.start < when <= result.end]
+    require(len(late) >= 10 * len(results), f"{len(late)} ready edges found in {len(results)} conversions")
+    lsb_vref = conditions.vref / 1024
+    print(f"VREF against the sampling edge: up to {max(droops) / lsb_vref:.4f} LSB just before the comparator clock edges, "
+          f"up to {max(late) / lsb_vref:.4f} LSB at the rising edges of ready (log only)")
 
     agreement = model_agreement(conditions, waves, results, steps)
     parameters, searched = agreement["parameters"], agreement["searched"]
@@ -134,7 +145,7 @@ def main():
         **top_plate.curve_figures(steps, agreement["curves"]),
         "code_err_lsb": linearity.endpoint_error(inputs, codes),
         "conv_ns": max(result.time_ns for result in results),
-        "vref_droop_lsb": max(droops) / (conditions.vref / 1024),
+        "vref_droop_lsb": max(droops) / lsb_vref,
         "offset_lsb": linearity.offset_lsb(inputs, codes, lsb),
         "lsb_mv": lsb * 1e3,
     })

@@ -596,3 +596,11 @@ The user time came to 58% of the landed tree's, against the 70% of the budget, a
 The landed tree's own pinned run took 122.4 minutes on this machine, over CI's 120, which agrees with the 146.1 minutes that the landing measured on a slower machine.
 
 A conversion's cost was measured once more after CI, with nothing else on the machine: `signoff sim signoff/boule.toml adc_dc --corner tt` in both clones at the same time, each pinned to two cores. The landed tree took 930.3 CPU s for its 17 conversions (54.7 s each), and this design 543.5 s (32.0 s each) and 17.1 s for its code-step run beside them, with the same sixteen codes. The plan's budget of 25 CPU s a conversion was set on an idle machine where the landed tree took 36 to 38 s, about two thirds of its cost. This design takes 58% of the landed tree's cost on the same machine, which is about 22 s on that one, so the budget is taken as met. This machine is slower than that one by about half again, and a conversion of this design was not timed on that machine.
+
+## VREF droop at the comparator clock edges
+
+adc_dc read VREF at the rising edges of ready, against VREF 1 ns before the sampling edge, and gave 0.030 LSB at ff_hot. Ready rises about 1.3 ns after the comparator clock at ff_hot, once the latch holds a decision that it has already taken, and by then VREF has recovered. The comparator starts to evaluate the top plates at the rising edge of its clock, and the bottom plates at VREF carry any dip of VREF onto them, so the specification's droop at the decisions is VREF just before each comparator clock edge. adc_dc now reads it there (20 ps before each rising edge, as for the model's held plates), against VREF at the sampling edge of the same conversion, and prints the ready-edge reading beside it for the log. The project's row vref_droop_clock_edges keeps this reading in `signoff/boule.toml`.
+
+On the design of commit 9befbf6, `signoff sim signoff/boule.toml adc_dc --corner ff_hot` gave 0.210 LSB at the clock edges against 0.0298 LSB at the ready edges, with the same sixteen codes. The 160 clock edges all read between 0.160 and 0.210 LSB, the first decision of every conversion 0.183 LSB, before any bottom plate has switched in it. That meets the 0.25 LSB limit but not the plan's 0.2 LSB. The same deck with the control as its synthesized kit-cell netlist, in place of the co-simulated view, gave 0.292 LSB on four of the inputs (codes 10, 455, 700 and 1013; a one-off run outside the benches, 1,276 CPU s), over the limit: there the second decision adds the tail of the DAC's own switching, 0.22 to 0.29 LSB.
+
+Cause: the loop clock stage's replica finger driver (`xfp`) and its settling-margin pull-up (`xmp`) ran from vref. A meter in their supply (one-off run at ff_hot, input at code 455) gave 71 fC at each decision, 54 fC of it in the last nanosecond before the comparator clock, which the margin stage itself fires, and 721 fC over a 500 ns period. The same four-input run with the two devices on an ideal 1.5 V source of their own gave 0.031 LSB.
