@@ -14,7 +14,7 @@ vrefsrc vrefsrc 0 {vref}
 rrefwire vrefsrc vrefwire 5
 lrefwire vrefwire vrefpad 2n
 crefpad vrefpad 0 1p
-xdecap vrefpad 0 boule_vref_decap
+xdecap vrefpad vrep 0 boule_vref_decap
 
 * INPUTS
 * Both inputs step from 0.70 V to the 0.75 V common mode at 5 ns while the switches track,
@@ -108,7 +108,7 @@ xcdac topp topn dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9
 * Held in reset, so it loads the top plates with its input capacitance only.
 vrequest requestsrc 0 0
 rrequest requestsrc clkreq 50
-xcomp topp topn clkreq ready decision vdda 0 vddd 0 vrefpad boule_comparator
+xcomp topp topn clkreq ready decision vdda 0 vddd 0 vrep boule_comparator
 
 .tran 0.1n 120n
 .save v(topp) v(topn) i(vmeterp) i(vmetern) v(vrefpad)

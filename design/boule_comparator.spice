@@ -6,7 +6,9 @@ xinp dip inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305
 xinn din inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 .ends boule_comparator_pair
 
-.subckt boule_comparator inp inn clkreq ready decision vdda vssa vddd vssd vref
+.subckt boule_comparator inp inn clkreq ready decision vdda vssa vddd vssd vrep
+* vrep: VREF filtered for the loop clock stage (boule_vref_decap), so that the charge the stage
+* takes just before each comparator clock edge stays off the VREF that the bottom plates hold.
 
 * STRONGARM LATCH
 * The input pair and tail are a subcircuit of their own, so the testbench's noise copy uses
@@ -89,7 +91,7 @@ xreadydelay2 readymid vssd vssd vddd vddd ready sky130_fd_sc_hd__dlygate4sd1_1
 * LOOP CLOCK STAGE
 * Replica of the routed control's path from ready to a finger, cell for cell: the conv gate,
 * a two-level clock tree, a register, the force mux and a port cell into a dac line, then a
-* finger driver on VREF. The tree and the port cell are a quarter and a third of the routed
+* finger driver on vrep. The tree and the port cell are a quarter and a third of the routed
 * control's clkbuf_16 and buf_12, each into that share of its routed load, so they keep its
 * delays at a quarter of its switched charge; the mux is the control's own mux2i_1 into the
 * routed port cell's input load. Two delay cells add margin. flow/allowance.py times this
@@ -117,7 +119,7 @@ xport pick vssd vssd vddd vddd drive sky130_fd_sc_hd__buf_4
 xportload drive vssd sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
 
 * replica driver, rising edge as the slower one of the CDAC's driver
-xfp finger drive vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfp finger drive vrep vrep sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfn finger drive vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * one finger and its wiring, estimate
 cfinger finger vssa 6f
@@ -129,7 +131,7 @@ xcn1 low finger vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * Margin for the top plate to settle after the finger: the same pull-up into a
 * MIM load several fingers large, so it tracks the driver and the cap corner
 * and, like the replica, ignores vdda and vddd. Wide pull-down resets it fast.
-xmp slow low vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp slow low vrep vrep sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn slow low vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcap slow vssa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcp2 late slow vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -34,10 +34,10 @@ xswitchn vinn topn sample vdda vssa boule_sample_switch
 
 * CDAC WITH ITS DRIVERS
 {wrap(f"xcdac topp topn {dac} vref vssa boule_cdac")}
-xdecap vref vssa boule_vref_decap
+xdecap vref vrep vssa boule_vref_decap
 
 * COMPARATOR AND LOOP CLOCK
-xcomparator topp topn clkreq ready comp vdda vssa vddd vssd vref boule_comparator
+xcomparator topp topn clkreq ready comp vdda vssa vddd vssd vrep boule_comparator
 
 * CONTROL
 {wrap(f"xcontrol sample rst_n test {bus('force', BITS)} ready comp {dac} clkreq {bus('data', BITS)} eoc decision vddd vssd boule_sar_ctrl_view")}

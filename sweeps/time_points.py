@@ -18,7 +18,7 @@ INCLUDED = ("header.spice", "cells.spice", "kit_cells.spice")
 COMPARATOR = ROOT / "design" / "boule_comparator.spice"
 TOP = ROOT / "design" / "boule_adc.spice"
 CONVERSIONS = 17  # the discarded conversion and sixteen inputs
-SUPPLIES = {"vdda", "vssa", "vddd", "vssd", "vref"}
+SUPPLIES = {"vdda", "vssa", "vddd", "vssd", "vref", "vrep"}
 
 # A step in which no node moves faster than this is charged to no block.
 FLOOR = 1e6  # V/s, 1 mV/ns
@@ -173,7 +173,7 @@ def classify(nodes):
             blocks.append("sample switches")
         elif control.match(node):
             blocks.append("control ports")
-        elif node.startswith("xadc.xdecap.") or node in ("vref", "vref_wire", "vref_source"):
+        elif node.startswith("xadc.xdecap.") or node in ("vref", "vref_wire", "vref_source", "xadc.vrep"):
             blocks.append("VREF network")
         elif not node.startswith("xadc."):
             blocks.append("bench sources")
