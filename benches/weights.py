@@ -98,9 +98,19 @@ def main():
                 high[index] = middle[index]
             else:
                 low[index] = middle[index]
-    stuck = [code for code, centre, a, b in zip(codes, centres, low, high)
-             if a == centre - WINDOW * lsb or b == centre + WINDOW * lsb]
+    # A threshold that every step put on the same side lies in the outer quarter of the window or
+    # beyond it. One more test conversion at that edge of the window tells which: the threshold
+    # lies inside only if the decision there goes the other way.
+    unmoved = [index for index, (centre, a, b) in enumerate(zip(centres, low, high))
+               if a == centre - WINDOW * lsb or b == centre + WINDOW * lsb]
+    edges = [high[index] if high[index] == centres[index] + WINDOW * lsb else low[index] for index in unmoved]
+    answers = test_conversions(conditions, [codes[index] for index in unmoved], edges, "edge", OPTIONS) if unmoved else []
+    seconds += [answer[2] for answer in answers]
+    stuck = [codes[index] for index, edge, (above, _, _) in zip(unmoved, edges, answers) if above != (edge == high[index])]
     require(not stuck, f"the thresholds of codes {stuck} lie outside the window around their estimates")
+    if unmoved:
+        print("thresholds in the outer quarter of the window, confirmed at its edge: "
+              + " ".join(str(codes[index]) for index in unmoved))
     thresholds = {code: (a + b) / 2 for code, a, b in zip(codes, low, high)}
     measured = weights.weights_from_thresholds(thresholds)
 

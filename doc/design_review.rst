@@ -616,3 +616,22 @@ the drawn front end, which are not built yet. Their lines stay open, and their r
      - A one-cell run of the merged against the kit's buf_4 at three corners, and vref_droop at
        ff_hot within its noise.
      - That run and the adc_dc runs at three corners, recorded in ``doc/failures.md``.
+
+Findings on later landings
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R19
+     - Read at ready, VREF hid a 0.29 LSB dip at ff_hot before the clock edges, from the loop
+       stage's replica and margin on vref.
+     - breaks vref_droop
+     - Both run from vrep: 2 kohm, 10.6 pF.
+     - ``adc_dc`` vref_droop, vref_droop_clock_edges.

@@ -114,9 +114,11 @@ def transfer(runs):
 def conversion(runs):
     recorded = waves(runs / "adc_dc" / "tt" / "waves.txt")
     time = recorded["time"]
-    start = CONVERSION * PERIOD + 200e-9 - 5e-9
+    sampling = CONVERSION * PERIOD + 200e-9
+    start = sampling - 5e-9
     inside = (time >= start) & (time <= start + 100e-9)
-    figure, (plates, ready) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True, gridspec_kw={"height_ratios": [2, 1]})
+    figure, (plates, ready, droop) = plt.subplots(3, 1, figsize=(7, 5.6), sharex=True,
+                                                  gridspec_kw={"height_ratios": [2, 1, 1.2]})
     nanoseconds = (time[inside] - start) * 1e9
     plates.plot(nanoseconds, recorded["v(xadc.topp)"][inside], label="topp")
     plates.plot(nanoseconds, recorded["v(xadc.topn)"][inside], label="topn")
@@ -126,10 +128,26 @@ def conversion(runs):
     ready.plot(nanoseconds, recorded["v(xadc.ready)"][inside], color="tab:purple", label="ready")
     ready.plot(nanoseconds, recorded["v(eoc)"][inside], color="tab:gray", label="eoc")
     ready.plot(nanoseconds, recorded["v(sample)"][inside], color="tab:olive", linewidth=0.8, label="sample")
-    ready.set_xlabel("ns from 5 ns before the sampling edge")
     ready.set_ylabel("V")
     ready.legend(fontsize=8, ncol=3)
     ready.grid(alpha=0.3)
+    # VREF against its value at the sampling edge, in LSB of VREF/1024, with the rising comparator
+    # clock edges marked: the droop row reads VREF just before each of them.
+    vref = recorded["v(vref)"]
+    lsb = float(numpy.interp(sampling, time, vref)) / 1024
+    deviation = (vref - numpy.interp(sampling, time, vref)) / lsb
+    droop.plot(nanoseconds, deviation[inside], color="tab:brown", linewidth=0.8, label="VREF")
+    clock = recorded["v(xadc.xcomparator.clk)"]
+    high = clock > clock.max() / 2
+    edges = [index for index in numpy.nonzero(~high[:-1] & high[1:])[0] if inside[index]]
+    droop.plot((time[edges] - start) * 1e9, deviation[edges], "v", color="black", markersize=4,
+               label="comparator clock edges")
+    droop.axhline(-0.25, color="tab:red", linewidth=0.8, linestyle="--", label="limit at the clock edges")
+    droop.set_ylim(-1.5, 1.0)
+    droop.set_xlabel("ns from 5 ns before the sampling edge")
+    droop.set_ylabel("LSB")
+    droop.legend(fontsize=8, ncol=3, loc="lower right")
+    droop.grid(alpha=0.3)
     figure.suptitle("One conversion at tt, whole converter with the extracted CDAC (adc_dc)", fontsize=10)
     save(figure, "conversion_tt.png")
 

@@ -47,7 +47,7 @@ data     ==previous code==============================X==new code=========
                   |<------------ conversion time ---->|
 ```
 
-While sample is high the P half of the DAC holds code 512 and the N half its complement, and the top plates track the inputs. The falling edge of sample opens the switches and starts the search. The comparator clock rises a loop delay after ready is low, the comparator resolves, and ready rises once the SR latch holds the decision. Ready clocks the control's register, which stores the decision and sets the next trial bit, and the comparator clock falls on ready so the comparator resets while the DAC settles. The loop delay is a replica of the control's path from ready to a finger driver, on the logic supply, so it tracks the control when the supplies differ or ripple. After the tenth decision data loads and eoc rises. A rising sample ends a conversion that is still running, and the first conversion after reset must be discarded.
+While sample is high the P half of the DAC holds code 512 and the N half its complement, and the top plates track the inputs. The falling edge of sample opens the switches and starts the search. The comparator clock rises a loop delay after ready is low, the comparator resolves, and ready rises once the SR latch holds the decision. Ready clocks the control's register, which stores the decision and sets the next trial bit, and the comparator clock falls on ready so the comparator resets while the DAC settles. The loop delay is a replica of the control's path from ready to a finger driver, on the logic supply, so it tracks the control when the supplies differ or ripple. Its replica finger driver and settling margin run from VREF through an on-chip filter (2 kohm into 10.6 pF), so that the charge they take just before each comparator clock edge stays off the VREF that the bottom plates hold. After the tenth decision data loads and eoc rises. A rising sample ends a conversion that is still running, and the first conversion after reset must be discarded.
 
 In test mode the control applies force_code after the sampling edge, takes one decision and presents it on decision with eoc. A tester finds each bit weight by a short search of the input through this pin.
 

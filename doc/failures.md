@@ -604,3 +604,38 @@ adc_dc read VREF at the rising edges of ready, against VREF 1 ns before the samp
 On the design of commit 9befbf6, `signoff sim signoff/boule.toml adc_dc --corner ff_hot` gave 0.210 LSB at the clock edges against 0.0298 LSB at the ready edges, with the same sixteen codes. The 160 clock edges all read between 0.160 and 0.210 LSB, the first decision of every conversion 0.183 LSB, before any bottom plate has switched in it. That meets the 0.25 LSB limit but not the plan's 0.2 LSB. The same deck with the control as its synthesized kit-cell netlist, in place of the co-simulated view, gave 0.292 LSB on four of the inputs (codes 10, 455, 700 and 1013; a one-off run outside the benches, 1,276 CPU s), over the limit: there the second decision adds the tail of the DAC's own switching, 0.22 to 0.29 LSB.
 
 Cause: the loop clock stage's replica finger driver (`xfp`) and its settling-margin pull-up (`xmp`) ran from vref. A meter in their supply (one-off run at ff_hot, input at code 455) gave 71 fC at each decision, 54 fC of it in the last nanosecond before the comparator clock, which the margin stage itself fires, and 721 fC over a 500 ns period. The same four-input run with the two devices on an ideal 1.5 V source of their own gave 0.031 LSB.
+
+Fix: the stage's two devices run from vrep, VREF through a 2 kohm high-resistance poly resistor into 10.6 pF of its own (one MIM plate over two MOS units, in the VREF decap block), a 20 ns time constant. vref then gives the stage's charge back spread over the following decisions, at most 12 uA through the bond wire, instead of 54 fC in the last nanosecond before each edge. vrep sags by up to 24 mV within a conversion at tt and ff_hot, which only slows the replica and lengthens its margin, and is back at vref within 0.01 mV at each sampling edge. The StrongARM, its SR latch and ready detector, the drivers on VREF, the decoupling behind the bond wire and the VREF pin are as they were, and the comparator keeps its devices in the same order, so its mismatch draws do not move. The filter sits in the decap block, not in the comparator, so that the comparator deck, which instances the comparator first and the switches after it, keeps the draws of its offset samples.
+
+The filter was chosen on one-off runs of the adc_dc deck cut to the discarded conversion and four inputs (codes 10, 455, 700 and 1013) at ff_hot, outside the benches, the largest reading just before the clock edges:
+
+| Supply of `xfp` and `xmp` | Co-simulated control | Longest conversion |
+|---|---|---|
+| vref (design of commit 9befbf6) | 0.204 LSB | 54.58 ns |
+| ideal 1.5 V source of their own | 0.031 LSB | 54.37 ns |
+| ideal 1 kohm into ideal 2 pF | 0.147 LSB | 54.57 ns |
+| ideal 1 kohm into ideal 20 pF | 0.062 LSB | 54.58 ns |
+| ideal 2 kohm into ideal 10 pF | 0.059 LSB | 54.78 ns |
+| ideal 5 kohm into ideal 10 pF | 0.051 LSB | 54.87 ns |
+| kit poly 2.0 kohm into 10.6 pF of kit MIM and MOS (the design) | 0.069 LSB | 54.67 ns |
+
+The time constant sets the result: 1 kohm with 20 pF and 2 kohm with 10 pF are alike, and a larger one gains little, since the whole conversion's charge still crosses the bond wire's 5 ohm. The same four inputs with the design's filter gave 0.137 LSB at ff_hot with the control as its synthesized kit-cell netlist (0.292 LSB before; what is left is the DAC's own tail at the second decision), 0.128 LSB at ff, 85 C with both supplies centred at 1.68 V and carrying 50 mV of 1.37 MHz ripple (0.307 LSB before; the co-simulated control with the ff_hot bridge delays), and 0.084 LSB at tt (0.167 LSB before). The kit cells with their extracted layout parasitics were not run.
+
+`signoff sim signoff/boule.toml adc_dc` at each corner, sixteen inputs, on the design of commit 9befbf6 with the new reading (before) and on the filtered stage (after):
+
+| Corner | Design | Codes | conv_ns | code_err_lsb | VREF at the clock edges | VREF at ready, log only | agree_lsb |
+|---|---|---|---|---|---|---|---|
+| tt | before | reference | 73.730 | 0.5404 | 0.168 LSB | 0.015 LSB | 1 |
+| tt | after | 455 gives 456 | 73.926 | 0.5494 | 0.094 LSB | 0.048 LSB | 1 |
+| ss_cold | before | reference | 102.84 | 0.5633 | 0.129 LSB | 0.010 LSB | 1 |
+| ss_cold | after | 455 gives 456 | 105.23 | 0.5284 | 0.071 LSB | 0.039 LSB | 0 |
+| ff_hot | before | reference | 54.481 | 0.5155 | 0.210 LSB | 0.030 LSB | 0 |
+| ff_hot | after | 200 gives 202 for 203 | 54.670 | 0.4965 | 0.067 LSB | 0.056 LSB | 1 |
+
+The one code that moves at each corner is an input whose search straddles a threshold, where a dip of 0.1 to 0.2 LSB decides it; the input at code 200 is one of the two that moved with the solver before (Bench-only cells and merged fingers in the control's view). At ff_hot the model now differs from the transistors by 1 LSB at the inputs at codes 200 and 455, at the row's limit, where it gave 0 before; at ss_cold it agrees on all sixteen. The ready-edge reading rose, because vref now refills vrep through the bond wire after each decision, but it stays below the clock-edge reading at every corner. The sag slows the replica: the nine periods between clock edges grew by 0.2 ns in all at tt and 1.0 ns at ss_cold (means over the sixteen conversions, from the same runs), and the longest conversion by 0.2, 2.4 and 0.2 ns at tt, ss_cold and ff_hot. The ss_cold figure is the longest of sixteen, and moved by 0.5 ns with the solver alone before. The runs at tt and ss_cold before were made on a worktree of commit a66764e beside the runs after; their CPU times are not compared, since other runs shared the machine.
+
+## Span thresholds in the outer quarter of the weights window
+
+The two-core CI run of commit 46aeefc stopped the weights bench at tt: "the thresholds of codes [32, 992] lie outside the window around their estimates". The thresholds themselves had hardly moved: -909.501 and 909.527 mV on the filtered loop stage against -909.513 and 909.544 mV before it (`signoff sim signoff/boule.toml weights --corner tt` and the two-core CI run of commit 9befbf6). Their estimates had moved by 0.075 and 0.072 mV (0.04 LSB) away from mid-scale. The estimate takes the residue on the top plates at the comparator's clock edge, while the comparator decides over the following nanosecond. Before, the loop stage held VREF low at the clock edge, so the residue read there carried a dip like the one that the comparator's own kick on VREF makes while it decides; at the span codes nearly every bottom plate of one half sits at VREF and follows it. With the stage on vrep only the kick after the edge is left, which the residue at the edge does not see, and both thresholds came out in the outer quarter of the ±0.094 LSB window. The bench failed every threshold whose bisection never moved one edge of its window, which is also every threshold in the outer quarter inside it.
+
+Fix: such a threshold gets one more test conversion at that edge of the window, and the bench fails only if the decision there goes the same way as in every step. On the filtered stage the edge runs put both span thresholds inside the window, and weight_err_lsb is 0.046354 LSB at a resolution of 0.046875 LSB, in 38 runs (`signoff sim signoff/boule.toml weights --corner tt`, 1,074 CPU s on four cores) against 0.046319 LSB in 36 runs in the CI run of commit 9befbf6. The window and the steps are as they were.

@@ -8,9 +8,9 @@ Every run holds one test conversion straight after reset, at the tester's 150 ns
 
 - Estimate: two runs at default tolerances. Each moves the input by the differential top-plate residue at the comparator's clock edge. The second removes the residue's gain error, which leaves the span codes 0.03 to 0.045 LSB off after one run.
 - Bisection: the test pin's decision, at reltol 1e-4, vntol 1e-6 and chgtol 1e-15, halves a window of 0.09375 LSB each side of the estimate in two steps. The threshold is the middle of the last interval, so the resolution is 0.047 LSB.
-- A threshold whose last interval touches the edge of the window fails the bench.
+- A threshold that every step put on the same side lies in the outer quarter of the window or beyond it. One more test conversion at that edge of the window tells which: the bench fails unless the decision there goes the other way.
 
-The nine runs of each step go side by side, as many at a time as the bench has cores (`taskset` is followed), so 36 runs take four rounds of nine on a machine with nine cores or more.
+The nine runs of each step go side by side, as many at a time as the bench has cores (`taskset` is followed), so 36 runs take four rounds of nine on a machine with nine cores or more. The edge runs, one for each threshold in an outer quarter, come after them.
 
 ## Known-answer runs
 
