@@ -16,25 +16,25 @@ Boule is a 10-bit, 2 MS/s fully differential SAR ADC in SKY130 at 1.8 V, meant f
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone with an empty HOME, pinned to two cores of the eight-core development machine (commit bc7f5b6, 26 December 2026), read from the bench logs and the table that it leaves. The CDAC is the drawn core, extracted by Magic with nominal metal. The switch, comparator and VREF decap are schematics with junction areas. The control is co-simulated in Icarus through its kit port cells, with the delays of the routed control and of the pin cells that only the bench sees, except in the power bench, which simulates its synthesized kit-cell netlist. The model is `model/boule_adc_model.sv` in Icarus with the extracted weights, each top plate's charge curve and the other block runs of the same corner. "tt" is tt, 1.8 V, 27 C; "ss_cold" is ss, 1.62 V, -20 C with high resistance and capacitance; "ff_hot" is ff, 1.98 V, 85 C with low resistance and capacitance.
+Every figure in this table comes from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone with an empty HOME, pinned to two cores of the eight-core development machine (commit 117ce09, 27 December 2026), read from the bench logs and the table that it leaves. The CDAC is the drawn core, extracted by Magic with nominal metal. The switch, comparator and VREF decap are schematics with junction areas. The control is co-simulated in Icarus through its kit port cells, with the delays of the routed control and of the pin cells that only the bench sees, except in the power bench, which simulates its synthesized kit-cell netlist. The comparator's loop clock stage in every transistor bench, and the control in the power bench, are the kit's standard cells simulated from their schematic netlists, without the cells' layout parasitics or any routing; the conversion times and the power hold for that view. The model is `model/boule_adc_model.sv` in Icarus with the extracted weights, each top plate's charge curve and the other block runs of the same corner. "tt" is tt, 1.8 V, 27 C; "ss_cold" is ss, 1.62 V, -20 C with high resistance and capacitance; "ff_hot" is ff, 1.98 V, 85 C with low resistance and capacitance.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
-| Code error of sixteen DC inputs after endpoint fit | adc_dc | at most 2 LSB | 0.54 LSB | 0.56 LSB | 0.52 LSB | transistors, extracted CDAC |
-| Conversion time from the sampling edge | adc_dc | at most 300 ns (stretch 200 ns) | 73.7 ns | 102.8 ns | 54.5 ns | transistors, extracted CDAC |
-| VREF droop at the decisions | adc_dc | at most 0.25 LSB | 0.015 LSB | 0.010 LSB | 0.030 LSB | transistors, extracted CDAC |
-| Model against transistor codes, sixteen DC inputs | adc_dc | at most 1 LSB | 1 LSB | 1 LSB | 0 LSB | model and transistors |
+| Code error of sixteen DC inputs after endpoint fit | adc_dc | at most 2 LSB | 0.55 LSB | 0.53 LSB | 0.50 LSB | transistors, extracted CDAC |
+| Conversion time from the sampling edge | adc_dc | at most 300 ns (stretch 200 ns) | 73.9 ns | 105.2 ns | 54.7 ns | transistors, extracted CDAC |
+| VREF droop just before the comparator clock edges, against the sampling edge | adc_dc | at most 0.25 LSB | 0.094 LSB | 0.071 LSB | 0.067 LSB | transistors, extracted CDAC |
+| Model against transistor codes, sixteen DC inputs | adc_dc | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | model and transistors |
 | Converter offset, untrimmed | adc_dc | reported | 0 LSB | 0 LSB | 0 LSB | transistors, extracted CDAC |
 | Mid-scale code under 50 mV, 1.37 MHz supply ripple, at 1.68 V and 1.92 V | adc_ripple | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | transistors, extracted CDAC |
 | Differential full scale | cdac | at least 1.8 V | 1.913 V | 1.915 V | 1.910 V | transistors, extracted CDAC |
 | Sampled capacitance per side, metered between switch and top plate | cdac | at least 200 fF | 241.7 fF | 242.2 fF | 241.4 fF | transistors, extracted CDAC |
 | Test-pin weights against the extracted weights | weights | at most 0.25 LSB | 0.046 LSB | | | transistors, extracted CDAC |
-| Power with VREF at 2 MS/s | adc_power | at most 100 uW | 50.7 uW | | | transistors, gate-level control |
-| SNDR, -0.5 dBFS at 31/64 of fs, with the top plate's curve | model | at least 56 dB (stretch 59 dB) | 60.7 dB | 56.5 dB | 60.2 dB | model |
-| Largest DNL | model | at most 0.5 LSB | 0.12 LSB | 0.11 LSB | 0.14 LSB | model |
+| Power with VREF at 2 MS/s | adc_power | at most 100 uW | 50.7 uW | | | transistors, control and loop clock stage as kit-cell schematics without layout or routing parasitics |
+| SNDR, -0.5 dBFS at 31/64 of fs, with the top plate's curve | model | at least 56 dB (stretch 59 dB) | 61.3 dB | 56.5 dB | 60.2 dB | model |
+| Largest DNL | model | at most 0.5 LSB | 0.10 LSB | 0.10 LSB | 0.13 LSB | model |
 | Missing codes | model | none | 0 | 0 | 0 | model |
-| Sampling network SNDR, held samples | model | at least 62 dB (project row) | 64.9 dB | 54.4 dB, missed | 69.1 dB | transistors, extracted CDAC |
-| Sampling network static transfer after endpoint fit | model | at most 0.5 LSB (project row) | 0.58 LSB, missed | 1.23 LSB, missed | 0.26 LSB | transistors, extracted CDAC |
+| Sampling network SNDR, held samples | model | at least 62 dB (project row) | 65.0 dB | 54.4 dB, missed | 69.1 dB | transistors, extracted CDAC |
+| Sampling network static transfer after endpoint fit | model | at most 0.5 LSB (project row) | 0.57 LSB, missed | 1.23 LSB, missed | 0.26 LSB | transistors, extracted CDAC |
 | Full scale from the model bench's code-step run on a held mid-scale sample, and the held sine's level against it | model | level within 0.1 dB of -0.5 dBFS (the bench stops otherwise) | 1.913 V, -0.50 dBFS | 1.915 V, -0.50 dBFS | 1.910 V, -0.50 dBFS | transistors, extracted CDAC |
 | Top plate's curve alone, largest harmonic of 4096 ideal samples | model | at most -65 dBc, stretch -70 dBc (plan figures) | -68.7 dBc | -59.0 dBc, missed | -71.0 dBc | model, curve from transistors |
 | Largest DNL of the code-density test on the extracted weights, straight sampled transfer | weight_dnl | at most 0.5 LSB (project row) | 0.023 LSB | | | model |
@@ -53,13 +53,15 @@ The control's bench around the model ran 491 conversions, 56 test conversions an
 
 The power splits into 12.1 uW from vdda, 33.7 uW from vddd and 4.9 uW from VREF. Earlier CI runs gave 66.7 and 55.6 uW, because the gate-level deck ran with time steps too coarse for the comparator's edges and counted extra comparator cycles (`doc/failures.md`, Extra comparator cycles in the gate-level control). The logic supply carries the control with its port cells and the comparator's loop clock stage, whose copy of the routed path switches its tree, register and port cell at every decision.
 
-The test-pin weights of bits 0 to 5 came out within 0.046 LSB of the extracted finger capacitances, at a search resolution of 0.047 LSB, in 36 bisection runs (two steps of 0.09375 LSB each side of each estimate). The known-answer runs on the estimate netlist, whose weights are exact, gave the same weights within 0.05 LSB with 36 runs as with 45 (`doc/weights.md`).
+adc_dc reads VREF 20 ps before each rising comparator clock edge, where the comparator starts to resolve the top plates, against VREF at the sampling edge of the same conversion, over the 160 decisions of the sixteen inputs. The comparator's loop clock stage runs its replica finger driver and settling-margin pull-up from vrep, VREF through 2 kohm into 10.6 pF of its own in the VREF decap block, so the charge that they take in the last nanosecond before each clock edge comes from that capacitor and not from the VREF that the bottom plates hold; vref refills it over the following decisions. At the rising edges of ready, which adc_dc prints for the log only, VREF reads 0.048, 0.039 and 0.056 LSB low. The droop columns of `doc/crossings.md` and `doc/mismatch.md` were read at the rising edges of ready, on the design before the loop stage moved to vrep, and neither has been run since.
+
+The test-pin weights of bits 0 to 5 came out within 0.046 LSB of the extracted finger capacitances, at a search resolution of 0.047 LSB, in 36 bisection runs (two steps of 0.09375 LSB each side of each estimate) and two runs at the window's edge, which put the thresholds of codes 32 and 992 inside the outer quarter of their windows. The known-answer runs on the estimate netlist, whose weights are exact, gave the same weights within 0.05 LSB with 36 runs as with 45 (`doc/weights.md`).
 
 The model bench starts with a code-step run of its own (`boule/top_plate.py`): the sampling network with the extracted CDAC and the comparator in reset takes a sample at 0.78 V and then one at mid-scale, and the code is stepped through sixteen codes from 0 to 1023, which takes each top plate across the 0.27 to 1.23 V that a conversion reaches. That run gives the full scale where the converter works (1.913, 1.915 and 1.910 V, as the cdac bench), the sampling network's gain (0.985 to 0.987), and each top plate's charge curve about the held common mode. The sine's level and the ramp's span are planned on the full scale over the gain, and the held record's fitted amplitude must then lie within 0.1 dB of -0.5 dBFS. A three-term curve, C(v) = ctop (1 + vc1 (v - vcm) + vc2 (v - vcm)^2), misses the steps by 0.20, 0.09 and 0.17 LSB at tt, ss_cold and ff_hot, more than the 0.05 LSB that the bench allows, so the model takes each half's charge as a monotone table of 17 knots, and an inner knot left out is found from the others within 0.028 LSB. The sine and density runs carry the curve. The curve alone, on 4096 ideal samples of the same sine, gives 60.7, 57.0 and 61.1 dB with a largest harmonic of -68.7, -59.0 and -71.0 dBc, so at ss_cold it misses the plan's -65 dBc, and the 56.5 dB of the sndr row rests in part on the curve and the held samples' charge error cancelling (`doc/failures.md`, The model's top-plate curve from a block run).
 
 The weight_dnl row runs the model's code-density test alone on the extracted weights, with no noise, no offset and a straight sampled transfer; it is the row that the planted unary-length fault breaks (0.99 LSB with the fault, in a one-off `signoff sim` on a patched copy), so the fault no longer reruns the model bench.
 
-adc_dc runs the same code-step run of its own beside its conversions, and its model takes the curves, VREF and common mode from there, never from the searches that its agreement row judges. The curve fitted to those searches is printed beside it for the log only, and departs from the code-step run's by at most 0.09, 0.13 and 0.06 LSB of residue. The codes that still differ are threshold straddles, which adc_dc prints with the transistors' residue where the two searches part: at tt 202 against 203 (residue -0.027 LSB at the last decision) and 828 against 827 (-0.021 LSB at decision 8), and at ss_cold 455 against 456 (-0.003 LSB at decision 7).
+adc_dc runs the same code-step run of its own beside its conversions, and its model takes the curves, VREF and common mode from there, never from the searches that its agreement row judges. The curve fitted to those searches is printed beside it for the log only, and departs from the code-step run's by at most 0.08, 0.13 and 0.07 LSB of residue. The codes that still differ are threshold straddles, which adc_dc prints with the transistors' residue where the two searches part: at tt 202 against 203 (residue -0.008 LSB at the last decision) and 828 against 827 (-0.039 LSB at decision 8), and at ff_hot 202 against 203 (+0.036 LSB at the last decision) and 455 against 456 (-0.017 LSB at decision 7).
 
 The converter offset reads 0 LSB at all three corners without mismatch, at the 0.5 LSB resolution of the endpoint fit. Over five fixed-seed mismatch samples of the whole converter at tt (`make mismatch` on the design of commit 8fee31e) it spans -5.0 to 4.5 LSB, with a standard deviation of 3.4 LSB, and the code error after endpoint fit stays at 0.63 to 0.91 LSB. The model agreement row holds for devices without mismatch: in these samples the model, which runs adc_dc's held top plates without the comparator's offset, differs from the transistor codes by 1 to 6 LSB. The table is in `doc/mismatch.md`.
 
@@ -84,7 +86,7 @@ Each step of the search waits for a copy of the routed control's path from ready
 | Top plate of the array | 237.60 fF | 237.24 fF |
 | Attenuation with 16.8 fF of switch and comparator | 0.6544 | 0.6557 |
 
-The extraction added one thing that the estimate lacked: the dac bus lines carry up to 73 fF of wiring each. With buf_2 port cells that slowed the driver inputs enough for the VREF drivers to conduct from rail to rail at ff_hot, and the VREF droop reached 0.27 LSB. The dac ports are now buf_4 (`doc/failures.md`).
+The extraction added one thing that the estimate lacked: the dac bus lines carry up to 73 fF of wiring each. With buf_2 port cells that slowed the driver inputs enough for the VREF drivers to conduct from rail to rail at ff_hot, and the VREF droop read at the rising edges of ready reached 0.27 LSB. The dac ports are now buf_4 (`doc/failures.md`).
 
 LVS proves each driver's gate and supplies, but cannot see a finger cut from its driver, since a finger carries no device in the schematic. The weights bench therefore refuses an extracted finger net that reaches no transistor.
 

@@ -53,27 +53,27 @@ In test mode the control applies force_code after the sampling edge, takes one d
 
 ## Results
 
-Each figure names its view. All come from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone (commit bc7f5b6, 26 December 2026, pinned to two cores), except where a row says otherwise. "transistors, extracted CDAC" means the switch, comparator and VREF decap as schematics with junction areas, the CDAC core as its Magic extraction (capacitance only, nominal metal) and the control co-simulated in Icarus through the kit cells of the ports that reach the analog blocks, with the delays of the routed control and of the cells of the bench-only pins. "model" means the real-number model in Icarus with the extracted weights, each top plate's charge curve and the other block runs of the same corner. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
+Each figure names its view. All come from `signoff run signoff/boule.toml` in the final run of `.ci/run` on a clean clone (commit 117ce09, 27 December 2026, pinned to two cores), except where a row says otherwise. "transistors, extracted CDAC" means the switch, comparator and VREF decap as schematics with junction areas, the CDAC core as its Magic extraction (capacitance only, nominal metal) and the control co-simulated in Icarus through the kit cells of the ports that reach the analog blocks, with the delays of the routed control and of the cells of the bench-only pins. The comparator's loop clock stage in every transistor bench, and the control in the power bench, are the kit's standard cells simulated from their schematic netlists, without the cells' layout parasitics or any routing; the conversion times and the power hold for that view. "model" means the real-number model in Icarus with the extracted weights, each top plate's charge curve and the other block runs of the same corner. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 85 C, low resistance and capacitance).
 
 | Quantity | Bench | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
-| Code error of sixteen DC inputs after endpoint fit | adc_dc | at most 2 LSB | 0.54 LSB | 0.56 LSB | 0.52 LSB | transistors, extracted CDAC |
-| Conversion time from the sampling edge | adc_dc | at most 300 ns | 73.7 ns | 102.8 ns | 54.5 ns | transistors, extracted CDAC |
-| VREF droop at the decisions | adc_dc | at most 0.25 LSB | 0.015 LSB | 0.010 LSB | 0.030 LSB | transistors, extracted CDAC |
-| Model against transistor codes, sixteen DC inputs | adc_dc | at most 1 LSB | 1 LSB | 1 LSB | 0 LSB | model and transistors |
+| Code error of sixteen DC inputs after endpoint fit | adc_dc | at most 2 LSB | 0.55 LSB | 0.53 LSB | 0.50 LSB | transistors, extracted CDAC |
+| Conversion time from the sampling edge | adc_dc | at most 300 ns | 73.9 ns | 105.2 ns | 54.7 ns | transistors, extracted CDAC |
+| VREF droop just before the comparator clock edges, against the sampling edge | adc_dc | at most 0.25 LSB | 0.094 LSB | 0.071 LSB | 0.067 LSB | transistors, extracted CDAC |
+| Model against transistor codes, sixteen DC inputs | adc_dc | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | model and transistors |
 | Mid-scale code under 50 mV, 1.37 MHz ripple at 1.68 V and 1.92 V | adc_ripple | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | transistors, extracted CDAC |
 | Differential full scale | cdac | at least 1.8 V | 1.913 V | 1.915 V | 1.910 V | transistors, extracted CDAC |
 | Sampled capacitance per side | cdac | at least 200 fF | 241.7 fF | 242.2 fF | 241.4 fF | transistors, extracted CDAC |
 | Test-pin weights against the extracted weights | weights | at most 0.25 LSB | 0.046 LSB | | | transistors, extracted CDAC |
-| Power with VREF at 2 MS/s | adc_power | at most 100 uW | 50.7 uW | | | transistors, gate-level control |
-| SNDR, -0.5 dBFS at 31/64 of fs | model | at least 56 dB (stretch 59 dB) | 60.7 dB | 56.5 dB | 60.2 dB | model |
-| ENOB | model | | 9.79 | 9.09 | 9.71 | model |
-| Largest DNL | model | at most 0.5 LSB | 0.12 LSB | 0.11 LSB | 0.14 LSB | model |
+| Power with VREF at 2 MS/s | adc_power | at most 100 uW | 50.7 uW | | | transistors, control and loop clock stage as kit-cell schematics without layout or routing parasitics |
+| SNDR, -0.5 dBFS at 31/64 of fs | model | at least 56 dB (stretch 59 dB) | 61.3 dB | 56.5 dB | 60.2 dB | model |
+| ENOB | model | | 9.88 | 9.09 | 9.71 | model |
+| Largest DNL | model | at most 0.5 LSB | 0.10 LSB | 0.10 LSB | 0.13 LSB | model |
 | Missing codes | model | none | 0 | 0 | 0 | model |
-| Largest INL | model | | 0.37 LSB | 0.36 LSB | 0.13 LSB | model |
+| Largest INL | model | | 0.36 LSB | 0.37 LSB | 0.14 LSB | model |
 | Largest DNL of the code-density test on the extracted weights, straight sampled transfer | weight_dnl | at most 0.5 LSB (project row) | 0.023 LSB | | | model |
-| Sampling network SNDR, held samples | model | at least 62 dB (project row) | 64.9 dB | 54.4 dB, missed | 69.1 dB | transistors, extracted CDAC |
-| Sampling network static transfer after endpoint fit | model | at most 0.5 LSB (project row) | 0.58 LSB, missed | 1.23 LSB, missed | 0.26 LSB | transistors, extracted CDAC |
+| Sampling network SNDR, held samples | model | at least 62 dB (project row) | 65.0 dB | 54.4 dB, missed | 69.1 dB | transistors, extracted CDAC |
+| Sampling network static transfer after endpoint fit | model | at most 0.5 LSB (project row) | 0.57 LSB, missed | 1.23 LSB, missed | 0.26 LSB | transistors, extracted CDAC |
 | Comparator input noise (.noise estimate) | comparator | at most 300 uV (project row) | 201 uV | 160 uV | 246 uV | transistors |
 | Comparator decision on a 0.05 LSB residue, one ready | comparator | right (project row) | right | right | right | transistors |
 | Top plate's curve alone, largest harmonic of 4096 ideal samples | model | at most -65 dBc (plan) | -68.7 dBc | -59.0 dBc, missed | -71.0 dBc | model, curve from transistors |
@@ -100,7 +100,7 @@ The plots are drawn by `doc/plots/datasheet_plots.py` (`make datasheet-plots`) f
 
 ## Power
 
-At tt, 27 C and 2 MS/s the converter takes 50.7 uW: 12.1 uW from vdda, 33.7 uW from vddd and 4.9 uW from VREF (adc_power, transistors with the synthesized gate-level control, averaged over two sampling periods after a discarded conversion). Earlier CI runs gave 66.7 and 55.6 uW, because the gate-level deck ran with time steps too coarse for the comparator's edges and counted extra comparator cycles (`doc/failures.md`, Extra comparator cycles in the gate-level control). The vdda share is the sample switches' clock and well drivers, the comparator and its clock driver. The vddd share is the control with its port cells and the comparator's loop clock stage, which switches its copy of the control's clock tree, register and port cell at every decision. VREF charges the bottom plates that switch.
+At tt, 27 C and 2 MS/s, with the control and the comparator's loop clock stage as kit cells simulated from their schematic netlists, without layout or routing parasitics, the converter takes 50.7 uW: 12.1 uW from vdda, 33.7 uW from vddd and 4.9 uW from VREF (adc_power, transistors with the synthesized gate-level control, averaged over two sampling periods after a discarded conversion). Earlier CI runs gave 66.7 and 55.6 uW, because the gate-level deck ran with time steps too coarse for the comparator's edges and counted extra comparator cycles (`doc/failures.md`, Extra comparator cycles in the gate-level control). The vdda share is the sample switches' clock and well drivers, the comparator and its clock driver. The vddd share is the control with its port cells and the comparator's loop clock stage, which switches its copy of the control's clock tree, register and port cell at every decision. VREF charges the bottom plates that switch.
 
 ## Offset
 
