@@ -160,35 +160,35 @@ On a clean machine `make setup all convert` builds everything and runs the main 
 
 ## CPU time
 
-CI must land on a two-core machine within its 120 minutes, on machines whose speed differs by about half again, so its budget is set against the landed tree on the same machine: at most 70% of that tree's user time, and at most 100 minutes pinned to two cores. Two runs of `.ci/run` on clean clones, each with an empty HOME, pinned to two cores of its own (`taskset -c 0,1` and `taskset -c 2,3`) and timed by `/usr/bin/time -v`, were started together on the eight-core development machine (26 December 2026). The landed tree ran beside this design for the whole of this design's run, and alone for its last 50 minutes.
+CI must land on a two-core machine within its 120 minutes, on machines whose speed differs by about half again, so its budget is set against the landed tree on the same machine: at most 70% of that tree's user time, and at most 100 minutes pinned to two cores. Two runs of `.ci/run` on clean clones, each with an empty HOME, pinned to two cores of its own (`taskset -c 0,1` and `taskset -c 2,3`) and timed by `/usr/bin/time -v`, were started together on the eight-core development machine (27 December 2026). The landed tree ran beside this design for the whole of this design's run, and alone for its last 81 minutes.
 
 | Run | Commit | Wall | User time | Sign-off run of boule | Planted faults | Result |
 |---|---|---|---|---|---|---|
-| Landed tree | 890ba06 | 122.4 min | 237.2 CPU min | 115.5 min | 1.8 min | green |
-| This design | bc7f5b6 | 72.2 min | 137.9 CPU min | 65.4 min | 1.8 min | green |
+| Landed tree | 890ba06 | 229.3 min | 449.9 CPU min | 220.2 min | 2.3 min | green |
+| This design | 117ce09 | 147.8 min | 288.3 CPU min | 139.9 min | 2.2 min | green |
 
-The user time is 58% of the landed tree's, within the 70% (166 CPU minutes), and the pinned run took 72.2 minutes, within the 100. The two runs gave the same sixteen codes of adc_dc at every corner and the same ripple codes, conv_ns within 0.5 ns, vref_droop within 0.0005 LSB, test_pin_weights within one step of the search (0.0460 and 0.0463 LSB), and the full scale, power, noise, residue and flow rows to their printed digits. The rows that this design set out to change (the model's, and the comparator's offset sigma over its new sample set) are in the Results. The landed tree's own pinned run overran CI's 120 minutes on this machine.
+The user time is 64% of the landed tree's, within the 70% (315 CPU minutes). The pinned run took 147.8 minutes, over the 100, because the machine ran slower on that day: the landed tree's own run took 449.9 CPU minutes and 229.3 minutes pinned there, against 237.2 CPU minutes and 122.4 minutes in its pinned run of 26 December on the same machine, 1.9 times as long for the same work. At the speed of 26 December this design's run corresponds to about 78 minutes pinned; that figure is scaled, not measured. The design's figures are in the Results, from the same run.
 
 The table is printed by `sweeps/bench_times.py` from each run's folders. CPU is the user and system time of a command bench's child processes, which the bench prints; for the cdac deck and the landed tree's comparator deck, which print none, it is ngspice's own count of analysis time, an elapsed time that reads above the CPU time on a loaded machine.
 
 | Bench | Corner | Runs | Landed tree: CPU (min) | This design: CPU (min) | What changed |
 |---|---|---|---|---|---|
-| adc_dc | tt, ss_cold, ff_hot | 17 conversions each, and from this design a code-step run | 15.0, 16.2, 14.1 | 10.4, 9.6, 8.2 | control's view without the bench-only cells, merged port-cell fingers |
-| adc_ripple | tt at 1.68 V and 1.92 V | 18 conversions each | 15.7, 12.4 | 9.6, 10.0 | the same |
-| adc_ripple | ss_cold at 1.68 V and 1.92 V | 18 conversions each | 13.2, 16.3 | 10.5, 9.7 | the same |
-| adc_ripple | ff_hot at 1.68 V and 1.92 V | 18 conversions each | 10.5, 16.8 | 7.8, 7.0 | the same |
-| weights | tt | 36 test conversions, up to one a core side by side | 18.4 | 9.3 | the same |
-| adc_power | tt | 3 conversions, gate-level control | 6.7 | 5.6 | none (the control as kit cells) |
-| model | tt, ss_cold, ff_hot | code-step run, sine and ramp records, comparator run | 9.9, 8.2, 7.6 | 6.2, 4.8, 5.8 | code-step run added, the records' code held by merged buf_4, the comparator run on the lumped load |
-| comparator | tt | nominal and 30 samples | 39.0 (deck, analysis) | 10.1 | samples on the lumped top-plate load, offset search only |
-| comparator | ss_cold, ff_hot | nominal | 1.1, 1.0 (deck, analysis) | 1.2, 1.4 | the LSB's code step added |
-| cdac | tt, ss_cold, ff_hot | code steps (deck, analysis time) | 0.2, 0.3, 0.3 | 0.2, 0.2, 0.3 | none |
-| weight_dnl | none | code-density test in Icarus | 1.6 | 1.7 | none |
+| adc_dc | tt, ss_cold, ff_hot | 17 conversions each, and from this design a code-step run | 29.2, 28.7, 28.0 | 21.7, 22.2, 23.1 | control's view without the bench-only cells, merged port-cell fingers, the loop clock stage's filtered supply |
+| adc_ripple | tt at 1.68 V and 1.92 V | 18 conversions each | 31.3, 30.3 | 22.4, 22.3 | the same |
+| adc_ripple | ss_cold at 1.68 V and 1.92 V | 18 conversions each | 29.6, 29.8 | 23.8, 23.9 | the same |
+| adc_ripple | ff_hot at 1.68 V and 1.92 V | 18 conversions each | 22.7, 25.3 | 18.8, 16.8 | the same |
+| weights | tt | 36 test conversions, up to one a core side by side, and in this design two at a window's edge | 26.9 | 21.1 | the same, and the edge runs |
+| adc_power | tt | 3 conversions, gate-level control | 9.7 | 9.8 | the loop clock stage's filtered supply |
+| model | tt, ss_cold, ff_hot | code-step run, sine and ramp records, comparator run | 12.2, 14.1, 13.7 | 10.5, 10.4, 10.8 | code-step run added, the records' code held by merged buf_4, the comparator run on the lumped load |
+| comparator | tt | nominal and 30 samples | 91.7 (deck, analysis) | 13.1 | samples on the lumped top-plate load, offset search only |
+| comparator | ss_cold, ff_hot | nominal | 2.8, 2.7 (deck, analysis) | 1.7, 2.8 | the LSB's code step added |
+| cdac | tt, ss_cold, ff_hot | code steps (deck, analysis time) | 0.3, 0.4, 0.5 | 0.3, 0.4, 0.5 | none |
+| weight_dnl | none | code-density test in Icarus | 1.9 | 2.1 | none |
 | logic, flow | none | Icarus, openroad | 0.1 | 0.1 | none |
 
-Of this design's 137.9 CPU minutes, the whole-converter conversions took 98 (adc_ripple 55, adc_dc 28, weights 9, adc_power 6), the model bench 17, the comparator 13, and the builds, pytest and planted faults about 8. A conversion of adc_dc at tt cost 35.4 CPU s in this run against 53.0 s in the landed tree's beside it, 33% less, with 630 MOSFETs in the flattened converter against 876. After CI, with nothing else on the machine, `signoff sim signoff/boule.toml adc_dc --corner tt` in the two clones side by side took 543.5 CPU s for the 17 conversions of this design (32.0 s each, besides 17.1 s for its code-step run) against 930.3 s in the landed tree (54.7 s each), 42% less. The plan asks for at most 25 CPU s a conversion on the idle machine where the landed tree took 36 to 38 s, that is about two thirds of the landed tree's cost on the same machine; this design's 58% of it corresponds to about 22 s there. Its own figure on that machine was not measured.
+Of this design's 288.3 CPU minutes, the whole-converter conversions took 226 (adc_ripple 128, adc_dc 67, weights 21, adc_power 10), the model bench 32, the comparator 18, and the builds, pytest and planted faults about 12. A conversion of adc_dc at tt cost 74.2 CPU s in this run against 103.0 s in the landed tree's beside it, 28% less, with 631 MOSFETs in the flattened converter (the filter of the loop clock stage adds one MOS capacitor) against 876. After CI, `signoff sim signoff/boule.toml adc_dc --corner tt` ran in three of the clones side by side, one core each: 1387.6 CPU s for this design (78.8 s a conversion, besides 47.2 s for its code-step run), 1357.4 s for commit 9befbf6, the design before the loop clock stage's filter (77.4 s a conversion), and 1789.7 s for the landed tree (105.3 s a conversion). The filter costs about 2% a conversion, at 1% fewer iterations. This design's conversion is 25% cheaper than the landed tree's there; on 26 December the same comparison of commit bc7f5b6 gave 32.0 s against 54.7 s, 42% less, so the ratio between the trees moves with the state of the machine. The plan asks for at most 25 CPU s a conversion on the idle machine where the landed tree took 36 to 38 s, about two thirds of the landed tree's cost on the same machine; the 75% of 27 December is over that, and `signoff/pending` holds the figure open.
 
-The next two steps add work, which is booked here before they start, in this run's CPU minutes:
+The next two steps add work, which is booked here before they start. In the CPU minutes of the run of 26 December, in which this design's work took 137.9 CPU minutes:
 
 | Work | Estimate | CPU (min) |
 |---|---|---|
@@ -198,8 +198,4 @@ The next two steps add work, which is booked here before they start, in this run
 | The bootstrap's devices, about ten MOSFETs a switch | 20 of 630 MOSFETs, 3.6% of every conversion and record | 5 |
 | Sum | | 31 |
 
-With that work CI would take about 169 CPU minutes and 88 minutes pinned to two cores on this machine, within the 100 minutes that each of those steps must keep. The hold-capacitance bench of the sampling work runs outside CI.
-
-The same ngspice run costs more CPU time when the machine is loaded, so costs are compared only between runs that shared their load. Every deck runs ngspice in one thread (`doc/failures.md`, One ngspice thread a run), and each bench that runs its records side by side starts at most one a core that it may use. The levers and their runs are in `doc/failures.md` (Bench-only cells and merged fingers in the control's view, Comparator deck with a lumped load, CI time after the curve and the device count).
-
-The weight search takes each threshold's estimate from the top-plate residue at the comparator's clock edge, in two runs at default tolerances, and then bisects 0.09375 LSB each side in two runs at reltol 1e-4, vntol 1e-6 and chgtol 1e-15 (`doc/weights.md`).
+That work adds about 22% to CI. On this run it would give about 353 CPU minutes, 78% of the landed tree's 449.9, over the 70%, and about 181 minutes pinned on this day's machine, about 95 at the speed of 26 December. Those steps must therefore save about 38 CPU minutes of this run elsewhere before they land. The hold-capacitance bench of the sampling work runs outside CI.
