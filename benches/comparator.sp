@@ -11,6 +11,9 @@ boule_comparator sign-off: offset search, noise estimate, residue and loop timin
 * Every kit transistor draws its mismatch in instance order, so the comparator comes first,
 * the switches next, and the top-plate load last. A mismatch sample with the lumped load
 * then keeps the comparator's draws of the whole array.
+* The loop clock stage's supply port (vrep) takes the packaged VREF here, without the decap
+* block's 2 kohm filter: vrep starts each conversion at VREF, and its sag within a conversion
+* only slows the stage, so the loop timing printed here is the stage's shortest.
 xcomp inp inn clkreq ready decision vdda 0 vddd 0 vref boule_comparator
 
 * SUPPLIES

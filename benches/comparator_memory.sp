@@ -48,6 +48,7 @@ rrequest requestsrc requestin 50
 xrequest requestin 0 0 vddd vddd clkreq sky130_fd_sc_hd__buf_1
 
 * COMPARATOR
+* vrep on the ideal VREF, without the decap block's filter, as in the comparator deck
 xcomp inp inn clkreq ready decision vdda 0 vddd 0 vref boule_comparator
 xreadyload ready 0 0 vddd vddd readyin sky130_fd_sc_hd__buf_1
 xdecisionload decision 0 0 vddd vddd decisionin sky130_fd_sc_hd__buf_1

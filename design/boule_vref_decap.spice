@@ -19,8 +19,8 @@ xmos_damped vssa damped vssa vssa sky130_fd_pr__nfet_01v8 w=70 l=8 nf=10 ad=20.3
 * The loop clock stage's replica finger driver and settling-margin pull-up take about 71 fC at
 * each decision, 54 fC of it in the nanosecond before the comparator clock that the stage itself
 * fires (ff_hot). Taken from vref, that charge held VREF 0.27 mV (0.18 LSB) low at every clock
-* edge, and the bottom plates followed it. The stage runs from vrep instead: 2 kohm into 10 pF,
-* a 20 ns time constant, so vref gives that charge back spread over the following decisions, at
+* edge, and the bottom plates followed it. The stage runs from vrep instead: 2 kohm into 10.6 pF,
+* a 21 ns time constant, so vref gives that charge back spread over the following decisions, at
 * most 12 uA through the bond wire's 5 ohm. 1 kohm into 2 pF still left 0.15 LSB at ff_hot, and
 * 5 kohm into 10 pF gained 0.01 LSB over 2 kohm, since the whole conversion's charge still
 * crosses the bond wire. vrep sags by up to 24 mV within a conversion (tt, ff_hot), which only

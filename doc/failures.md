@@ -605,7 +605,7 @@ On the design of commit 9befbf6, `signoff sim signoff/boule.toml adc_dc --corner
 
 Cause: the loop clock stage's replica finger driver (`xfp`) and its settling-margin pull-up (`xmp`) ran from vref. A meter in their supply (one-off run at ff_hot, input at code 455) gave 71 fC at each decision, 54 fC of it in the last nanosecond before the comparator clock, which the margin stage itself fires, and 721 fC over a 500 ns period. The same four-input run with the two devices on an ideal 1.5 V source of their own gave 0.031 LSB.
 
-Fix: the stage's two devices run from vrep, VREF through a 2 kohm high-resistance poly resistor into 10.6 pF of its own (one MIM plate over two MOS units, in the VREF decap block), a 20 ns time constant. vref then gives the stage's charge back spread over the following decisions, at most 12 uA through the bond wire, instead of 54 fC in the last nanosecond before each edge. vrep sags by up to 24 mV within a conversion at tt and ff_hot, which only slows the replica and lengthens its margin, and is back at vref within 0.01 mV at each sampling edge. The StrongARM, its SR latch and ready detector, the drivers on VREF, the decoupling behind the bond wire and the VREF pin are as they were, and the comparator keeps its devices in the same order, so its mismatch draws do not move. The filter sits in the decap block, not in the comparator, so that the comparator deck, which instances the comparator first and the switches after it, keeps the draws of its offset samples.
+Fix: the stage's two devices run from vrep, VREF through a 2 kohm high-resistance poly resistor into 10.6 pF of its own (one MIM plate over two MOS units, in the VREF decap block), a 21 ns time constant. vref then gives the stage's charge back spread over the following decisions, at most 12 uA through the bond wire, instead of 54 fC in the last nanosecond before each edge. vrep sags by up to 24 mV within a conversion at tt and ff_hot, which only slows the replica and lengthens its margin, and is back at vref within 0.01 mV at each sampling edge. The StrongARM, its SR latch and ready detector, the drivers on VREF, the decoupling behind the bond wire and the VREF pin are as they were, and the comparator keeps its devices in the same order, so its mismatch draws do not move. The filter sits in the decap block, not in the comparator, so that the comparator deck, which instances the comparator first and the switches after it, keeps the draws of its offset samples.
 
 The filter was chosen on one-off runs of the adc_dc deck cut to the discarded conversion and four inputs (codes 10, 455, 700 and 1013) at ff_hot, outside the benches, the largest reading just before the clock edges:
 
